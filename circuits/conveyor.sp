@@ -1,0 +1,27 @@
+* input current conveyor, regulated-cascode common gate
+
+.subckt conveyor vdd vss iin out vbn vbp
+
+* class-A bias sink, 3 uA
+XND1 iin vbn vss vss sg13_lv_nmos w=10u l=10u $ three bias units, area floor 200 um2
+XND2 iin vbn vss vss sg13_lv_nmos w=10u l=10u
+XND3 iin vbn vss vss sg13_lv_nmos w=10u l=10u
+
+* regulating amplifier
+XMA vreg iin vss vss sg13_lv_nmos w=2u l=4u $ sets the input near 0.35 V at 0.5 uA
+XPL1 vreg vbp vdd vdd sg13_lv_pmos w=4u l=8u $ two bias units, 0.5 uA
+XPL2 vreg vbp vdd vdd sg13_lv_pmos w=4u l=8u
+XCR1 vreg vss cap_cmim w=57.7u l=57.7u $ 10 pF dominant pole, margin at the signal trough
+XCR2 vreg vss cap_cmim w=57.7u l=57.7u
+
+* common-gate device
+XMCG dcg vreg iin vss sg13_lv_nmos w=40u l=1u ng=4 $ wide for a low V_GS under the regulator
+
+* return mirror, sources I_DC - i_in into the core
+XPD dcg dcg vdd vdd sg13_lv_pmos w=80u l=5u ng=8 $ 400 um2 flicker floor
+XPO out dcg vdd vdd sg13_lv_pmos w=80u l=5u ng=8 $ matched to the diode
+
+* wire loads
+XCW1 iin vss cparasitic c=50f
+XCW2 out vss cparasitic c=30f
+.ends conveyor

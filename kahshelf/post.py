@@ -1,0 +1,130 @@
+"""Figures of the tran, thd and dr benches from their ngspice records."""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+from kahshelf import MeasurementError, noise, spectrum, wave
+
+# tran: two tones of equal input amplitude
+TRAN_TONES_HZ = (500.0, 6000.0)
+TRAN_WINDOW_S = 4e-3
+
+# thd and dr
+THD_F0_HZ = 1e3
+THD_WINDOW_S = 5e-3
+THD_HARMONICS = 9
+DR_TARGET_DB = -40.0
+NOISE_BAND_HZ = (100.0, 1e4)
+
+
+def tran_figures(directory):
+    t, y = wave.trace(directory / "tran.txt")
+    (a_low, a_high), _ = spectrum.tones(t, y, TRAN_TONES_HZ, TRAN_WINDOW_S)
+    if not (a_low > 0 and a_high > 0):
+        raise MeasurementError("a tone is missing from tran.txt, no shelf")
+    return [
+        ("a500_na", a_low * 1e9),
+        ("a6k_na", a_high * 1e9),
+        ("shelf_db", 20 * math.log10(a_low / a_high)),
+    ]
+
+
+def thd_figures(directory):
+    t, y = wave.trace(directory / "thd.txt")
+    thd_db, fundamental = spectrum.thd(t, y, THD_F0_HZ, THD_WINDOW_S, THD_HARMONICS)
+    return [("fund_ua", fundamental * 1e6), ("thd_db", thd_db)]
+
+
+def read_amplitudes(path):
+    try:
+        lines = path.read_text(encoding="ascii").splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasurementError(f"{path}: cannot read amplitudes ({error})") from None
+    amplitudes = []
+    for number, line in enumerate(lines, 1):
+        if not line.strip():
+            continue
+        try:
+            value = float(line)
+        except ValueError:
+            raise MeasurementError(f"{path}:{number}: garbled amplitude {line.strip()!r}") from None
+        if not (math.isfinite(value) and value > 0):
+            raise MeasurementError(f"{path}:{number}: amplitude must be positive, not {value}")
+        amplitudes.append(value)
+    if len(amplitudes) < 2:
+        raise MeasurementError(f"{path}: {len(amplitudes)} amplitudes, at least 2 needed")
+    return amplitudes
+
+
+def dr_figures(directory):
+    amplitudes = read_amplitudes(directory / "dr_amps.txt")
+
+    # a record beyond the list means the amplitudes belong to another run
+    extra = directory / f"dr_a{len(amplitudes)}.txt"
+    if extra.exists():
+        raise MeasurementError(f"{extra} has no amplitude in dr_amps.txt")
+
+    figures = []
+    thd_values = []
+    for index in range(len(amplitudes)):
+        t, y = wave.trace(directory / f"dr_a{index}.txt")
+        thd_db, _ = spectrum.thd(t, y, THD_F0_HZ, THD_WINDOW_S, THD_HARMONICS)
+        figures.append((f"thd_a{index}_db", thd_db))
+        thd_values.append(thd_db)
+
+    peak = spectrum.crossing(amplitudes, thd_values, DR_TARGET_DB)
+    signal_rms = peak / math.sqrt(2)
+    f, density = wave.trace(directory / "dr_noise.txt")
+    noise_rms = noise.integrate(f, density, *NOISE_BAND_HZ)
+    if not noise_rms > 0:
+        raise MeasurementError("zero output noise in dr_noise.txt, no dynamic range")
+    figures += [
+        ("a1pct_ua_rms", signal_rms * 1e6),
+        ("noise_na_rms", noise_rms * 1e9),
+        ("dr_db", 20 * math.log10(signal_rms / noise_rms)),
+    ]
+    return figures
+
+
+BENCHES = {"tran": tran_figures, "thd": thd_figures, "dr": dr_figures}
+
+
+def figures(bench, directory):
+    """Return the (name, value) figures of one bench."""
+    directory = Path(directory)
+    if not directory.is_dir():
+        raise MeasurementError(f"{directory} is not a directory")
+    results = BENCHES[bench](directory)
+    for name, value in results:
+        if not math.isfinite(value):
+            raise MeasurementError(f"{bench}: {name} is not finite ({value})")
+    return results
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m kahshelf.post",
+        description="Print the figures of a bench from its ngspice records.")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--dir", help="folder of the records (default $SIGNOFF_DIR)")
+    arguments = parser.parse_args(argv)
+
+    directory = arguments.dir or os.environ.get("SIGNOFF_DIR")
+    if not directory:
+        print("kahshelf.post: error: give --dir or set SIGNOFF_DIR", file=sys.stderr)
+        return 2
+    try:
+        results = figures(arguments.bench, directory)
+    except MeasurementError as error:
+        print(f"kahshelf.post: error: {error}", file=sys.stderr)
+        return 1
+    for name, value in results:
+        print(f"{name} = {value:.7g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,133 @@
+"""Tone amplitudes, THD and the THD crossing, by least-squares sine fits."""
+
+import math
+
+import numpy as np
+from scipy.interpolate import CubicSpline
+
+from kahshelf import MeasurementError
+
+GRID_POINTS_PER_PERIOD = 50
+RECORD_POINTS_PER_PERIOD = 10
+PERIOD_TOLERANCE = 1e-6
+
+
+def _record(t, y):
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if t.ndim != 1 or t.shape != y.shape:
+        raise MeasurementError("time and signal must be 1-D arrays of one length")
+    if t.size < 2:
+        raise MeasurementError(f"{t.size} points in the record, at least 2 needed")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(y))):
+        raise MeasurementError("non-finite value in the record")
+    if np.any(np.diff(t) <= 0):
+        raise MeasurementError("time is not strictly increasing")
+    return t, y
+
+
+def tones(t, y, freqs, window):
+    """Return the amplitude and phase of each tone over the last `window` seconds.
+
+    The record is resampled onto a uniform grid and fitted with DC plus a
+    sine and a cosine per tone. A tone is A sin(2 pi f t + phase), with t the
+    simulation time, so the phase of a tone does not depend on the window.
+    """
+    t, y = _record(t, y)
+    freqs = np.atleast_1d(np.asarray(freqs, dtype=float))
+    if freqs.ndim != 1 or freqs.size == 0:
+        raise MeasurementError("no tone frequency given")
+    if not np.all(np.isfinite(freqs)) or np.any(freqs <= 0):
+        raise MeasurementError(f"tone frequencies must be positive: {freqs}")
+    if np.unique(freqs).size != freqs.size:
+        raise MeasurementError(f"repeated tone frequency: {freqs}")
+    if not (math.isfinite(window) and window > 0):
+        raise MeasurementError(f"window must be positive, not {window}")
+
+    span = t[-1] - t[0]
+    if span < window * (1 - 1e-9):
+        raise MeasurementError(
+            f"record spans {span:.6g} s, shorter than the {window:.6g} s window")
+    for freq in freqs:
+        cycles = freq * window
+        if round(cycles) < 1 or abs(cycles - round(cycles)) > PERIOD_TOLERANCE * cycles:
+            raise MeasurementError(
+                f"window of {window:.6g} s holds {cycles:.9g} periods of {freq:.6g} Hz,"
+                " not a whole number")
+
+    # points covering the window
+    start = max(t[-1] - window, t[0])
+    first = max(int(np.searchsorted(t, start, side="right")) - 1, 0)
+    t_window = t[first:]
+    y_window = y[first:]
+    largest_step = float(np.max(np.diff(t_window)))
+    if largest_step > 1 / (RECORD_POINTS_PER_PERIOD * freqs.max()):
+        raise MeasurementError(
+            f"time step of {largest_step:.3g} s in the window is too coarse for"
+            f" {freqs.max():.6g} Hz ({RECORD_POINTS_PER_PERIOD} points a period needed)")
+
+    # uniform grid, endpoint left out so that every tone spans whole periods
+    count = max(math.ceil(GRID_POINTS_PER_PERIOD * freqs.max() * window), t_window.size)
+    grid = start + window * np.arange(count) / count
+    samples = CubicSpline(t_window, y_window)(grid)
+
+    angles = 2 * np.pi * np.outer(grid, freqs)
+    basis = np.hstack([np.ones((count, 1)), np.sin(angles), np.cos(angles)])
+    coefficients, _, rank, _ = np.linalg.lstsq(basis, samples, rcond=None)
+    if rank < basis.shape[1]:
+        raise MeasurementError(f"tone fit is singular for {freqs} Hz")
+    sine = coefficients[1:1 + freqs.size]
+    cosine = coefficients[1 + freqs.size:]
+    return np.hypot(sine, cosine), np.arctan2(cosine, sine)
+
+
+def thd(t, y, f0, window, harmonics=9):
+    """Return THD in dB over harmonics 2..`harmonics`, and the fundamental amplitude."""
+    if int(harmonics) != harmonics or harmonics < 2:
+        raise MeasurementError(f"harmonics must be an integer of at least 2, not {harmonics}")
+    amplitudes, _ = tones(t, y, f0 * np.arange(1, int(harmonics) + 1), window)
+    fundamental = amplitudes[0]
+    distortion = math.sqrt(float(np.sum(amplitudes[1:] ** 2)))
+    if not fundamental > 0:
+        raise MeasurementError("no fundamental in the record, THD is not defined")
+    if not distortion > 0:
+        raise MeasurementError("no harmonic content at all, THD is not defined")
+    return 20 * math.log10(distortion / fundamental), fundamental
+
+
+def crossing(amplitudes, thd_db, target_db=-40.0):
+    """Return the lowest amplitude at which THD reaches `target_db`.
+
+    THD in dB is interpolated linearly against log amplitude between the two
+    neighbouring amplitudes that bracket the target.
+    """
+    amplitudes = np.asarray(amplitudes, dtype=float)
+    thd_db = np.asarray(thd_db, dtype=float)
+    if amplitudes.ndim != 1 or amplitudes.shape != thd_db.shape:
+        raise MeasurementError("amplitudes and THD must be 1-D arrays of one length")
+    if amplitudes.size < 2:
+        raise MeasurementError(f"{amplitudes.size} THD points, at least 2 needed")
+    if not (np.all(np.isfinite(amplitudes)) and np.all(np.isfinite(thd_db))):
+        raise MeasurementError("THD is not defined at every amplitude")
+    if not math.isfinite(target_db):
+        raise MeasurementError(f"target must be finite, not {target_db}")
+    if np.any(amplitudes <= 0):
+        raise MeasurementError(f"amplitudes must be positive: {amplitudes}")
+
+    order = np.argsort(amplitudes)
+    amplitudes = amplitudes[order]
+    thd_db = thd_db[order]
+    if np.any(np.diff(amplitudes) == 0):
+        raise MeasurementError(f"repeated amplitude: {amplitudes}")
+
+    offset = thd_db - target_db
+    for index in range(amplitudes.size - 1):
+        low, high = offset[index], offset[index + 1]
+        if low == 0:
+            return float(amplitudes[index])
+        if low * high <= 0:
+            fraction = low / (low - high)
+            log_low, log_high = np.log(amplitudes[index:index + 2])
+            return float(np.exp(log_low + fraction * (log_high - log_low)))
+    raise MeasurementError(
+        f"THD from {thd_db.min():.2f} to {thd_db.max():.2f} dB never reaches {target_db} dB")
