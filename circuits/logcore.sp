@@ -1,6 +1,6 @@
 * log-domain core: compressor, two integrators, state followers, expanders
 
-.subckt logcore vdd vss in ey vg vbc vbn vbp itun1 itun2 v1 v2
+.subckt logcore vdd vss in ey vg vbc vbn vbp v1c g1d v2c g2d v1 v2
 
 * compressor, two expander units in parallel, held by a flipped follower
 XMC1 dc vg vu vss sg13_lv_nmos w=110u l=2u ng=11 $ expander unit, weak inversion at 1.5 uA
@@ -9,14 +9,6 @@ XMCC1 in vbc dc vss sg13_lv_nmos w=20u l=1u ng=2 $ cascode, holds the drain wher
 XMCC2 in vbc dc vss sg13_lv_nmos w=20u l=1u ng=2
 XMF vu in vss vss sg13_lv_nmos w=1u l=8u $ shunt for u plus the E-cell current, high V_GS for cascode headroom
 XCC1 in vss cap_cmim w=57.7u l=57.7u $ 5 pF pole splitting for the compressor loop
-
-* tuning mirrors
-XPT1D itun1 itun1 vdd vdd sg13_lv_pmos w=10u l=10u $ 16 nA, area floor for flicker
-XPT1A v1c itun1 vdd vdd sg13_lv_pmos w=10u l=10u $ tuning current onto C1
-XPT1B g1d itun1 vdd vdd sg13_lv_pmos w=10u l=10u $ E-cell reference, matched to the C1 source
-XPT2D itun2 itun2 vdd vdd sg13_lv_pmos w=20u l=5u ng=2 $ 163 nA, area floor for flicker
-XPT2A v2c itun2 vdd vdd sg13_lv_pmos w=20u l=5u ng=2 $ tuning current onto C2
-XPT2B g2d itun2 vdd vdd sg13_lv_pmos w=20u l=5u ng=2 $ E-cell reference, matched to the C2 source
 
 * integrator 1, E-cell I_tun1*x2/x1
 XME1R d1r g1 v1 vss sg13_lv_nmos w=18u l=6u ng=2 $ W/L 3 at 16 nA, weak inversion, 108 um2 for flicker

@@ -1,0 +1,51 @@
+* dr: THD at 1 kHz over a ladder of amplitudes, then output noise from .noise
+.include ../circuits/shelf_filter.sp
+.include ../circuits/shelf_ip.sp
+.include fixture.inc
+
+vdd vdd 0 {vdd}
+iin_src 0 iin dc 0 ac 1 sin(0 1u 1k)
+
+* mid code, mux off, reset released
+vc4 dac_code4 0 {vdd}
+vc3 dac_code3 0 0
+vc2 dac_code2 0 0
+vc1 dac_code1 0 0
+vc0 dac_code0 0 0
+ven test_en 0 0
+vs1 test_sel1 0 0
+vs0 test_sel0 0 0
+vrst rst_n 0 {vdd}
+
+xdut vdd 0 iin iout ibias iref dac_code4 dac_code3 dac_code2 dac_code1 dac_code0
++ test_en test_sel1 test_sel0 rst_n tpad shelf_ip
+
+* output current as a voltage for .noise, 1 V per A
+hsense nsense 0 vload 1
+rsense nsense 0 1meg
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* noise first, so the plots are noise1 (spectra) and noise2 (totals)
+noise v(nsense) iin_src dec 10 100 10k 1
+print all > dr_contributors.txt
+setplot noise1
+wrdata dr_noise.txt onoise_spectrum
+
+* THD ladder
+set amps = ( 1.5u 1.8u 2.1u 2.4u 2.8u )
+echo "" > dr_amps.txt
+let k = 0
+foreach amp $amps
+  alter @iin_src[sin] = [ 0 $amp 1k ]
+  tran 1u 7m 0 2u
+  echo $amp >> dr_amps.txt
+  let iout = i(vload)
+  set record = dr_a{$&k}.txt
+  wrdata $record iout
+  let k = k + 1
+end
+.endc
+.end

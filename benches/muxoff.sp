@@ -1,0 +1,47 @@
+* muxoff: shelf_ip with the mux off beside the same filter with no mux, decoder or pad
+.include ../circuits/shelf_filter.sp
+.include ../circuits/shelf_ip.sp
+.include fixture.inc
+
+vdd vdd 0 {vdd}
+iin_src 0 iin dc 0 ac 1
+
+* mid code, mux off, reset released
+vc4 dac_code4 0 {vdd}
+vc3 dac_code3 0 0
+vc2 dac_code2 0 0
+vc1 dac_code1 0 0
+vc0 dac_code0 0 0
+ven test_en 0 0
+vs1 test_sel1 0 0
+vs0 test_sel0 0 0
+vrst rst_n 0 {vdd}
+
+xdut vdd 0 iin iout ibias iref dac_code4 dac_code3 dac_code2 dac_code1 dac_code0
++ test_en test_sel1 test_sel0 rst_n tpad shelf_ip
+
+* reference filter with its own sources and loads, code pins driven directly
+rsrc_ref iin_ref 0 10meg
+csrc_ref iin_ref 0 10p
+iin_ref_src 0 iin_ref dc 0 ac 1
+vload_ref vterm_ref 0 0.6
+rload_ref iout_ref vterm_ref 10k
+cload_ref iout_ref 0 1p
+ibias_ref_src 0 ibias_ref 1u
+rbias_ref ibias_ref 0 1g
+biref_ref 0 iref_ref i=100n*(temper+273.15)/300.15*v(vdd)/{vdd}
+rref_ref iref_ref 0 1g
+vhi hi 0 {vdd}
+xref vdd 0 iin_ref iout_ref ibias_ref iref_ref hi 0 0 0 0 0 hi hi hi hi 0 hi tleg_ref v1_ref v2_ref shelf_filter
+rleg_ref tleg_ref 0 1g
+
+.control
+ac dec 40 100 10k
+let gip = db(i(vload))
+let gref = db(i(vload_ref))
+meas ac ip6k_db find gip at=6000
+meas ac ref6k_db find gref at=6000
+let gain_delta_db = abs(ip6k_db - ref6k_db)
+print gain_delta_db
+.endc
+.end
