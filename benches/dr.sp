@@ -28,14 +28,8 @@ rsense nsense 0 1meg
 set wr_singlescale
 set wr_vecnames
 
-* noise first, so the plots are noise1 (spectra) and noise2 (totals)
-noise v(nsense) iin_src dec 10 100 10k 1
-print all > dr_contributors.txt
-setplot noise1
-wrdata dr_noise.txt onoise_spectrum
-
-* THD ladder
-set amps = ( 1.5u 1.8u 2.1u 2.4u 2.8u )
+* THD ladder; k is made before any analysis, so it lives in the const plot
+set amps = ( 2.0u 2.4u 2.7u 2.9u 3.0u 3.1u )
 echo "" > dr_amps.txt
 let k = 0
 foreach amp $amps
@@ -47,5 +41,11 @@ foreach amp $amps
   wrdata $record iout
   let k = k + 1
 end
+
+* output noise; the current plot is then the integrated one, the spectra the one before
+noise v(nsense) iin_src dec 10 100 10k 1
+print all > dr_contributors.txt
+setplot previous
+wrdata dr_noise.txt onoise_spectrum
 .endc
 .end

@@ -30,44 +30,55 @@ def loop_gain(voltage_ratio, current_ratio):
 
 
 def phase_margin(f, gain):
-    """Phase margin in degrees at the first unity crossing of |T| from above, and that frequency."""
+    """Phase margin in degrees at the last unity crossing of |T| from above, and that frequency.
+
+    The margin is 180 degrees less the phase lag of T there, with the lag taken in
+    [0, 360), so a lag past 180 degrees or a loop with positive feedback gives a
+    negative margin. A loop that another loop holds at low frequency has a band-pass
+    loop gain, which is why only the crossing is looked at.
+    """
     f = np.asarray(f, dtype=float)
     gain = np.asarray(gain, dtype=complex)
     if f.ndim != 1 or f.size < 3 or f.size != gain.size or not np.all(np.isfinite(gain)):
         raise MeasurementError("loop gain record is short or not finite")
     magnitude = np.abs(gain)
-    if magnitude[0] <= 1:
-        raise MeasurementError(f"loop gain is {magnitude[0]:.3g} at {f[0]:g} Hz, below 1, so no crossing can be judged")
-    below = np.nonzero(magnitude < 1)[0]
-    if below.size == 0:
-        raise MeasurementError(f"loop gain stays above 1 up to {f[-1]:g} Hz")
-    index = below[0]
+    if magnitude.max() <= 1:
+        raise MeasurementError(f"loop gain peaks at {magnitude.max():.3g}, below 1, so no crossing can be judged")
+    if magnitude[-1] >= 1:
+        raise MeasurementError(f"loop gain is still {magnitude[-1]:.3g} at {f[-1]:g} Hz")
+    above = np.nonzero(magnitude >= 1)[0]
+    index = above[-1] + 1
 
     # interpolate the crossing in log frequency and log magnitude
     x0, x1 = math.log10(f[index - 1]), math.log10(f[index])
     y0, y1 = math.log10(magnitude[index - 1]), math.log10(magnitude[index])
     share = y0 / (y0 - y1)
     crossing = 10 ** (x0 + share * (x1 - x0))
-    phase = np.degrees(np.unwrap(np.angle(gain)))
-    if math.cos(math.radians(phase[0])) < 0:
-        raise MeasurementError(f"loop gain starts at {phase[0]:.0f} degrees, so the loop has positive feedback")
-    at_crossing = phase[index - 1] + share * (phase[index] - phase[index - 1])
-    return 180 + at_crossing, crossing
+    step = np.angle(gain[index] / gain[index - 1])
+    at_crossing = np.angle(gain[index - 1]) + share * step
+    lag = math.degrees(-at_crossing) % 360
+    return 180 - lag, crossing
 
 
 # Loops: (name, cell, instance, gate node, condition). The gate of that instance is cut.
+# A gate node that is also a port of its cell is probed under its name in the parent.
+# An E-cell loop is cut at the reference gate, which keeps its integrator's loop
+# closed, since an open integrator would put a right-half-plane pole in the loop gain.
+# The closed integrator holds the E-cell loop at low frequency.
 LOOPS = [
     ("conveyor_rest", "conveyor", "xmcg", "vreg", "rest"),
     ("conveyor_trough", "conveyor", "xmcg", "vreg", "trough"),
     ("conveyor_tester", "conveyor", "xmcg", "vreg", "mode00"),
     ("compressor", "logcore", "xmf", "in", "rest"),
-    ("ecell1", "logcore", "xme1f", "g1d", "rest"),
-    ("ecell2", "logcore", "xme2f", "g2d", "rest"),
+    ("ecell1", "logcore", "xme1r", "g1", "rest"),
+    ("ecell2", "logcore", "xme2r", "g2", "rest"),
     ("follower1", "state_follower#xf1", "xms", "ob", "rest"),
     ("follower2", "state_follower#xf2", "xms", "ob", "rest"),
     ("follower1_tester", "state_follower#xf1", "xms", "ob", "mode01"),
     ("follower2_tester", "state_follower#xf2", "xms", "ob", "mode10"),
 ]
+
+PORT_NETS = {("logcore", "in"): "xdut.xfilt.comp"}
 
 # Where each cell sits in shelf_ip, for probing its nodes.
 PATHS = {"conveyor": "xdut.xfilt.xconv", "logcore": "xdut.xfilt.xcore",
@@ -162,7 +173,7 @@ def deck(vdd, root):
         path = PATHS[cell]
         source = f"v.{path}.vtian_{tag}"
         current = f"i.{path}.itian_{tag}"
-        x, y = f"{path}.{gate}_{tag}", f"{path}.{gate}"
+        x, y = f"{path}.{gate}_{tag}", PORT_NETS.get((cell, gate), f"{path}.{gate}")
         dc, (enable, high, low) = CONDITIONS[condition]
         lines += [f"alter @iin_src[dc] = {dc}", f"alter @ven[dc] = {enable * vdd}",
                   f"alter @vs1[dc] = {high * vdd}", f"alter @vs0[dc] = {low * vdd}",

@@ -81,12 +81,37 @@ def dr_figures(directory):
     noise_rms = noise.integrate(f, density, *NOISE_BAND_HZ)
     if not noise_rms > 0:
         raise MeasurementError("zero output noise in dr_noise.txt, no dynamic range")
+    for device, total, flicker in noise_parts(directory / "dr_contributors.txt"):
+        print(f"noise contributor {device}: {total * 1e9:.3g} nA rms, flicker {flicker * 1e9:.3g} nA rms")
     figures += [
         ("a1pct_ua_rms", signal_rms * 1e6),
         ("noise_na_rms", noise_rms * 1e9),
         ("dr_db", 20 * math.log10(signal_rms / noise_rms)),
     ]
     return figures
+
+
+def noise_parts(path, count=12):
+    """The largest output noise contributors of an ngspice noise2 listing, as (device, total, flicker)."""
+    try:
+        lines = Path(path).read_text(encoding="ascii").splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasurementError(f"{path}: cannot read noise contributors ({error})") from None
+    totals = {}
+    for line in lines:
+        name, sign, value = line.partition(" = ")
+        name = name.strip()
+        if not sign or not name.startswith("onoise_total_"):
+            continue
+        try:
+            totals[name[len("onoise_total_"):]] = float(value)
+        except ValueError:
+            raise MeasurementError(f"{path}: garbled line {line.strip()!r}") from None
+    devices = [name for name in totals if not any(name.startswith(other + "_") for other in totals if other != name)]
+    if not devices:
+        raise MeasurementError(f"{path}: no onoise_total_ lines")
+    ranked = sorted(devices, key=totals.get, reverse=True)[:count]
+    return [(name, totals[name], totals.get(name + "_flicker", 0.0)) for name in ranked]
 
 
 BENCHES = {"tran": tran_figures, "thd": thd_figures, "dr": dr_figures}

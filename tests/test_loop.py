@@ -39,15 +39,30 @@ def test_margin_of_two_pole_loop(second):
     assert crossing == pytest.approx(expected_crossing, rel=0.02)
 
 
+def test_margin_of_band_pass_loop():
+    s = 2j * np.pi * F
+    held = (s / (2 * np.pi * 100)) / (1 + s / (2 * np.pi * 100))
+    margin, crossing = phase_margin(F, held * two_pole(F, 1000, 1e3, 1e6))
+    expected, expected_crossing = exact_margin(1000, 1e3, 1e6)
+    assert margin == pytest.approx(expected, abs=0.5)
+    assert crossing == pytest.approx(expected_crossing, rel=0.02)
+
+
+def test_unstable_loop_gives_negative_margin():
+    s = 2j * np.pi * F
+    margin, _ = phase_margin(F, two_pole(F, 1000, 1e3, 2e4) / (1 + s / (2 * np.pi * 2e4)))
+    assert margin < 0
+
+
 def test_margin_moves_with_second_pole():
     low, _ = phase_margin(F, two_pole(F, 1000, 1e3, 5e5))
     high, _ = phase_margin(F, two_pole(F, 1000, 1e3, 1e6))
     assert high - low > 10
 
 
-def test_positive_feedback_fails():
-    with pytest.raises(MeasurementError):
-        phase_margin(F, -two_pole(F, 1000, 1e3, 1e6))
+def test_positive_feedback_gives_negative_margin():
+    margin, _ = phase_margin(F, -two_pole(F, 1000, 1e3, 1e6))
+    assert margin < 0
 
 
 def test_gain_below_one_fails():
@@ -74,8 +89,8 @@ XMCG dcg vreg iin vss sg13_lv_nmos w=40u l=1u ng=4
 .ends conveyor
 .subckt logcore vdd vss in ey vg vbc vbn vbp itun1 itun2 v1 v2
 XMF vu in vss vss sg13_lv_nmos w=1u l=8u
-XME1F vdd g1d g1 vss sg13_lv_nmos w=0.15u l=10u
-XME2F vdd g2d g2 vss sg13_lv_nmos w=0.15u l=10u
+XME1R d1r g1 v1 vss sg13_lv_nmos w=18u l=6u ng=2
+XME2R d2r g2 v2 vss sg13_lv_nmos w=60u l=2u ng=6
 XF1 vdd vss v1c v1 vbn vbp state_follower
 XF2 vdd vss v2c v2 vbn vbp state_follower
 .ends logcore
@@ -90,6 +105,7 @@ def test_probes_cut_each_loop():
     assert "XMCG dcg vreg_conveyor iin vss" in text
     assert "vtian_conveyor vreg_conveyor vreg dc 0 ac 0" in text
     assert "XMF vu in_compressor vss vss" in text
+    assert "XME1R d1r g1_ecell1 v1 vss" in text and "XME2R d2r g2_ecell2 v2 vss" in text
     assert "XF1 vdd vss v1c v1 vbn vbp state_follower_xf1" in text
     assert "XF2 vdd vss v2c v2 vbn vbp state_follower_xf2" in text
     assert ".subckt state_follower_xf1" in text and ".subckt state_follower_xf2" in text

@@ -6,11 +6,20 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from kahshelf import post
+from kahshelf import MeasurementError, post
 
 ROOT = Path(__file__).resolve().parents[1]
 NOISE_DENSITY = 1e-12
 CURVE = 1e-3
+
+
+CONTRIBUTORS = """onoise_total = 3.0e-09
+onoise_total_n.xa.nsg13_lv_nmos = 1.0e-09
+onoise_total_n.xa.nsg13_lv_nmos_flicker = 0.6e-09
+onoise_total_n.xa.nsg13_lv_nmos_idid = 0.8e-09
+onoise_total_n.xb.nsg13_lv_pmos = 2.0e-09
+onoise_total_n.xb.nsg13_lv_pmos_idid = 2.0e-09
+"""
 
 
 def tran_record(directory, time_grid, write_record, low=100e-9, high=50e-9):
@@ -35,6 +44,7 @@ def dr_records(directory, time_grid, write_record, amplitudes):
     f = np.logspace(1, 5, 41)
     write_record(directory / "dr_noise.txt", ["frequency", "onoise_spectrum"],
                  f, np.full(f.size, NOISE_DENSITY))
+    (directory / "dr_contributors.txt").write_text(CONTRIBUTORS)
 
 
 def run(capsys, *argv):
@@ -46,6 +56,9 @@ def run(capsys, *argv):
 def parse(out):
     figures = {}
     for line in out.splitlines():
+        if line.startswith("noise contributor "):
+            assert " = " not in line
+            continue
         name, value = line.split(" = ")
         figures[name] = float(value)
     return figures
@@ -93,6 +106,7 @@ def test_dr(tmp_path, capsys, time_grid, write_record):
     assert figures["a1pct_ua_rms"] == pytest.approx(signal_rms * 1e6, rel=1e-3)
     assert figures["noise_na_rms"] == pytest.approx(noise_rms * 1e9, rel=1e-6)
     assert figures["dr_db"] == pytest.approx(20 * math.log10(signal_rms / noise_rms), abs=0.01)
+    assert "noise contributor n.xb.nsg13_lv_pmos: 2 nA rms, flicker 0 nA rms" in out
 
 
 def test_dr_rejects_mismatched_runs(tmp_path, capsys, time_grid, write_record):
@@ -191,3 +205,25 @@ def test_module_entry(tmp_path, time_grid, write_record):
     assert bad.returncode != 0
     assert bad.stdout == ""
     assert "empty" in bad.stderr
+
+
+def test_noise_parts_ranks_devices(tmp_path):
+    path = tmp_path / "parts.txt"
+    path.write_text(CONTRIBUTORS)
+    parts = post.noise_parts(path)
+    assert [name for name, _, _ in parts] == ["n.xb.nsg13_lv_pmos", "n.xa.nsg13_lv_nmos"]
+    assert parts[1][1] == pytest.approx(1e-9) and parts[1][2] == pytest.approx(0.6e-9)
+    assert parts[0][2] == 0.0
+
+
+@pytest.mark.parametrize("text", ["", "onoise_total_n.xa = garbage\n", "inoise_total = 1e-9\n"])
+def test_noise_parts_rejects_bad_listing(tmp_path, text):
+    path = tmp_path / "parts.txt"
+    path.write_text(text)
+    with pytest.raises(MeasurementError):
+        post.noise_parts(path)
+
+
+def test_noise_parts_missing_file(tmp_path):
+    with pytest.raises(MeasurementError):
+        post.noise_parts(tmp_path / "none.txt")
