@@ -21,6 +21,11 @@ vrst rst_n 0 {vdd}
 xdut vdd 0 iin iout ibias iref dac_code4 dac_code3 dac_code2 dac_code1 dac_code0
 + test_en test_sel1 test_sel0 rst_n tpad shelf_ip
 
+* starting guess for the operating point at tt, since at codes 0 and 1 the
+* state nodes carry only one or two nA and Newton stalls from zero
+.nodeset v(xdut.xfilt.tun1c)=0.54 v(xdut.xfilt.tun2c)=0.54 v(xdut.v1)=0.236 v(xdut.v2)=0.236
++ v(xdut.xfilt.xcore.vu)=0.236 v(xdut.xfilt.comp)=0.63 v(xdut.xfilt.tun1e)=0.6 v(xdut.xfilt.tun2e)=0.6
+
 .control
 op
 let supply_ua = -i(vdd)*1e6

@@ -1,0 +1,105 @@
+# kahshelf
+
+kahshelf is a class-A log-domain current-mode shelving filter for a hearing-aid
+chip on IHP SG13G2. It lifts the band below about 1 kHz by 5 dB against the band
+above 3 kHz, from 22 uW, and routes the input, either state or the output to one
+test pad for the production tester. The core is a two-state log-domain filter
+with subthreshold sg13_lv devices in source-coupled mode and cap_cmim
+integrating capacitors. Its corner frequencies are set by a 5-bit tuning DAC from
+a PTAT reference.
+
+```
+            ibias        iref      dac_code[4:0] test_en test_sel[1:0] rst_n
+              |            |              |            |
+          bias_gen     tuning_dac <-- test_decoder ----+
+              |            | I_tun1, I_tun2 (x2)       |  channel enables
+ iin --> conveyor --> logcore ------------> output_mirror --> iout
+  |        I_DC-i_in   | V1  | V2                 | test leg
+  |                    |     |                    |
+  +---------------- test_mux (four T-switches) ---+
+                           |
+                        test_pad (rsil, ESD diodes, bond pad) --> tpad
+```
+
+The filter gives `iout = I_DC - H(s) i_in` with
+`H(s) = (w2/2)(s + 2 w1)/((s + w1)(s + w2))`, so its DC gain is 1, its shelf has
+a pole at w1 and a zero at 2 w1, and w2 is the upper band edge. At mid code
+(16) f1 is 1 kHz and f2 is 25 kHz.
+
+## Results
+
+Every figure is from the schematic (no block is drawn yet), run by
+`signoff run signoff/shelf.toml` on the three corners of the specification
+(tt 1.2 V 27 C; slow ss 1.08 V 0 C; fast ff 1.32 V 70 C), unless the row names a
+`signoff sim` run. Mismatch rows are 20 fixed-seed samples at tt.
+
+| Row | Limit | tt | Worst | Where | Status |
+|---|---|---|---|---|---|
+| Whole-circuit transient shelf, 500 Hz over 6 kHz | 4 to 6 dB | 5.16 | 5.21 | fast | met |
+| Shelf depth (ac) | 4 to 6 dB | 5.15 | 5.21 | fast | met |
+| Shelf depth over mismatch | 4 to 6 dB | | 5.03 to 5.28 | samples | met |
+| Upper transition frequency, corners over typical | 0.75 to 1.25 | 1833 Hz | 0.92, 1.15 | slow, fast | met |
+| Upper transition frequency, mismatch over typical | 0.75 to 1.25 | | 0.97, 1.07 | samples | met |
+| THD at 1 kHz, 1 uA peak | at most -40 dB | -51.7 | -46.1 | fast | met on the schematic core |
+| THD stretch at typical | at most -50 dB | -51.7 | | tt | met |
+| Dynamic range (`signoff sim ... dr`) | at least 60 dB | 57.4 | 54.9 | fast | not met, pending |
+| Test path shelf, pad against normal output | at most 0.5 dB | 0.000 | 0.000 | | met |
+| 6 kHz gain, mux off against no mux | at most 0.3 dB | 0.000 | 0.002 | slow | met |
+| Power, bias inputs included | at most 25 uW | 22.0 | | tt | met |
+| Worst phase margin over ten loops | at least 60 deg | 67.6 | 66.3 | fast | met |
+| Model against transistors, 6 kHz gain | at most 0.5 dB | | | | model not built, pending |
+| Decoder testbench failures, reset unknowns | 0 | 0, 0 | | | met |
+| Decoder slack and routing | no negative slack, no violation | | | | flow not built, pending |
+
+`signoff/pending` lists every row, cell and planted fault that is not met or not
+built yet, with its reason, and `make check` prints it.
+
+## Running it
+
+The project needs the `signoff` sign-off command, which is installed on the
+design machines, together with ngspice, Yosys, Icarus Verilog and the IHP SG13G2
+kit under `PDK_ROOT`. Only a `signoff run` whose last line reads `SIGNOFF PASS`
+is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending
+list.
+
+```
+python3 -m pip install -r requirements.txt
+make
+```
+
+`make` synthesises the test decoder to the kit's standard cells, writes its SPICE
+netlist and runs the whole circuit at typical, then prints the results table.
+`make check` is the test command: it builds, runs the unit tests, runs
+`signoff run` on every configuration in `signoff/` and prints the pending list.
+`.ci/run` installs what is missing and calls `make check`.
+
+Other targets: `make codes` (shelf and supply current at codes 0, 1, 16 and 31),
+`make crossings` (the shortest bench at the range crossings, and the loop
+margins there), and `make blocks` (block benches of the DAC and the mux at the
+three corners).
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `circuits/` | one SPICE subcircuit a block, and the hierarchy files `shelf_filter.sp` and `shelf_ip.sp` |
+| `rtl/` | the test decoder in SystemVerilog |
+| `verif/` | the decoder's self-checking testbench and reset test |
+| `benches/` | ngspice decks of every row, and `blocks/` for block benches |
+| `kahshelf/` | measurements that ngspice can't make: tones, THD, the 1 % THD search, noise integration, loop gain |
+| `scripts/` | decoder synthesis, its SPICE writer, the logic bench |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `doc/` | design notes and the design review |
+| `tests/` | unit tests, with `cases/` for inputs written here |
+
+The measurement code follows the definitions of the specification: shelf depth is
+the gain at 500 Hz minus that at 6 kHz, and the dynamic range is the rms input at
+which the 1 kHz THD reaches 1 % over the rms output noise from `.noise` between
+100 Hz and 10 kHz. The upper transition frequency is taken where the gain has
+fallen 4 dB below its 100 Hz value, near the shelf zero, so that it moves with
+both corner frequencies (see the design review). The design notes explain the
+core and list every design failure met so far.
+
+Reference: Wang X., Yang H., Li F., Yin T., Liu F., "A 1.4-V 48-uW current-mode
+front-end circuit for analog hearing aids with frequency compensation", Journal
+of Semiconductors 33(10), 2012, section 4.
