@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := signoff/shelf.toml
 NETLIST := build/netlist
 
-.PHONY: all build sim test check signoff pending codes crossings blocks clean
+.PHONY: all build sim test check signoff pending codes crossings blocks plots clean
 
 all: build sim
 
@@ -51,3 +51,8 @@ blocks:
 
 clean:
 	rm -rf build
+
+# datasheet curve, doc/response.png, from the ac bench at the three corners
+plots: build
+	$(SIGNOFF) sim signoff/shelf.toml ac --corner tt,slow,fast --samples 0
+	$(PYTHON) scripts/plot_response.py build/signoff/shelf.sim.ac/spec/ac doc/response.png

@@ -38,6 +38,9 @@ print hr_ecell1_ref_mv hr_ecell1_cas_mv hr_ecell2_ref_mv hr_ecell2_cas_mv
 print hr_compressor_mv hr_expander_cas_mv hr_follower_tail_mv hr_gate_bias_mv
 ac dec 40 1 100k
 let g = db(i(vload))
+set wr_singlescale
+set wr_vecnames
+wrdata ac_gain.txt g
 meas ac gain_dc_db find g at=1
 meas ac gain100_db find g at=100
 meas ac gain500_db find g at=500

@@ -42,11 +42,11 @@ Every figure is from the schematic (no block is drawn yet), run by
 | Upper transition frequency, mismatch over typical | 0.75 to 1.25 | | 0.97, 1.07 | samples | met |
 | THD at 1 kHz, 1 uA peak | at most -40 dB | -51.7 | -46.1 | fast | met on the schematic core |
 | THD stretch at typical | at most -50 dB | -51.7 | | tt | met |
-| Dynamic range (`signoff sim ... dr`) | at least 60 dB | 57.4 | 54.9 | fast | not met, pending |
+| Dynamic range | at least 60 dB | 57.4 | 54.9 | fast | not met, pending |
 | Test path shelf, pad against normal output | at most 0.5 dB | 0.000 | 0.000 | | met |
 | 6 kHz gain, mux off against no mux | at most 0.3 dB | 0.000 | 0.002 | slow | met |
 | Power, bias inputs included | at most 25 uW | 22.0 | | tt | met |
-| Worst phase margin over ten loops | at least 60 deg | 67.6 | 66.3 | fast | met |
+| Worst phase margin over ten loops | at least 60 deg | 67.0 | 66.3 | fast | met |
 | Model against transistors, 6 kHz gain | at most 0.5 dB | | | | model not built, pending |
 | Decoder testbench failures, reset unknowns | 0 | 0, 0 | | | met |
 | Decoder slack and routing | no negative slack, no violation | | | | flow not built, pending |
@@ -98,7 +98,8 @@ which the 1 kHz THD reaches 1 % over the rms output noise from `.noise` between
 100 Hz and 10 kHz. The upper transition frequency is taken where the gain has
 fallen 4 dB below its 100 Hz value, near the shelf zero, so that it moves with
 both corner frequencies (see the design review). The design notes explain the
-core and list every design failure met so far.
+core and list every design failure met so far, and the datasheet gives the
+ports, the tuning and the test port.
 
 Reference: Wang X., Yang H., Li F., Yin T., Liu F., "A 1.4-V 48-uW current-mode
 front-end circuit for analog hearing aids with frequency compensation", Journal
