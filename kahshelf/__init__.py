@@ -1,5 +1,20 @@
 """Measurements on the ngspice records of the shelving filter benches."""
 
+import numpy as np
+
 
 class MeasurementError(ValueError):
     """A record or result that no figure can be taken from."""
+
+
+def checked_pair(first, second, names, non_finite=None):
+    """Both sequences as float arrays, checked to be 1-D, of one length, at least 2 long and finite."""
+    first = np.asarray(first, dtype=float)
+    second = np.asarray(second, dtype=float)
+    if first.ndim != 1 or first.shape != second.shape:
+        raise MeasurementError(f"{names[0]} and {names[1]} must be 1-D arrays of one length")
+    if first.size < 2:
+        raise MeasurementError(f"{first.size} points of {names[1]}, at least 2 needed")
+    if not (np.all(np.isfinite(first)) and np.all(np.isfinite(second))):
+        raise MeasurementError(non_finite or f"non-finite value in {names[0]} or {names[1]}")
+    return first, second

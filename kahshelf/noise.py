@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-from kahshelf import MeasurementError
+from kahshelf import MeasurementError, checked_pair
 
 BAND_TOLERANCE = 1e-6
 
@@ -31,14 +31,7 @@ def integrate(f, density, f_low=100.0, f_high=1e4):
     The density squared is interpolated log-log between the points, which is
     exact for any power law such as flat or 1/f noise.
     """
-    f = np.asarray(f, dtype=float)
-    density = np.asarray(density, dtype=float)
-    if f.ndim != 1 or f.shape != density.shape:
-        raise MeasurementError("frequency and density must be 1-D arrays of one length")
-    if f.size < 2:
-        raise MeasurementError(f"{f.size} noise points, at least 2 needed")
-    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(density))):
-        raise MeasurementError("non-finite value in the noise spectrum")
+    f, density = checked_pair(f, density, ("frequency", "density"))
     if f[0] <= 0 or np.any(np.diff(f) <= 0):
         raise MeasurementError("noise frequencies must be positive and strictly increasing")
     if np.any(density < 0):

@@ -5,7 +5,7 @@ import math
 import numpy as np
 from scipy.interpolate import CubicSpline
 
-from kahshelf import MeasurementError
+from kahshelf import MeasurementError, checked_pair
 
 GRID_POINTS_PER_PERIOD = 50
 RECORD_POINTS_PER_PERIOD = 10
@@ -13,14 +13,7 @@ PERIOD_TOLERANCE = 1e-6
 
 
 def _record(t, y):
-    t = np.asarray(t, dtype=float)
-    y = np.asarray(y, dtype=float)
-    if t.ndim != 1 or t.shape != y.shape:
-        raise MeasurementError("time and signal must be 1-D arrays of one length")
-    if t.size < 2:
-        raise MeasurementError(f"{t.size} points in the record, at least 2 needed")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(y))):
-        raise MeasurementError("non-finite value in the record")
+    t, y = checked_pair(t, y, ("time", "signal"))
     if np.any(np.diff(t) <= 0):
         raise MeasurementError("time is not strictly increasing")
     return t, y
@@ -101,14 +94,8 @@ def crossing(amplitudes, thd_db, target_db=-40.0):
     THD in dB is interpolated linearly against log amplitude between the two
     neighbouring amplitudes that bracket the target.
     """
-    amplitudes = np.asarray(amplitudes, dtype=float)
-    thd_db = np.asarray(thd_db, dtype=float)
-    if amplitudes.ndim != 1 or amplitudes.shape != thd_db.shape:
-        raise MeasurementError("amplitudes and THD must be 1-D arrays of one length")
-    if amplitudes.size < 2:
-        raise MeasurementError(f"{amplitudes.size} THD points, at least 2 needed")
-    if not (np.all(np.isfinite(amplitudes)) and np.all(np.isfinite(thd_db))):
-        raise MeasurementError("THD is not defined at every amplitude")
+    amplitudes, thd_db = checked_pair(amplitudes, thd_db, ("amplitudes", "THD"),
+                                      "THD is not defined at every amplitude")
     if not math.isfinite(target_db):
         raise MeasurementError(f"target must be finite, not {target_db}")
     if np.any(amplitudes <= 0):
