@@ -27,34 +27,36 @@ XME2O d2o g2 vu vss sg13_lv_nmos w=60u l=2u ng=6 $ matched to the reference
 XME2OC v2c g2d d2o vss sg13_lv_nmos w=30u l=10u ng=3 $ holds d2o at d2r
 
 * state capacitors, 5 pF units
-XC1_1 v1c vss cap_cmim w=57.7u l=57.7u $ C1 is 20 units
-XC1_2 v1c vss cap_cmim w=57.7u l=57.7u
-XC1_3 v1c vss cap_cmim w=57.7u l=57.7u
-XC1_4 v1c vss cap_cmim w=57.7u l=57.7u
-XC1_5 v1c vss cap_cmim w=57.7u l=57.7u
-XC1_6 v1c vss cap_cmim w=57.7u l=57.7u
-XC1_7 v1c vss cap_cmim w=57.7u l=57.7u
-XC1_8 v1c vss cap_cmim w=57.7u l=57.7u
-XC1_9 v1c vss cap_cmim w=57.7u l=57.7u
-XC1_10 v1c vss cap_cmim w=57.7u l=57.7u
-XC1_11 v1c vss cap_cmim w=57.7u l=57.7u
-XC1_12 v1c vss cap_cmim w=57.7u l=57.7u
-XC1_13 v1c vss cap_cmim w=57.7u l=57.7u
-XC1_14 v1c vss cap_cmim w=57.7u l=57.7u
-XC1_15 v1c vss cap_cmim w=57.7u l=57.7u
-XC1_16 v1c vss cap_cmim w=57.7u l=57.7u
-XC1_17 v1c vss cap_cmim w=57.7u l=57.7u
-XC1_18 v1c vss cap_cmim w=57.7u l=57.7u
-XC1_19 v1c vss cap_cmim w=57.7u l=57.7u
-XC1_20 v1c vss cap_cmim w=57.7u l=57.7u
-XC2_1 v2c vss cap_cmim w=57.7u l=57.7u $ C2 is 8 units
-XC2_2 v2c vss cap_cmim w=57.7u l=57.7u
-XC2_3 v2c vss cap_cmim w=57.7u l=57.7u
-XC2_4 v2c vss cap_cmim w=57.7u l=57.7u
-XC2_5 v2c vss cap_cmim w=57.7u l=57.7u
-XC2_6 v2c vss cap_cmim w=57.7u l=57.7u
-XC2_7 v2c vss cap_cmim w=57.7u l=57.7u
-XC2_8 v2c vss cap_cmim w=57.7u l=57.7u
+* The capacitors return to vg, not ground. Noise on vg then moves the states with
+* the compressor, so the expanders see little of it.
+XC1_1 v1c vg cap_cmim w=57.7u l=57.7u $ C1 is 20 units
+XC1_2 v1c vg cap_cmim w=57.7u l=57.7u
+XC1_3 v1c vg cap_cmim w=57.7u l=57.7u
+XC1_4 v1c vg cap_cmim w=57.7u l=57.7u
+XC1_5 v1c vg cap_cmim w=57.7u l=57.7u
+XC1_6 v1c vg cap_cmim w=57.7u l=57.7u
+XC1_7 v1c vg cap_cmim w=57.7u l=57.7u
+XC1_8 v1c vg cap_cmim w=57.7u l=57.7u
+XC1_9 v1c vg cap_cmim w=57.7u l=57.7u
+XC1_10 v1c vg cap_cmim w=57.7u l=57.7u
+XC1_11 v1c vg cap_cmim w=57.7u l=57.7u
+XC1_12 v1c vg cap_cmim w=57.7u l=57.7u
+XC1_13 v1c vg cap_cmim w=57.7u l=57.7u
+XC1_14 v1c vg cap_cmim w=57.7u l=57.7u
+XC1_15 v1c vg cap_cmim w=57.7u l=57.7u
+XC1_16 v1c vg cap_cmim w=57.7u l=57.7u
+XC1_17 v1c vg cap_cmim w=57.7u l=57.7u
+XC1_18 v1c vg cap_cmim w=57.7u l=57.7u
+XC1_19 v1c vg cap_cmim w=57.7u l=57.7u
+XC1_20 v1c vg cap_cmim w=57.7u l=57.7u
+XC2_1 v2c vg cap_cmim w=57.7u l=57.7u $ C2 is 8 units
+XC2_2 v2c vg cap_cmim w=57.7u l=57.7u
+XC2_3 v2c vg cap_cmim w=57.7u l=57.7u
+XC2_4 v2c vg cap_cmim w=57.7u l=57.7u
+XC2_5 v2c vg cap_cmim w=57.7u l=57.7u
+XC2_6 v2c vg cap_cmim w=57.7u l=57.7u
+XC2_7 v2c vg cap_cmim w=57.7u l=57.7u
+XC2_8 v2c vg cap_cmim w=57.7u l=57.7u
 
 * state followers
 XF1 vdd vss v1c v1 vbn vbp state_follower
