@@ -3,12 +3,20 @@
 .subckt logcore vdd vss in ey vg vbc vbn vbp v1c g1d v2c g2d v1 v2
 
 * compressor, two expander units in parallel, held by a flipped follower
+* A dense shunt swung its gate by 0.7 V over the signal and ran the conveyor
+* output into triode at ff. The shunt now works in weak inversion, and a follower
+* sets the cascode drain above it.
 XMC1 dc vg vu vss sg13_lv_nmos w=110u l=2u ng=11 $ expander unit, weak inversion at 1.5 uA
 XMC2 dc vg vu vss sg13_lv_nmos w=110u l=2u ng=11 $ second unit, so 3 uA at the expander's density
 XMCC1 in vbc dc vss sg13_lv_nmos w=20u l=1u ng=2 $ cascode, holds the drain where the expanders' sit
 XMCC2 in vbc dc vss sg13_lv_nmos w=20u l=1u ng=2
-XMF vu in vss vss sg13_lv_nmos w=1u l=8u $ shunt for u plus the E-cell current, high V_GS for cascode headroom
-XCC1 in vss cap_cmim w=57.7u l=57.7u $ 5 pF pole splitting for the compressor loop
+XMF vu mfg vss vss sg13_lv_nmos w=40u l=2u ng=4 $ shunt for u plus the E-cell current, weak inversion for a small gate swing
+XMFS vdd in mfg vss sg13_lv_nmos w=0.3u l=10u $ dense follower lifts the cascode drain clear of the log drains
+XMFB mfg vbn vss vss sg13_lv_nmos w=3u l=10u $ 300 nA follower bias
+XCC1 in vss cap_cmim w=57.7u l=57.7u $ 20 pF dominant pole of the compressor loop, below the follower pole
+XCC2 in vss cap_cmim w=57.7u l=57.7u
+XCC3 in vss cap_cmim w=57.7u l=57.7u
+XCC4 in vss cap_cmim w=57.7u l=57.7u
 
 * integrator 1, E-cell I_tun1*x2/x1
 XME1R d1r g1 v1 vss sg13_lv_nmos w=18u l=6u ng=2 $ W/L 3 at 16 nA, weak inversion, 108 um2 for flicker

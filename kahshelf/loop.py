@@ -69,7 +69,7 @@ LOOPS = [
     ("conveyor_rest", "conveyor", "xmcg", "vreg", "rest"),
     ("conveyor_trough", "conveyor", "xmcg", "vreg", "trough"),
     ("conveyor_tester", "conveyor", "xmcg", "vreg", "mode00"),
-    ("compressor", "logcore", "xmf", "in", "rest"),
+    ("compressor", "logcore", "xmf", "mfg", "rest"),
     ("ecell1", "logcore", "xme1r", "g1", "rest"),
     ("ecell2", "logcore", "xme2r", "g2", "rest"),
     ("follower1", "state_follower#xf1", "xms", "ob", "rest"),
@@ -78,7 +78,7 @@ LOOPS = [
     ("follower2_tester", "state_follower#xf2", "xms", "ob", "mode10"),
 ]
 
-PORT_NETS = {("logcore", "in"): "xdut.xfilt.comp"}
+PORT_NETS = {("logcore", "in"): "xdut.xfilt.comp"}  # for a cut on the compressor input
 
 # Where each cell sits in shelf_ip, for probing its nodes.
 PATHS = {"conveyor": "xdut.xfilt.xconv", "logcore": "xdut.xfilt.xcore",

@@ -88,7 +88,7 @@ XMA vreg iin vss vss sg13_lv_nmos w=2u l=4u
 XMCG dcg vreg iin vss sg13_lv_nmos w=40u l=1u ng=4
 .ends conveyor
 .subckt logcore vdd vss in ey vg vbc vbn vbp itun1 itun2 v1 v2
-XMF vu in vss vss sg13_lv_nmos w=1u l=8u
+XMF vu mfg vss vss sg13_lv_nmos w=40u l=2u ng=4
 XME1R d1r g1 v1 vss sg13_lv_nmos w=18u l=6u ng=2
 XME2R d2r g2 v2 vss sg13_lv_nmos w=60u l=2u ng=6
 XF1 vdd vss v1c v1 vbn vbp state_follower
@@ -104,7 +104,7 @@ def test_probes_cut_each_loop():
     text = probed_netlist(NETLIST)
     assert "XMCG dcg vreg_conveyor iin vss" in text
     assert "vtian_conveyor vreg_conveyor vreg dc 0 ac 0" in text
-    assert "XMF vu in_compressor vss vss" in text
+    assert "XMF vu mfg_compressor vss vss" in text
     assert "XME1R d1r g1_ecell1 v1 vss" in text and "XME2R d2r g2_ecell2 v2 vss" in text
     assert "XF1 vdd vss v1c v1 vbn vbp state_follower_xf1" in text
     assert "XF2 vdd vss v2c v2 vbn vbp state_follower_xf2" in text
@@ -121,4 +121,4 @@ def test_missing_instance_fails():
 
 def test_wrong_gate_fails():
     with pytest.raises(MeasurementError):
-        probed_netlist(NETLIST.replace("XMF vu in vss", "XMF vu inx vss"))
+        probed_netlist(NETLIST.replace("XMF vu mfg vss", "XMF vu inx vss"))
