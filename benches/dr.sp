@@ -29,7 +29,7 @@ set wr_singlescale
 set wr_vecnames
 
 * THD ladder; k is made before any analysis, so it lives in the const plot
-set amps = ( 1.0u 1.5u 2.0u 2.4u 2.7u 2.9u 3.1u 3.4u 3.8u )
+set amps = ( 1.0u 1.5u 2.0u 2.4u 2.7u 2.9u 3.1u 3.3u )
 echo "" > dr_amps.txt
 let k = 0
 foreach amp $amps

@@ -33,10 +33,11 @@ Failures met in the first design
      - The lv NMOS loses about 10 % of current per 100 mV of V_DS at L = 2 um,
        and the compressor drain sat 0.4 V below the expanders'.
      - Compressor and expanders are cascoded at one density, so both see the same
-       V_DS. DC gain is now -0.10 dB at tt (ac bench).
+       V_DS. DC gain is now +0.08 dB at tt (ac bench).
    * - Compressor in triode, V_DS of 2 mV.
      - The flipped follower's shunt had a V_GS below the state level.
-     - Dense shunt (1/8 um), so the compressor input sits 0.4 V up.
+     - Dense shunt, so the compressor input sat 0.4 V up (later replaced, see
+       the THD entry below).
    * - Corner frequencies 0.57 and 0.67 of design.
      - E-cells at W/L 0.1 ran at an inversion coefficient near 1, where the
        source law is no longer exponential in U_T.
@@ -71,6 +72,15 @@ Failures met in the first design
      - The follower pole sat near the loop crossing.
      - Follower bias 150 and 400 nA. Worst loop margin is now 66 degrees over
        the three corners.
+   * - THD at ff of -36 dB at 2 uA peak.
+     - The compressor's dense shunt swung its gate, the compressor input, by
+       0.7 V over the signal, up to 0.15 V below vdd, where the conveyor's output
+       PMOS left saturation. At ss the same node fell onto the cascode's source
+       at the signal trough.
+     - The shunt works in weak inversion, so its gate moves by about 60 mV, and a
+       dense follower sets the compressor input above it. THD at 1 uA peak is now
+       -72 dB at tt and -60 dB at fast. The loop has 20 pF on the compressor
+       input for its margin.
    * - ``bias_gen`` left the conveyor's sink gates floating.
      - A port was named that no device used.
      - The conveyor takes the ibias node itself.
@@ -82,7 +92,18 @@ The shortest bench (``signoff sim signoff/shelf.toml ac --corner slow --samples 
 prints the drain headroom of the core. At ss, 1.08 V and 0 C the core's gate bias
 sits 566 mV below vdd, so the plan's 100 mV limit holds with room. The tightest
 nodes there are the follower tail current source (75 mV) and the expander
-cascodes (86 mV), both above 3.5 U_T at 0 C.
+cascodes (86 mV), both above 3.5 U_T at 0 C. The compressor's log devices have
+257 mV.
+
+Range crossings
+---------------
+
+``make crossings`` runs the ac bench at the slow and fast corners, at the fast
+corner with a 1.08 V supply, and the loop bench at slow and fast. At ff, 1.08 V
+and 70 C the shelf is 5.19 dB and every headroom figure stays above 105 mV. At
+ss and 70 C (a trial run with ``--at temp=70``) the shelf is 5.03 dB. Passive
+corners against the opposite transistor corner were not run, because a corner's
+resistor and capacitor settings can't be changed from ``signoff sim``.
 
 Codes 0, 1, 16 and 31
 ---------------------
@@ -99,25 +120,25 @@ from a guess of the state levels, since from zero Newton stalls at codes 0 and 1
      - Gain at 6 kHz (dB)
      - Shelf (dB)
    * - 0
-     - 17.26
-     - -6.47
-     - -19.04
-     - 12.57
+     - 17.47
+     - -6.31
+     - -18.92
+     - 12.61
    * - 1
-     - 17.26
-     - -5.69
-     - -13.67
-     - 7.97
+     - 17.47
+     - -5.53
+     - -13.56
+     - 8.04
    * - 16
-     - 17.25
-     - -0.94
-     - -6.09
-     - 5.15
+     - 17.46
+     - -0.79
+     - -5.91
+     - 5.12
    * - 31
-     - 17.24
-     - -0.38
-     - -5.34
-     - 4.95
+     - 17.46
+     - -0.21
+     - -5.12
+     - 4.90
 
 The supply current does not move with the code, so there is no runaway at code 0.
 At codes 0 and 1 the upper band edge falls to 1.5 and 3 kHz, so the 6 kHz gain
@@ -126,15 +147,42 @@ drops and the shelf reads deep, as the transfer function says.
 Dynamic range
 -------------
 
-The dynamic range row is not met. ``signoff sim signoff/shelf.toml dr`` gave
-57.4 dB at tt, 55.3 dB at slow and 54.9 dB at fast (first attempt). Output noise
-is 2.8 nA rms at tt against the plan's 1.16 nA. The bench's log ranks the bias
-generator first: the ibias diode and its copy, the PMOS bias reference, and the
-current sources of the gate bias and the follower shift. Their noise reaches the
-output through the conveyor's class-A sink and through every bias of the core,
-so the next attempt must lower the bias generator's noise at its source. At the
-fast corner the THD also reaches 1 % at 1.15 uA rms, well before the 2.1 uA rms
-of the other corners.
+The dynamic range row took three design steps, each run with
+``signoff sim signoff/shelf.toml dr --corner tt,slow,fast``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - tt (dB)
+     - slow (dB)
+     - fast (dB)
+     - What limited it
+   * - first cut
+     - 57.4
+     - 55.3
+     - 54.9
+     - output noise of 2.8 nA rms at tt, and THD at fast
+   * - state capacitors returned to vg
+     - 63.1
+     - 59.1
+     - 58.4
+     - THD at slow and fast
+   * - compressor shunt in weak inversion
+     - 63.9
+     - 63.1
+     - 62.7
+     - THD stays under 1 % up to 2.7 uA peak at fast and 2.9 to 3.1 uA peak
+       elsewhere, near the class-A limit of 3 uA
+
+The noise run of the first cut ranked the bias generator first. With the core
+gate bias ``vg`` held by a noiseless source (a trial run outside the benches),
+the output noise at tt fell from 2.8 to 1.5 nA rms, so the noise of ``vg`` was
+the main term. It reaches the expanders directly but the states only through
+the E-cells. With the state capacitors returned to ``vg`` rather than ground,
+the states follow ``vg`` at audio frequencies as the compressor does, and the
+output noise at tt is 1.4 nA rms with the response unchanged within 0.05 dB at
+6 kHz.
 
 Deviations from the plan
 ------------------------

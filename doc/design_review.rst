@@ -45,7 +45,7 @@ command and corner, and every figure quoted is from the schematic.
      - medium
      - Input channel has 20 kohm in series. The loop bench breaks the conveyor
        loop at rest, at the trough (2.1 uA input) and in mode 00 with 100 pF.
-     - loop bench: 78 to 86 degrees at tt.
+     - loop bench: 76 to 87 degrees over the three corners.
    * - L3
      - The model took C1 and C2 from W and L and missed the cap corner.
      - low
@@ -67,7 +67,7 @@ command and corner, and every figure quoted is from the schematic.
      - high
      - The compressor is two expander units, and both are cascoded at the same
        density, so they also see the same V_DS.
-     - ac bench prints the DC gain: -0.10 dB at tt.
+     - ac bench prints the DC gain: +0.08 dB at tt.
    * - B3
      - One MIM device may not exceed 5,625 um2.
      - medium
@@ -79,15 +79,15 @@ command and corner, and every figure quoted is from the schematic.
      - high
      - f_upper_hz is now where the gain has fallen 4 dB below its 100 Hz value,
        near the shelf zero, which scales with w1 and w2.
-     - ac bench. Its spread over the three corners was 0.92 to 1.15 of typical,
-       over 20 mismatch samples 0.97 to 1.07.
+     - ac bench. Its spread over the three corners was 0.91 to 1.15 of typical,
+       over 20 mismatch samples 0.95 to 1.08.
    * - S2
      - In modes 01 and 10 the followers drive the tester's 100 pF, and no bench
        checked their loops with it.
      - medium
      - The V1 and V2 channels have 100 kohm in series. The loop bench breaks
        each follower with the tester's 100 pF on the pad in its mode.
-     - loop bench: 69 to 72 degrees at tt.
+     - loop bench: 69 degrees or more over the three corners.
    * - S3
      - The THD row could pass on the schematic core, though it binds the
        extracted core.

@@ -35,18 +35,18 @@ Every figure is from the schematic (no block is drawn yet), run by
 
 | Row | Limit | tt | Worst | Where | Status |
 |---|---|---|---|---|---|
-| Whole-circuit transient shelf, 500 Hz over 6 kHz | 4 to 6 dB | 5.16 | 5.21 | fast | met |
-| Shelf depth (ac) | 4 to 6 dB | 5.15 | 5.21 | fast | met |
-| Shelf depth over mismatch | 4 to 6 dB | | 5.03 to 5.28 | samples | met |
-| Upper transition frequency, corners over typical | 0.75 to 1.25 | 1833 Hz | 0.92, 1.15 | slow, fast | met |
-| Upper transition frequency, mismatch over typical | 0.75 to 1.25 | | 0.97, 1.07 | samples | met |
-| THD at 1 kHz, 1 uA peak | at most -40 dB | -51.7 | -46.1 | fast | met on the schematic core |
-| THD stretch at typical | at most -50 dB | -51.7 | | tt | met |
-| Dynamic range | at least 60 dB | 57.4 | 54.9 | fast | not met, pending |
+| Whole-circuit transient shelf, 500 Hz over 6 kHz | 4 to 6 dB | 5.13 | 5.01, 5.20 | slow, fast | met |
+| Shelf depth (ac) | 4 to 6 dB | 5.12 | 5.01, 5.20 | slow, fast | met |
+| Shelf depth over mismatch | 4 to 6 dB | | 5.02 to 5.28 | samples | met |
+| Upper transition frequency, corners over typical | 0.75 to 1.25 | 1803 Hz | 0.91, 1.15 | slow, fast | met |
+| Upper transition frequency, mismatch over typical | 0.75 to 1.25 | | 0.95, 1.08 | samples | met |
+| THD at 1 kHz, 1 uA peak | at most -40 dB | -71.0 | -60.3 | fast | met on the schematic core |
+| THD stretch at typical | at most -50 dB | -71.0 | | tt | met |
+| Dynamic range | at least 60 dB | 63.9 | 62.7 | fast | met |
 | Test path shelf, pad against normal output | at most 0.5 dB | 0.000 | 0.000 | | met |
-| 6 kHz gain, mux off against no mux | at most 0.3 dB | 0.000 | 0.002 | slow | met |
-| Power, bias inputs included | at most 25 uW | 22.0 | | tt | met |
-| Worst phase margin over ten loops | at least 60 deg | 67.0 | 66.3 | fast | met |
+| 6 kHz gain, mux off against no mux | at most 0.3 dB | 0.001 | 0.001 | fast | met |
+| Power, bias inputs included | at most 25 uW | 22.3 | | tt | met |
+| Worst phase margin over ten loops | at least 60 deg | 66.1 | 65.5 | fast | met |
 | Model against transistors, 6 kHz gain | at most 0.5 dB | | | | model not built, pending |
 | Decoder testbench failures, reset unknowns | 0 | 0, 0 | | | met |
 | Decoder slack and routing | no negative slack, no violation | | | | flow not built, pending |
