@@ -3,9 +3,8 @@
 .subckt logcore vdd vss in ey vg vbc vbn vbp v1c g1d v2c g2d v1 v2
 
 * compressor, two expander units in parallel, held by a flipped follower
-* A dense shunt swung its gate by 0.7 V over the signal and ran the conveyor
-* output into triode at ff. The shunt now works in weak inversion, and a follower
-* sets the cascode drain above it.
+* The shunt works in weak inversion, so its gate barely moves with the signal, and
+* a dense follower holds the compressor input above the cascode.
 XMC1 dc vg vu vss sg13_lv_nmos w=110u l=2u ng=11 $ expander unit, weak inversion at 1.5 uA
 XMC2 dc vg vu vss sg13_lv_nmos w=110u l=2u ng=11 $ second unit, so 3 uA at the expander's density
 XMCC1 in vbc dc vss sg13_lv_nmos w=20u l=1u ng=2 $ cascode, holds the drain where the expanders' sit
@@ -67,8 +66,8 @@ XC2_7 v2c vg cap_cmim w=57.7u l=57.7u
 XC2_8 v2c vg cap_cmim w=57.7u l=57.7u
 
 * state followers
-XF1 vdd vss v1c v1 vbn vbp state_follower
-XF2 vdd vss v2c v2 vbn vbp state_follower
+XF1 vdd vss v1c v1 vbp state_follower
+XF2 vdd vss v2c v2 vbp state_follower
 
 * expanders
 XMX1 dx1 vg v1 vss sg13_lv_nmos w=110u l=2u ng=11 $ one unit, x1
@@ -87,7 +86,7 @@ XCW5 vg vss cparasitic c=40f
 * The follower's output sits one PMOS V_SG below its input. Every reader of a state
 * uses that output, so the shift drops out of the filter, and it gives the E-cell
 * cascodes their drain headroom.
-.subckt state_follower vdd vss inp out vbn vbp
+.subckt state_follower vdd vss inp out vbp
 XPT tail vbp vdd vdd sg13_lv_pmos w=1.6u l=8u $ 0.4 bias unit, 100 nA tail
 XPA na fb tail tail sg13_lv_pmos w=20u l=4u ng=2 $ weak inversion, own well, long for gain
 XPB ob inp tail tail sg13_lv_pmos w=20u l=4u ng=2

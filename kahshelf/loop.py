@@ -61,7 +61,7 @@ def phase_margin(f, gain):
 
 
 # Loops: (name, cell, instance, gate node, condition). The gate of that instance is cut.
-# A gate node that is also a port of its cell is probed under its name in the parent.
+# Every cut gate is an inner node of its cell, so it is probed under the cell's path.
 # An E-cell loop is cut at the reference gate, which keeps its integrator's loop
 # closed, since an open integrator would put a right-half-plane pole in the loop gain.
 # The closed integrator holds the E-cell loop at low frequency.
@@ -77,8 +77,6 @@ LOOPS = [
     ("follower1_tester", "state_follower#xf1", "xms", "ob", "mode01"),
     ("follower2_tester", "state_follower#xf2", "xms", "ob", "mode10"),
 ]
-
-PORT_NETS = {("logcore", "in"): "xdut.xfilt.comp"}  # for a cut on the compressor input
 
 # Where each cell sits in shelf_ip, for probing its nodes.
 PATHS = {"conveyor": "xdut.xfilt.xconv", "logcore": "xdut.xfilt.xcore",
@@ -173,7 +171,7 @@ def deck(vdd, root):
         path = PATHS[cell]
         source = f"v.{path}.vtian_{tag}"
         current = f"i.{path}.itian_{tag}"
-        x, y = f"{path}.{gate}_{tag}", PORT_NETS.get((cell, gate), f"{path}.{gate}")
+        x, y = f"{path}.{gate}_{tag}", f"{path}.{gate}"
         dc, (enable, high, low) = CONDITIONS[condition]
         lines += [f"alter @iin_src[dc] = {dc}", f"alter @ven[dc] = {enable * vdd}",
                   f"alter @vs1[dc] = {high * vdd}", f"alter @vs0[dc] = {low * vdd}",

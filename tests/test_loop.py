@@ -91,10 +91,10 @@ XMCG dcg vreg iin vss sg13_lv_nmos w=40u l=1u ng=4
 XMF vu mfg vss vss sg13_lv_nmos w=40u l=2u ng=4
 XME1R d1r g1 v1 vss sg13_lv_nmos w=18u l=6u ng=2
 XME2R d2r g2 v2 vss sg13_lv_nmos w=60u l=2u ng=6
-XF1 vdd vss v1c v1 vbn vbp state_follower
-XF2 vdd vss v2c v2 vbn vbp state_follower
+XF1 vdd vss v1c v1 vbp state_follower
+XF2 vdd vss v2c v2 vbp state_follower
 .ends logcore
-.subckt state_follower vdd vss inp out vbn vbp
+.subckt state_follower vdd vss inp out vbp
 XMS out ob vss vss sg13_lv_nmos w=10u l=2u
 .ends state_follower
 """
@@ -106,8 +106,8 @@ def test_probes_cut_each_loop():
     assert "vtian_conveyor vreg_conveyor vreg dc 0 ac 0" in text
     assert "XMF vu mfg_compressor vss vss" in text
     assert "XME1R d1r g1_ecell1 v1 vss" in text and "XME2R d2r g2_ecell2 v2 vss" in text
-    assert "XF1 vdd vss v1c v1 vbn vbp state_follower_xf1" in text
-    assert "XF2 vdd vss v2c v2 vbn vbp state_follower_xf2" in text
+    assert "XF1 vdd vss v1c v1 vbp state_follower_xf1" in text
+    assert "XF2 vdd vss v2c v2 vbp state_follower_xf2" in text
     assert ".subckt state_follower_xf1" in text and ".subckt state_follower_xf2" in text
     assert "XMS out ob_follower1 vss vss" in text and "XMS out ob_follower2 vss vss" in text
     # the original follower stays as it was
