@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := signoff/shelf.toml
 NETLIST := build/netlist
 
-.PHONY: all build sim test check signoff pending codes crossings blocks plots clean
+.PHONY: all build sim test check signoff pending codes crossings mismatch blocks plots clean
 
 all: build sim
 
@@ -39,11 +39,20 @@ check: build test signoff pending
 codes: build
 	$(SIGNOFF) sim signoff/shelf.toml codes --corner tt --at code=0,1,16,31
 
-# shortest whole-circuit bench at the range crossings, and the loop margins there
+# shortest benches at the range crossings, each --at one end of one range
+CROSSING_BENCHES := ac thd testpath loop headroom
 crossings: build
-	$(SIGNOFF) sim signoff/shelf.toml ac --corner slow,fast --samples 0
-	$(SIGNOFF) sim signoff/shelf.toml ac --corner fast --samples 0 --at vdd=1.08
-	$(SIGNOFF) sim signoff/shelf.toml loop --corner slow,fast
+	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner slow --at temp=70 --out build/crossings/slow_70c
+	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner slow --at vdd=1.32 --out build/crossings/slow_1v32
+	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner fast --at temp=0 --out build/crossings/fast_0c
+	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner fast --at vdd=1.08 --out build/crossings/fast_1v08
+	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner slow_passive_bcs,fast_passive_wcs --out build/crossings/passives
+
+# ac bench over 100 mismatch samples at typical, and the spread of shelf and f_upper
+MISMATCH_SAMPLES := 100
+mismatch: build
+	$(SIGNOFF) sim signoff/shelf.toml ac --corner tt --samples $(MISMATCH_SAMPLES) --out build/mismatch
+	$(PYTHON) -m kahshelf.mismatch build/mismatch/spec/values.csv
 
 # block benches of the tuning DAC and the test mux at the three corners
 blocks:
