@@ -5,8 +5,8 @@
 * compressor, two expander units in parallel, held by a flipped follower
 * The shunt works in weak inversion, so its gate barely moves with the signal, and
 * a dense follower holds the compressor input above the cascode.
-XMC1 dc vg vu vss sg13_lv_nmos w=110u l=2u ng=11 $ expander unit, weak inversion at 1.5 uA
-XMC2 dc vg vu vss sg13_lv_nmos w=110u l=2u ng=11 $ second unit, so 3 uA at the expander's density
+XMC1 dc vg vu vss sg13_lv_nmos w=110u l=2u ng=22 $ expander unit, weak inversion at 1.5 uA
+XMC2 dc vg vu vss sg13_lv_nmos w=110u l=2u ng=22 $ second unit, so 3 uA at the expander's density
 XMCC1 in vbc dc vss sg13_lv_nmos w=20u l=1u ng=2 $ cascode, holds the drain where the expanders' sit
 XMCC2 in vbc dc vss sg13_lv_nmos w=20u l=1u ng=2
 XMF vu mfg vss vss sg13_lv_nmos w=40u l=2u ng=4 $ shunt for u plus the E-cell current, weak inversion for a small gate swing
@@ -70,17 +70,11 @@ XF1 vdd vss v1c v1 vbp state_follower
 XF2 vdd vss v2c v2 vbp state_follower
 
 * expanders
-XMX1 dx1 vg v1 vss sg13_lv_nmos w=110u l=2u ng=11 $ one unit, x1
-XMX2 dx2 vg v2 vss sg13_lv_nmos w=110u l=2u ng=11 $ one unit, x2
+XMX1 dx1 vg v1 vss sg13_lv_nmos w=110u l=2u ng=22 $ one unit, x1
+XMX2 dx2 vg v2 vss sg13_lv_nmos w=110u l=2u ng=22 $ one unit, x2
 XMXC1 ey vbc dx1 vss sg13_lv_nmos w=20u l=1u ng=2 $ cascode, same density as the compressor's
 XMXC2 ey vbc dx2 vss sg13_lv_nmos w=20u l=1u ng=2
 
-* wire loads
-XCW1 v1c vss cparasitic c=50f
-XCW2 v2c vss cparasitic c=50f
-XCW3 vu vss cparasitic c=30f
-XCW4 ey vss cparasitic c=40f
-XCW5 vg vss cparasitic c=40f
 .ends logcore
 
 * The follower's output sits one PMOS V_SG below its input. Every reader of a state
@@ -95,5 +89,5 @@ XNB ob na vss vss sg13_lv_nmos w=4u l=8u
 XCF ob vss cap_cmim w=10u l=10u $ 150 fF dominant pole
 XMS out ob vss vss sg13_lv_nmos w=10u l=2u $ weak inversion sink, gate kept above the mirror knee
 XPS vss out fb fb sg13_lv_pmos w=20u l=2u ng=2 $ level shift, well tied to source for unity gain
-XPB2 fb vbp vdd vdd sg13_lv_pmos w=4u l=8u $ one bias unit, 250 nA
+XPB2 fb vbp vdd vdd sg13_lv_pmos w=4u l=8u ng=2 $ one bias unit, 250 nA
 .ends state_follower
