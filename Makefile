@@ -4,12 +4,22 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := signoff/shelf.toml
 NETLIST := build/netlist
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all build sim test check signoff pending codes crossings blocks plots clean
+.PHONY: all build gds layout-plot sim test check signoff pending codes crossings blocks plots clean
 
 all: build sim
 
-build: $(NETLIST)/test_decoder.sp
+build: $(NETLIST)/test_decoder.sp gds
+
+# drawn core, build/gds/logcore.gds, remade on every build
+gds:
+	mkdir -p build/gds
+	$(KLAYOUT_PYTHON) layout/logcore.py build/gds/logcore.gds
+
+# picture of the drawn core, doc/logcore.png
+layout-plot: gds
+	$(KLAYOUT_PYTHON) layout/plot_core.py build/gds/logcore.gds doc/logcore.png
 
 $(NETLIST)/test_decoder.v: rtl/test_decoder.sv scripts/synth_decoder.tcl
 	mkdir -p $(NETLIST)

@@ -26,4 +26,4 @@ while not layer.at_end():
     layer.next()
 
 view.zoom_fit()
-view.save_image_with_options(png, 1000, 450, 0, 0, 0, pya.DBox(), True)
+view.save_image(png, 1200, 460)
