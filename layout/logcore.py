@@ -239,7 +239,7 @@ def stack_group(rows, y0):
     return ring_top
 
 
-# log array: half units, A B C A over A C B A, with its cascodes
+# log array: half units, A B C A over A C B A, then its cascodes and the compressor's shunt
 D = "vss"
 half = fingers("MX") // 2
 A = ("MC", half, "dc", "vg", "vu")
@@ -250,8 +250,8 @@ log_group = [
     ("log2", [("MC", 1, D, D, D), A, C, B, A, ("MC", 1, D, D, D)]),
     ("casc", [("MCC", 1, D, D, D), ("MCC", fingers("MCC"), "in", "vbc", "dc"),
               ("MXC", fingers("MXC"), "ey", "vbc", "dx1"), ("MXC", fingers("MXC"), "ey", "vbc", "dx2"),
-              ("MCC", fingers("MCC"), "in", "vbc", "dc"), ("MCC", 1, D, D, D)]),
-    ("comp", [("MF", fingers("MF"), "vu", "mfg", "vss"), ("MFS", 1, "vdd", "in", "mfg"),
+              ("MCC", fingers("MCC"), "in", "vbc", "dc"), ("MCC", 1, D, D, D),
+              ("MF", fingers("MF"), "vu", "mfg", "vss"), ("MFS", 1, "vdd", "in", "mfg"),
               ("MFB", 1, "mfg", "vbn", "vss")]),
 ]
 
@@ -260,8 +260,8 @@ A = ("ME1R", 1, "d1r", "g1", "v1")
 B = ("ME1O", 1, "d1o", "g1", "v2")
 ecell1_group = [
     ("e1", [("ME1R", 1, D, D, D), A, B, B, A, ("ME1R", 1, D, D, D)]),
-    ("e1c", [("ME1RC", 1, "g1d", "g1d", "d1r"), ("ME1OC", 1, "v1c", "g1d", "d1o"),
-             ("ME1F", 1, "vdd", "g1d", "g1"), ("ME1FB", 1, "g1", "vbn", "vss")]),
+    ("e1c", [("ME1RC", 1, D, D, D), ("ME1RC", 1, "g1d", "g1d", "d1r"), ("ME1OC", 1, "v1c", "g1d", "d1o"),
+             ("ME1RC", 1, D, D, D), ("ME1F", 1, "vdd", "g1d", "g1"), ("ME1FB", 1, "g1", "vbn", "vss")]),
 ]
 
 # E-cell 2: common centroid over its twelve fingers
@@ -269,7 +269,8 @@ ecell2_order = "ABBAABBAABBA"
 finger_of = {"A": ("ME2R", 1, "d2r", "g2", "v2"), "B": ("ME2O", 1, "d2o", "g2", "vu")}
 ecell2_group = [
     ("e2", [("ME2R", 1, D, D, D)] + [finger_of[c] for c in ecell2_order] + [("ME2R", 1, D, D, D)]),
-    ("e2c", [("ME2RC", fingers("ME2RC"), "g2d", "g2d", "d2r"), ("ME2OC", fingers("ME2OC"), "v2c", "g2d", "d2o"),
+    ("e2c", [("ME2RC", 1, D, D, D), ("ME2RC", fingers("ME2RC"), "g2d", "g2d", "d2r"),
+             ("ME2OC", fingers("ME2OC"), "v2c", "g2d", "d2o"), ("ME2RC", 1, D, D, D),
              ("ME2F", 1, "vdd", "g2d", "g2"), ("ME2FB", 1, "g2", "vbn", "vss")]),
 ]
 
@@ -277,7 +278,7 @@ ecell2_group = [
 follower_n_group = [
     ("fn", [("NA", 1, D, D, D), ("NA", 1, "xf1_na", "xf1_na", "vss"), ("NB", 1, "xf1_ob", "xf1_na", "vss"),
             ("NB", 1, "xf2_ob", "xf2_na", "vss"), ("NA", 1, "xf2_na", "xf2_na", "vss"), ("NA", 1, D, D, D),
-            ("MS", 1, "v1", "xf1_ob", "vss"), ("MS", 1, "v2", "xf2_ob", "vss")]),
+            ("MS", 1, "v1", "xf1_ob", "vss"), ("MS", 1, "v2", "xf2_ob", "vss"), ("MS", 1, D, D, D)]),
 ]
 
 
@@ -384,7 +385,7 @@ BOTTOM_NET = {"A": "vg", "B": "vg", "C": "vss"}
 LINE_OFFSET = {"in": 14.0, "v1c": 29.0, "v2c": 44.0}
 _, unit, _, _ = SIZES["CU"]
 PITCH = unit + 4.3
-x_array = spine_right + 60.0
+x_array = spine_right + 52.0
 y_array = 10.0
 array_right = x_array + 7 * PITCH + unit
 x_plate_spine = {"v2c": x_array - 10.0, "v1c": x_array - 17.0, "in": x_array - 24.0}
