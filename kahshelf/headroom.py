@@ -27,6 +27,7 @@ NOT_SATURATED = {"xdut.xfilt.xout.xtn", "xdut.xfilt.xout.xtp", "xdut.xfilt.xout.
                  "xdut.xfilt.xout.xpm3", "xdut.xfilt.xout.xpc3"}
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+FINGER = re.compile(r"^x\d+$")
 
 
 def joined_lines(text):
@@ -87,7 +88,9 @@ def devices(text, scanned=SCANNED):
             if model in MOS_MODELS:
                 if len(nodes) != 4:
                     raise MeasurementError(f"{cell}: {words[0]} has {len(nodes)} nodes, 4 expected")
-                found.append((f"{path}.{words[0]}", model, tuple(local)))
+                # drawn dummies have drain and source on one net
+                if local[0] != local[2]:
+                    found.append((f"{path}.{words[0]}", model, tuple(local)))
             elif model in cells:
                 inner_ports = cells[model][0]
                 if len(inner_ports) != len(local):
@@ -170,6 +173,16 @@ def worst(found, skip=NOT_SATURATED):
     return min(kept)
 
 
+def group_of(path, nets):
+    """A named device is its own group; the fingers of an extracted device group by their nets."""
+    if not FINGER.match(path.rsplit(".", 1)[-1]):
+        return path
+    cell = path.rsplit(".", 1)[0]
+    drain, gate, source = (net.rsplit(".", 1)[-1] for net in nets[:3])
+    drain, source = sorted((drain, source))
+    return f"{cell}.{drain}.{gate}.{source}"
+
+
 def figure_name(path):
     return "hr_" + re.sub(r"[^a-z0-9]+", "_", path.removeprefix("xdut.xfilt.")) + "_mv"
 
@@ -202,22 +215,22 @@ def main(argv=None):
         return 1
 
     thermal = BOLTZMANN_OVER_Q * (temp + 273.15)
+    least = {}
     for path, _, nets in listed:
-        if path in NOT_SATURATED:
-            continue
-        least = min(found[(condition, path)] for condition in range(3))
-        print(f"{figure_name(path)} = {least * 1e3:.4g}")
+        if path not in NOT_SATURATED:
+            name = figure_name(group_of(path, nets))
+            margin = min(found[(condition, path)] for condition in range(3))
+            least[name] = min(margin, least.get(name, margin))
+    for name, margin in least.items():
+        print(f"{name} = {margin * 1e3:.4g}")
     margin, condition, path = worst(found)
-    print(f"worst saturation margin: {path} ({' '.join(dict(listed_nets(listed))[path])}), "
+    nets = {device: nets for device, _, nets in listed}[path]
+    print(f"worst saturation margin: {path} (drain, gate, source {' '.join(nets[:3])}), "
           f"condition {('rest', '+input', '-input')[condition]}")
     print(f"{figure_name(path).replace('hr_', 'worst_hr_', 1)} = {margin * 1e3:.4g}")
     print(f"headroom_worst_mv = {margin * 1e3:.4g}")
     print(f"headroom_worst_ut = {margin / thermal:.4g}")
     return 0
-
-
-def listed_nets(listed):
-    return [(path, nets) for path, _, nets in listed]
 
 
 if __name__ == "__main__":

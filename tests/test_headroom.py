@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 from kahshelf import MeasurementError
-from kahshelf.headroom import devices, margins, read_log, worst
+from kahshelf.headroom import devices, group_of, margins, read_log, worst
 
 CASE = (Path(__file__).parent / "cases" / "headroom_cells.sp").read_text()
 SCANNED = {"conveyor": "xdut.xfilt.xconv", "logcore": "xdut.xfilt.xcore", "output_mirror": "xdut.xfilt.xout"}
@@ -66,3 +66,16 @@ def test_garbled_value_fails():
     log = log_of([{"xdut.xfilt.xconv.xnd1": (0.3, 0.1, 1e-6), "xdut.xfilt.xconv.xpd": (0.3, 0.1, 1e-6)}])
     with pytest.raises(MeasurementError):
         read_log(log.replace("3.000000e-01", "nan", 1), LISTED, conditions=1)
+
+
+def test_flat_core_fingers_kept_and_dummies_skipped():
+    found = [path for path, _, _ in devices(CASE, {"flatcore": "xdut.xfilt.xcore"})]
+    assert found == ["xdut.xfilt.xcore.x0", "xdut.xfilt.xcore.x2"]
+
+
+def test_fingers_group_by_nets_and_named_devices_stand_alone():
+    nets = ("xdut.xfilt.xcore.vu", "xdut.xfilt.xcore.vg", "xdut.xfilt.xcore.dc", "xdut.xfilt.xcore.vss")
+    swapped = (nets[2], nets[1], nets[0], nets[3])
+    assert group_of("xdut.xfilt.xcore.x0", nets) == group_of("xdut.xfilt.xcore.x7", swapped)
+    assert group_of("xdut.xfilt.xcore.x0", nets) == "xdut.xfilt.xcore.dc.vg.vu"
+    assert group_of("xdut.xfilt.xcore.xmc1", nets) == "xdut.xfilt.xcore.xmc1"

@@ -16,3 +16,8 @@ XC1 v1 vss cap_cmim w=57.7u l=57.7u
 .subckt output_mirror vdd vss ey iout
 XTN a b c vss sg13_lv_nmos w=1u l=0.13u
 .ends output_mirror
+.subckt flatcore vdd vss in v1
+X0 dc vg vu vss sg13_lv_nmos w=5u l=2u
+X1 vss vss vss vss sg13_lv_nmos w=5u l=2u
+X2 vu vg dc vss sg13_lv_nmos w=5u l=2u
+.ends flatcore
