@@ -13,17 +13,6 @@ op
 let iref_na = i(viref)*1e9
 print iref_na
 
-* drain headroom of the core's saturated devices, in mV
-let hr_ecell1_ref_mv = (v(xdut.xfilt.xcore.d1r) - v(xdut.v1))*1e3
-let hr_ecell1_cas_mv = (v(xdut.xfilt.tun1c) - v(xdut.xfilt.xcore.d1o))*1e3
-let hr_ecell2_ref_mv = (v(xdut.xfilt.xcore.d2r) - v(xdut.v2))*1e3
-let hr_ecell2_cas_mv = (v(xdut.xfilt.tun2c) - v(xdut.xfilt.xcore.d2o))*1e3
-let hr_compressor_mv = (v(xdut.xfilt.xcore.dc) - v(xdut.xfilt.xcore.vu))*1e3
-let hr_expander_cas_mv = (v(xdut.xfilt.ey) - v(xdut.xfilt.xcore.dx1))*1e3
-let hr_follower_tail_mv = (v(vdd) - v(xdut.xfilt.xcore.xf1.tail))*1e3
-let hr_gate_bias_mv = (v(vdd) - v(xdut.xfilt.vg))*1e3
-print hr_ecell1_ref_mv hr_ecell1_cas_mv hr_ecell2_ref_mv hr_ecell2_cas_mv
-print hr_compressor_mv hr_expander_cas_mv hr_follower_tail_mv hr_gate_bias_mv
 ac dec 40 1 100k
 let g = db(i(vload))
 set wr_singlescale
