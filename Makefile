@@ -51,12 +51,13 @@ codes: build
 
 # shortest benches at the range crossings, each --at one end of one range
 CROSSING_BENCHES := ac thd testpath loop headroom
+CROSSING_CORES ?= 8
 crossings: build
-	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner slow --at temp=70 --out build/crossings/slow_70c
-	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner slow --at vdd=1.32 --out build/crossings/slow_1v32
-	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner fast --at temp=0 --out build/crossings/fast_0c
-	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner fast --at vdd=1.08 --out build/crossings/fast_1v08
-	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner slow_passive_bcs,fast_passive_wcs --out build/crossings/passives
+	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) -j $(CROSSING_CORES) --corner slow --at temp=70 --out build/crossings/slow_70c
+	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) -j $(CROSSING_CORES) --corner slow --at vdd=1.32 --out build/crossings/slow_1v32
+	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) -j $(CROSSING_CORES) --corner fast --at temp=0 --out build/crossings/fast_0c
+	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) -j $(CROSSING_CORES) --corner fast --at vdd=1.08 --out build/crossings/fast_1v08
+	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) -j $(CROSSING_CORES) --corner slow_passive_bcs,fast_passive_wcs --out build/crossings/passives
 
 # ac bench over 100 mismatch samples at typical, and the spread of shelf and f_upper
 MISMATCH_SAMPLES := 100
