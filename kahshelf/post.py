@@ -1,4 +1,4 @@
-"""Figures of the tran, thd and dr benches from their ngspice records."""
+"""Figures of the tran, ac, thd and dr benches from their ngspice records."""
 
 import argparse
 import math
@@ -6,7 +6,7 @@ import os
 import sys
 from pathlib import Path
 
-from kahshelf import MeasurementError, noise, spectrum, wave
+from kahshelf import MeasurementError, fit, noise, spectrum, wave
 
 # tran: two tones of equal input amplitude
 TRAN_TONES_HZ = (500.0, 6000.0)
@@ -29,6 +29,20 @@ def tran_figures(directory):
         ("a500_na", a_low * 1e9),
         ("a6k_na", a_high * 1e9),
         ("shelf_db", 20 * math.log10(a_low / a_high)),
+    ]
+
+
+def ac_figures(directory):
+    f, gain_db = wave.trace(directory / "ac_gain.txt")
+    shelf = fit.fit(f, gain_db)
+    excess_db, excess_hz = fit.excess(f, gain_db, shelf)
+    return [
+        ("f1_fit_hz", shelf.f1_hz),
+        ("f2_fit_hz", shelf.f2_hz),
+        ("gain_fit_db", shelf.gain_db),
+        ("fit_rms_db", shelf.rms_error_db),
+        ("fit_excess_db", excess_db),
+        ("fit_excess_hz", excess_hz),
     ]
 
 
@@ -114,7 +128,7 @@ def noise_parts(path, count=12):
     return [(name, totals[name], totals.get(name + "_flicker", 0.0)) for name in ranked]
 
 
-BENCHES = {"tran": tran_figures, "thd": thd_figures, "dr": dr_figures}
+BENCHES = {"tran": tran_figures, "ac": ac_figures, "thd": thd_figures, "dr": dr_figures}
 
 
 def figures(bench, directory):
