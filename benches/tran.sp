@@ -24,9 +24,11 @@ xdut vdd 0 iin iout ibias iref dac_code4 dac_code3 dac_code2 dac_code1 dac_code0
 .control
 set wr_singlescale
 set wr_vecnames
+save i(vload) v(vdd) i(viref)
 tran 1u 14m 0 2u
 let iout = i(vload)
-wrdata tran.txt iout
+let vsupply = v(vdd)
+wrdata tran.txt iout vsupply
 meas tran iref_a avg i(viref) from=10m to=14m
 let iref_na = iref_a*1e9
 print iref_na

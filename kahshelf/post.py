@@ -6,11 +6,15 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from kahshelf import MeasurementError, fit, noise, spectrum, wave
 
-# tran: two tones of equal input amplitude
+# tran: two tones of equal input amplitude, after a supply ramp
 TRAN_TONES_HZ = (500.0, 6000.0)
 TRAN_WINDOW_S = 4e-3
+RAMP_DONE = 0.999
+SETTLE_BAND = 0.05
 
 # thd and dr
 THD_F0_HZ = 1e3
@@ -20,15 +24,43 @@ DR_TARGET_DB = -40.0
 NOISE_BAND_HZ = (100.0, 1e4)
 
 
+def column(names, data, name, path):
+    if name not in names[1:]:
+        raise MeasurementError(f"{path}: no column {name!r} among {names}")
+    return data[:, names.index(name)]
+
+
+def ramp_end(t, supply, window):
+    """Time at which the supply first comes within 0.1% of its mean over the last `window`."""
+    final = float(np.mean(supply[t >= t[-1] - window]))
+    if not final > 0:
+        raise MeasurementError(f"final supply of {final:.4g} V is not positive")
+    reached = np.flatnonzero(supply >= RAMP_DONE * final)
+    if reached.size == 0 or reached[0] == 0:
+        raise MeasurementError("the record holds no supply ramp")
+    return float(t[reached[0]])
+
+
 def tran_figures(directory):
-    t, y = wave.trace(directory / "tran.txt")
+    path = directory / "tran.txt"
+    names, data = wave.read(path)
+    t = data[:, 0]
+    y = column(names, data, "iout", path)
     (a_low, a_high), _ = spectrum.tones(t, y, TRAN_TONES_HZ, TRAN_WINDOW_S)
     if not (a_low > 0 and a_high > 0):
         raise MeasurementError("a tone is missing from tran.txt, no shelf")
+
+    # start-up, from the end of the supply ramp
+    ramp = ramp_end(t, column(names, data, "vsupply", path), TRAN_WINDOW_S)
+    mean, settle = spectrum.settling(t, y, TRAN_TONES_HZ, TRAN_WINDOW_S, ramp, SETTLE_BAND)
+    peak = float(np.max(y[t >= ramp]))
     return [
         ("a500_na", a_low * 1e9),
         ("a6k_na", a_high * 1e9),
         ("shelf_db", 20 * math.log10(a_low / a_high)),
+        ("iout_mean_ua", mean * 1e6),
+        ("surge_peak_ua", peak * 1e6),
+        ("settle_ms", settle * 1e3),
     ]
 
 

@@ -1,4 +1,4 @@
-"""Tone amplitudes, THD and the THD crossing, by least-squares sine fits."""
+"""Tone amplitudes, settling, THD and the THD crossing, by least-squares sine fits."""
 
 import math
 
@@ -19,13 +19,7 @@ def _record(t, y):
     return t, y
 
 
-def tones(t, y, freqs, window):
-    """Return the amplitude and phase of each tone over the last `window` seconds.
-
-    The record is resampled onto a uniform grid and fitted with DC plus a
-    sine and a cosine per tone. A tone is A sin(2 pi f t + phase), with t the
-    simulation time, so the phase of a tone does not depend on the window.
-    """
+def _tone_fit(t, y, freqs, window):
     t, y = _record(t, y)
     freqs = np.atleast_1d(np.asarray(freqs, dtype=float))
     if freqs.ndim != 1 or freqs.size == 0:
@@ -69,9 +63,54 @@ def tones(t, y, freqs, window):
     coefficients, _, rank, _ = np.linalg.lstsq(basis, samples, rcond=None)
     if rank < basis.shape[1]:
         raise MeasurementError(f"tone fit is singular for {freqs} Hz")
-    sine = coefficients[1:1 + freqs.size]
-    cosine = coefficients[1 + freqs.size:]
+    return freqs, coefficients[0], coefficients[1:1 + freqs.size], coefficients[1 + freqs.size:]
+
+
+def tones(t, y, freqs, window):
+    """Return the amplitude and phase of each tone over the last `window` seconds.
+
+    The record is resampled onto a uniform grid and fitted with DC plus a
+    sine and a cosine per tone. A tone is A sin(2 pi f t + phase), with t the
+    simulation time, so the phase of a tone does not depend on the window.
+    """
+    _, _, sine, cosine = _tone_fit(t, y, freqs, window)
     return np.hypot(sine, cosine), np.arctan2(cosine, sine)
+
+
+def settling(t, y, freqs, window, start, band=0.05):
+    """Return the final mean and the time after `start` from which y stays within `band` of it.
+
+    The tones and the mean are fitted over the last `window` seconds, and the
+    tones are taken out of the whole record before the test, because the
+    tones alone swing further than the band. The time is interpolated where
+    the last excursion ends, and it is zero if there is none after `start`.
+    """
+    if not (math.isfinite(band) and 0 < band < 1):
+        raise MeasurementError(f"band must lie between 0 and 1, not {band}")
+    freqs, mean, sine, cosine = _tone_fit(t, y, freqs, window)
+    t, y = _record(t, y)
+    if not mean > 0:
+        raise MeasurementError(f"final mean of {mean:.4g} is not positive, no settling band")
+    if not (math.isfinite(start) and t[0] <= start < t[-1] - window):
+        raise MeasurementError(
+            f"start at {start:.6g} s must lie in the record before the final window")
+
+    angles = 2 * np.pi * np.outer(t, freqs)
+    rest = y - np.sin(angles) @ sine - np.cos(angles) @ cosine
+    error = np.abs(rest - mean) - band * mean
+    after = t >= start
+    outside = np.flatnonzero(after & (error > 0))
+    if outside.size == 0:
+        return float(mean), 0.0
+    last = int(outside[-1])
+    if last == t.size - 1:
+        raise MeasurementError("the record ends outside the settling band")
+    fraction = error[last] / (error[last] - error[last + 1])
+    settled = t[last] + fraction * (t[last + 1] - t[last])
+    if settled > t[-1] - window:
+        raise MeasurementError(
+            f"settles at {settled:.6g} s, inside the final window that gives its mean")
+    return float(mean), float(settled - start)
 
 
 def thd(t, y, f0, window, harmonics=9):

@@ -22,11 +22,21 @@ onoise_total_n.xb.nsg13_lv_pmos_idid = 2.0e-09
 """
 
 
-def tran_record(directory, time_grid, write_record, low=100e-9, high=50e-9):
-    t = time_grid(6e-3, 2e-6)
-    y = low * np.sin(2 * np.pi * 500 * t) + high * np.sin(2 * np.pi * 6000 * t + 0.5)
-    y[t < 1.5e-3] += 1e-6
-    return write_record(directory / "tran.txt", ["time", "i(vload)"], t, y)
+MEAN = 3e-6
+RAMP = 10e-6
+
+
+def tran_record(directory, time_grid, write_record, low=200e-9, high=100e-9,
+                surge=20e-6, tau=0.3e-3, stop=8e-3, mean=MEAN):
+    t = time_grid(stop, 2e-6)
+    y = mean + low * np.sin(2 * np.pi * 500 * t) + high * np.sin(2 * np.pi * 6000 * t + 0.5)
+    y += np.where(t >= RAMP, surge * np.exp(-(t - RAMP) / tau), 0.0)
+    supply = 1.2 * np.clip(t / RAMP, 0, 1)
+    return write_record(directory / "tran.txt", ["time", "iout", "vsupply"], t, y, supply)
+
+
+def settle_time(surge=20e-6, tau=0.3e-3):
+    return tau * math.log(surge / (0.05 * MEAN))
 
 
 def thd_record(path, time_grid, write_record, amplitude, seed=1):
@@ -69,17 +79,64 @@ def test_tran(tmp_path, capsys, time_grid, write_record):
     code, out, err = run(capsys, "tran", "--dir", str(tmp_path))
     assert code == 0, err
     figures = parse(out)
-    assert list(figures) == ["a500_na", "a6k_na", "shelf_db"]
-    assert figures["a500_na"] == pytest.approx(100, rel=1e-4)
-    assert figures["a6k_na"] == pytest.approx(50, rel=1e-4)
+    assert list(figures) == ["a500_na", "a6k_na", "shelf_db", "iout_mean_ua",
+                             "surge_peak_ua", "settle_ms"]
+    assert figures["a500_na"] == pytest.approx(200, rel=1e-4)
+    assert figures["a6k_na"] == pytest.approx(100, rel=1e-4)
     assert figures["shelf_db"] == pytest.approx(6.0206, abs=0.01)
+    assert figures["iout_mean_ua"] == pytest.approx(3.0, rel=1e-4)
+    assert figures["surge_peak_ua"] == pytest.approx(23.0, abs=0.1)
+    assert figures["settle_ms"] == pytest.approx(settle_time() * 1e3, rel=5e-3)
 
 
 def test_tran_swapped_tones(tmp_path, capsys, time_grid, write_record):
-    tran_record(tmp_path, time_grid, write_record, low=50e-9, high=100e-9)
+    tran_record(tmp_path, time_grid, write_record, low=100e-9, high=200e-9)
     code, out, _ = run(capsys, "tran", "--dir", str(tmp_path))
     assert code == 0
     assert parse(out)["shelf_db"] == pytest.approx(-6.0206, abs=0.01)
+
+
+def test_tran_slower_start(tmp_path, capsys, time_grid, write_record):
+    tran_record(tmp_path, time_grid, write_record, surge=10e-6, tau=0.4e-3)
+    code, out, _ = run(capsys, "tran", "--dir", str(tmp_path))
+    assert code == 0
+    figures = parse(out)
+    assert figures["surge_peak_ua"] == pytest.approx(13.0, abs=0.1)
+    assert figures["settle_ms"] == pytest.approx(settle_time(10e-6, 0.4e-3) * 1e3, rel=5e-3)
+
+
+def test_tran_without_surge_settles_at_once(tmp_path, capsys, time_grid, write_record):
+    tran_record(tmp_path, time_grid, write_record, surge=0.0)
+    code, out, _ = run(capsys, "tran", "--dir", str(tmp_path))
+    assert code == 0
+    figures = parse(out)
+    assert figures["settle_ms"] == 0.0
+    assert figures["surge_peak_ua"] == pytest.approx(3.3, abs=0.01)
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"tau": 1.0e-3}, "inside the final window"),
+    ({"tau": 3e-3}, "ends outside"),
+    ({"mean": -3e-6}, "not positive"),
+])
+def test_tran_rejects_bad_start(tmp_path, capsys, time_grid, write_record, change, message):
+    tran_record(tmp_path, time_grid, write_record, **change)
+    code, out, err = run(capsys, "tran", "--dir", str(tmp_path))
+    assert code != 0 and out == "" and message in err
+
+
+@pytest.mark.parametrize("names, supply", [
+    (["time", "iout", "vdd"], "ramp"),
+    (["time", "i(vload)", "vsupply"], "ramp"),
+    (["time", "iout", "vsupply"], "flat"),
+])
+def test_tran_rejects_bad_columns(tmp_path, capsys, time_grid, write_record, names, supply):
+    t = time_grid(6e-3, 2e-6)
+    y = MEAN + 200e-9 * np.sin(2 * np.pi * 500 * t) + 100e-9 * np.sin(2 * np.pi * 6000 * t)
+    v = np.full(t.size, 1.2) if supply == "flat" else 1.2 * np.clip(t / RAMP, 0, 1)
+    write_record(tmp_path / "tran.txt", names, t, y, v)
+    code, out, err = run(capsys, "tran", "--dir", str(tmp_path))
+    assert code != 0 and out == "" and "error" in err
 
 
 def test_thd_from_environment(tmp_path, capsys, monkeypatch, time_grid, write_record):
