@@ -46,8 +46,9 @@ crossings: build
 	$(SIGNOFF) sim signoff/shelf.toml loop --corner slow,fast
 
 # block benches of the tuning DAC and the test mux at the three corners
-blocks:
-	bash scripts/block_benches.sh
+blocks: build
+	$(SIGNOFF) sim signoff/shelf.toml tuning_dac_block --corner tt,slow,fast
+	$(SIGNOFF) sim signoff/shelf.toml test_mux_block --corner tt,slow,fast
 
 clean:
 	rm -rf build

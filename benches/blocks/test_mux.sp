@@ -1,12 +1,9 @@
-test mux block bench
-* models.inc in the working folder holds the kit corner lines, .temp and .param vsup
-.include models.inc
-.include ../../circuits/test_mux.sp
+* test_mux block bench: off leakage of every channel and on-resistance over the signal range
 
 * gmin and abstol sit well below the pA leakage that is measured
 .option gmin=1e-15 abstol=1e-16 vntol=1e-9
 
-VDD vdd 0 {vsup}
+VDD vdd 0 {vdd}
 VS0 in_node 0 0.4
 VS1 v1 0 0.4
 VS2 v2 0 0.4
@@ -17,10 +14,10 @@ VON3 ch_on3 0 0
 VON2 ch_on2 0 0
 VON1 ch_on1 0 0
 VON0 ch_on0 0 0
-VOFF3 ch_off3 0 {vsup}
-VOFF2 ch_off2 0 {vsup}
-VOFF1 ch_off1 0 {vsup}
-VOFF0 ch_off0 0 {vsup}
+VOFF3 ch_off3 0 {vdd}
+VOFF2 ch_off2 0 {vdd}
+VOFF1 ch_off1 0 {vdd}
+VOFF0 ch_off0 0 {vdd}
 
 XMUX vdd 0 in_node v1 v2 tleg tbus ch_on3 ch_on2 ch_on1 ch_on0
 + ch_off3 ch_off2 ch_off1 ch_off0 test_mux

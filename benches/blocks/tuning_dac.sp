@@ -1,9 +1,6 @@
 * tuning_dac block bench: output currents over codes, ratio and supply current
-* models.inc in the working folder holds the kit corner lines, .temp and .param vsup
-.include models.inc
-.include ../../circuits/tuning_dac.sp
 
-vdd vdd 0 {vsup}
+vdd vdd 0 {vdd}
 bref 0 iref i=100n*(temper+273.15)/300.15
 
 * outputs held where the core's nodes sit
@@ -17,11 +14,11 @@ vc3 code3 0 0
 vc2 code2 0 0
 vc1 code1 0 0
 vc0 code0 0 0
-vcb4 code_b4 0 {vsup}
-vcb3 code_b3 0 {vsup}
-vcb2 code_b2 0 {vsup}
-vcb1 code_b1 0 {vsup}
-vcb0 code_b0 0 {vsup}
+vcb4 code_b4 0 {vdd}
+vcb3 code_b3 0 {vdd}
+vcb2 code_b2 0 {vdd}
+vcb1 code_b1 0 {vdd}
+vcb0 code_b0 0 {vdd}
 
 xdac vdd 0 iref itun1c itun1e itun2c itun2e code4 code3 code2 code1 code0
 + code_b4 code_b3 code_b2 code_b1 code_b0 tuning_dac
