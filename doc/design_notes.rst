@@ -85,6 +85,27 @@ Failures met in the first design
      - A port was named that no device used.
      - The conveyor takes the ibias node itself.
 
+Failures met while closing the corners and drawing the core
+------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Power bench stopped with a time step too small at slow, at 1.18 ms.
+     - At that time C2 releases from vdd (see Start-up) and the pad node, whose
+       bond-pad model has no capacitance, jumps through its ESD diodes.
+     - 1 pF on tpad in the bench, standing for the pad and its probe trace. Power
+       at tt is unchanged to five digits (22.27 uW).
+   * - ac bench voided on the extracted core.
+     - It probed the follower tail as xf1.tail, a name that exists only in the
+       hierarchical schematic (the drawn core calls it xf1_tail).
+     - The ac bench no longer probes drain headroom. The headroom bench reads
+       every device from the netlist that it is given.
+
 Headroom at the slow corner
 ---------------------------
 
@@ -183,6 +204,102 @@ the E-cells. With the state capacitors returned to ``vg`` rather than ground,
 the states follow ``vg`` at audio frequencies as the compressor does, and the
 output noise at tt is 1.4 nA rms with the response unchanged within 0.05 dB at
 6 kHz.
+
+Upper band edge
+---------------
+
+The ac bench fits H(s) times a flat gain to its record from 20 Hz to 20 kHz
+(``kahshelf/fit.py``) and prints the fitted f1, f2 and gain. On the schematic
+(``signoff sim signoff/shelf.toml ac --corner tt,slow,fast --samples 0``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - f1_fit_hz
+     - f2_fit_hz
+     - gain_fit_db
+     - Largest excess over the fit, 20 to 100 kHz (dB)
+   * - tt
+     - 889
+     - 27,005
+     - 0.07
+     - 4.03
+   * - slow
+     - 810
+     - 27,937
+     - -0.17
+     - 3.08
+   * - fast
+     - 1,030
+     - 28,611
+     - 0.30
+     - 4.14
+
+Note that f_upper_hz sits near the shelf zero at 2 w1 and does not depend on w2,
+so only this fit shows the upper band edge. The fitted f1 is about 10 % below
+I_tun1/(U_T C1) at tt (996 Hz), and holding ``vg`` does not explain it. It is
+common to every corner and sample, so the shelf rows and f_U ratios do not see it.
+
+The response rises above the fit beyond 20 kHz because of ``vg``, the core's
+gate bias, where C1 and C2 return. The state capacitors' signal current flows
+into ``vg``, which is held only by the degenerated diode of bias_gen and its
+10 pF, so ``vg`` swings 2.0 mV per uA of input at 1 kHz and 11.2 mV per uA at
+32 kHz. The log-domain cancellation of that swing through the capacitors, the
+followers and the compressor is not exact at high frequency, and above f1 x1 is
+small enough for the leak to show. Probe runs on copies of the tt netlist,
+outside the benches, gave the largest excess as follows: 4.03 dB as built,
+0.13 dB with ``vg`` held by a large capacitor, 0.38 dB with C1 and C2 returned to
+vss, and 3.7 to 4.0 dB with the follower, compressor or conveyor compensation
+doubled, the mirror or E-cell gates loaded, or the source capacitance removed.
+The conveyor is flat within 0.25 dB and the mirror within 0.02 dB to 100 kHz.
+
+We keep it. Returning the capacitors to vss raises the output noise from 1.44 to
+2.82 nA rms (about 5.8 dB of dynamic range, which the row can't spare), and
+90 pF more on ``vg`` needs 18 MIM units that the chip's MIM budget does not have.
+The excess moves the 6 kHz gain by 0.012 dB.
+
+Start-up
+--------
+
+The tran bench starts from a 10 us supply ramp and prints the output's peak after
+the ramp (surge_peak_ua) and the time after the ramp from which the output stays
+within 5 % of its final mean (settle_ms), with the two tones fitted out
+(schematic, ``signoff sim signoff/shelf.toml tran --corner tt,slow,fast``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - surge_peak_ua
+     - settle_ms
+   * - tt
+     - 34.9
+     - 1.74
+   * - slow
+     - 29.2
+     - 2.25
+   * - fast
+     - 39.7
+     - 1.32
+
+At power-up C1 and C2 hold no charge, so v1c and v2c rise with ``vg``. In
+operation each capacitor holds about 0.16 V, so each state reads hundreds of
+times its working current, and the expanders drive the output mirror to 29 to
+40 uA. C1 recharges only from I_tun1, which takes about C1 x 0.16 V / 16 nA, or
+1 ms. Follower 2's sink can't take the expander current meanwhile, so v2 stalls,
+E-cell 2 turns off and C2 charges to vdd (0.15 ms at tt, 0.38 ms at slow). When
+the follower recovers, C2 drops about 1 V within a microsecond and kicks ``vg``
+below ground for about 25 us.
+
+A probe run with C1 and C2 precharged to their working voltage during reset
+(an ideal switch, outside the benches) removed the surge (peak 3.49 uA, the tones
+alone). A buildable mend is a reset-gated precharge of both capacitors to a
+replica of their working voltage: two T-switches with shunts on the state nodes,
+whose leakage must fit the 160 pA budget at fast, a replica branch of a few
+hundred nA during reset, one more decoder output, and rst_n held low about 50 us
+after the supply is up. It is not built. The next stage must take up to 40 uA
+for about 2 ms after power-up, which the datasheet states.
 
 Deviations from the plan
 ------------------------
