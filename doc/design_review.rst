@@ -1,10 +1,11 @@
 Design review
 =============
 
-The plan of the filter was reviewed twice before and during the first design. Each
-finding is kept here with the case that showed it, how bad it was, what was done,
-and the bench or run that now covers it. Runs are named by their ``signoff``
-command and corner, and every figure quoted is from the schematic.
+The plan of the filter was reviewed before and during the first design, then the
+first landing and the plan for the drawn core were reviewed again. Each finding is
+kept here with the case that showed it, how bad it was, what was done, and the
+bench or run that now covers it. Runs are named by their ``signoff`` command and
+corner. Figures are from the schematic unless a row says the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -72,13 +73,14 @@ command and corner, and every figure quoted is from the schematic.
      - One MIM device may not exceed 5,625 um2.
      - medium
      - C1 and C2 are 20 and 8 units of 5 pF, repeated instances.
-     - DRC of the drawn core, not built yet (pending).
+     - DRC of the drawn core in ``signoff run signoff/logcore.toml``.
    * - S1
      - f_U taken 1 dB from the 6 kHz gain moves only half as much as the corner
        frequencies, so a 60 % error in w1 and w2 passed the 25 % limit.
      - high
      - f_upper_hz is now where the gain has fallen 4 dB below its 100 Hz value,
-       near the shelf zero, which scales with w1 and w2.
+       near the shelf zero at 2 w1. It scales with w1 and does not depend on
+       w2, so the ac bench also fits H(s) and prints f1 and f2 (R3).
      - ac bench. Its spread over the three corners was 0.91 to 1.15 of typical,
        over 20 mismatch samples 0.95 to 1.08.
    * - S2
@@ -92,8 +94,82 @@ command and corner, and every figure quoted is from the schematic.
      - The THD row could pass on the schematic core, though it binds the
        extracted core.
      - medium
-     - Not built yet. The drawn and extracted logcore, with its own analog
-       configuration, is on the pending list, and the thd row stays marked as
-       judged on the schematic until then.
-     - ``signoff run signoff/shelf.toml`` notes that every cell is simulated
-       from its SPICE netlist.
+     - The core is drawn, and signoff/shelf.toml simulates its extracted
+       netlist in every row, thd included.
+     - ``signoff run signoff/shelf.toml`` (thd on the extracted core at every
+       corner).
+   * - R3
+     - No figure showed the upper band edge, and above 20 kHz the response sat
+       up to 2.8 dB over the fitted H(s).
+     - medium
+     - The ac bench fits H(s) and prints f1, f2, the gain and the largest
+       excess. The excess comes from the signal on ``vg``, where C1 and C2
+       return. Mending it costs dynamic range or MIM area, so it is kept and
+       explained in the design notes.
+     - ``signoff sim signoff/shelf.toml ac --corner tt,slow,fast``: f2 27.0,
+       27.9 and 28.6 kHz, excess up to 4.1 dB at 100 kHz.
+   * - R4
+     - The test path bench compared the pad with iout inside mode 11, not with
+       the normal path.
+     - medium
+     - One deck runs the mux off and then mode 11, and compares the pad's shelf
+       with that of iout with the mux off.
+     - testpath bench at every corner in ``signoff run signoff/shelf.toml``.
+   * - R5
+     - The power bench stopped with a time step too small at slow.
+     - medium
+     - 1 pF on the pad in the bench, for the pad and its probe trace. Every deck
+       bench now runs at every corner.
+     - ``signoff sim signoff/shelf.toml power --corner tt,slow,fast``.
+   * - R6
+     - The output sources several times I_DC for 1 to 2 ms after the supply
+       ramp.
+     - low
+     - Cause found (the uncharged state capacitors) and a mend proposed in the
+       design notes, not built. Peak and settling time are stated in the
+       datasheet.
+     - tran bench prints surge_peak_ua and settle_ms at every corner.
+   * - R8
+     - A block bench script kept its own copy of the corners, and matplotlib
+       was missing from the requirements.
+     - low
+     - The block benches are entries of signoff/shelf.toml, run by ``make
+       blocks`` with ``signoff sim``. matplotlib is in requirements.txt.
+     - ``make blocks``.
+   * - P1
+     - A ring of full dummy MIM units would break the kit's MIM.gR limit of
+       174,800 um2 of MIM on a chip.
+     - high
+     - The capacitor array is edged by metal-only strips. The whole IP holds
+       120,154 um2 of MIM, the core 106,737 um2 of it.
+     - DRC of the drawn core in ``signoff run signoff/logcore.toml``.
+   * - P2
+     - A model fitted to the core's own gain would follow a gain error in the
+       core.
+     - high
+     - The model takes the drawn gain of exactly 1. Not built yet (pending).
+     - model bench, not built yet (pending).
+   * - P3
+     - Followers in one n-well each would short the input pair's bulk to the
+       level shifter's, and mirrored followers would not cancel a gradient.
+     - medium
+     - Each bulk net has its own well: input pairs on their tails, level
+       shifters in three wells on their sources, bias sources on vdd. The two
+       level shifters and the two bias sources are each common-centroid.
+     - LVS of the drawn core; shelf over mismatch on the extracted core in
+       ``signoff run signoff/shelf.toml``.
+   * - P4
+     - The extracted core is flat, one device a finger, with no instance names,
+       so a bench that cuts a device by name stops or cuts one finger.
+     - medium
+     - Every net of the core is labelled. Benches find nets by label, and the
+       loop bench cuts every finger whose drain, gate and source nets match the
+       schematic device and checks that their widths add up.
+     - loop and headroom benches on the extracted core in ``signoff run
+       signoff/shelf.toml``.
+   * - P5
+     - A model with exact exponentials has only clipping for distortion.
+     - medium
+     - The model is to take the departure from the exponential law from a DC
+       run of the log array. Not built yet (pending).
+     - model bench, not built yet (pending).
