@@ -70,6 +70,33 @@ units and code 0 still runs the filter. At mid code the units are 0.955 nA and
 iref, which cancels the temperature dependence of U_T. Note that f_U is not
 monotonic in the code below code 10, so a trim should search on f_L, not f_U.
 
+Start-up
+--------
+
+The IP has no enable. After the supply ramp the state capacitors charge from
+their tuning currents, and until they do the output sources several times its
+bias. The tran bench gives, from a 10 us ramp at mid code:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Peak output current after the ramp (uA)
+     - Settled within 5 % of the bias after (ms)
+   * - tt
+     - 34.9
+     - 1.74
+   * - slow
+     - 29.2
+     - 2.25
+   * - fast
+     - 39.7
+     - 1.32
+
+The next stage must take this surge, or ignore the output for the first 3 ms.
+Figures are from the schematic run ``signoff sim signoff/shelf.toml tran
+--corner tt,slow,fast``.
+
 Test port
 ---------
 
