@@ -13,16 +13,20 @@ XPR3 vbp vbp vdd vdd sg13_lv_pmos w=4u l=8u
 XPR4 vbp vbp vdd vdd sg13_lv_pmos w=4u l=8u
 
 * cascode gate for the output mirror
-XNC vcp ibias vss vss sg13_lv_nmos w=2.5u l=10u $ 250 nA
-XPC vcp vcp vdd vdd sg13_lv_pmos w=0.5u l=10u $ narrow, V_SG a cascode margin above the mirror's
+XNC vcp ibias vss vss sg13_lv_nmos w=5u l=10u $ 500 nA, wide enough to track the reference over corners
+XPC vcp vcp vdd vdd sg13_lv_pmos w=0.8u l=10u $ dense, V_SG one mirror knee plus 2 U_T above the cascode's
 
-* core gate bias, one expander unit lifted by a resistor
+* core gate bias
+* XNS sinks the expander replica's current at the gate voltage of the log devices,
+* so sr is a V_GS difference that rises with temperature, about 180 mV at ss and 0 C
+* and 245 mV at ff and 70 C. A resistor here fell with temperature and left the state
+* sinks out of saturation at ff. XNB holds the log drains a fixed number of U_T above sr.
 XPG1 vg vbp vdd vdd sg13_lv_pmos w=4u l=8u $ 250 nA
 XPG2 vg vbp vdd vdd sg13_lv_pmos w=4u l=8u $ 500 nA in all
-XNG vg vg sr vss sg13_lv_nmos w=110u l=2u ng=11 $ expander unit at 750 nA, with the cascode bias current
+XNG vg vg sr vss sg13_lv_nmos w=40u l=2u ng=4 $ expander density at 500 nA, so the states sit at sr
+XNS sr vg vss vss sg13_lv_nmos w=1.9u l=10u $ dense, sets sr
 XPB vbc vbp vdd vdd sg13_lv_pmos w=4u l=8u $ 250 nA
-XNB vbc vbc vg vss sg13_lv_nmos w=2u l=2u $ denser than the cascodes, so the log drains sit above vg
-XRG sr vss vss rhigh w=1u l=190u $ about 330 kohm, puts the state nodes near 0.2 V
+XNB vbc vbc sr vss sg13_lv_nmos w=0.8u l=10u $ dense, holds the log drains about 6.5 U_T above the states
 XCG1 vg vss cap_cmim w=57.7u l=57.7u $ 10 pF bypass against pickup
 XCG2 vg vss cap_cmim w=57.7u l=57.7u
 .ends bias_gen

@@ -9,8 +9,8 @@ XMC1 dc vg vu vss sg13_lv_nmos w=110u l=2u ng=22 $ expander unit, weak inversion
 XMC2 dc vg vu vss sg13_lv_nmos w=110u l=2u ng=22 $ second unit, so 3 uA at the expander's density
 XMCC1 in vbc dc vss sg13_lv_nmos w=20u l=1u ng=2 $ cascode, holds the drain where the expanders' sit
 XMCC2 in vbc dc vss sg13_lv_nmos w=20u l=1u ng=2
-XMF vu mfg vss vss sg13_lv_nmos w=40u l=2u ng=4 $ shunt for u plus the E-cell current, weak inversion for a small gate swing
-XMFS vdd in mfg vss sg13_lv_nmos w=0.3u l=10u $ dense follower lifts the cascode drain clear of the log drains
+XMF vu mfg vss vss sg13_lv_nmos w=10u l=2u ng=4 $ shunt for u plus the E-cell current, near moderate inversion to lift in
+XMFS vdd in mfg vss sg13_lv_nmos w=0.3u l=20u $ dense follower lifts the cascode drain clear of the log drains at ff
 XMFB mfg vbn vss vss sg13_lv_nmos w=3u l=10u $ 300 nA follower bias
 XCC1 in vss cap_cmim w=57.7u l=57.7u $ 20 pF dominant pole of the compressor loop, below the follower pole
 XCC2 in vss cap_cmim w=57.7u l=57.7u

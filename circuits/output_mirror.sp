@@ -3,16 +3,16 @@
 .subckt output_mirror vdd vss ey iout tleg vcp leg_on leg_off
 
 * input, wide-swing cascode
-XPM1 n1 ey vdd vdd sg13_lv_pmos w=80u l=5u ng=8 $ 400 um2 flicker floor
-XPC1 ey vcp n1 vdd sg13_lv_pmos w=20u l=1u ng=2 $ cascode
+XPM1 n1 ey vdd vdd sg13_lv_pmos w=25u l=16u ng=3 $ 400 um2, dense so its V_SG holds both knees at ff
+XPC1 ey vcp n1 vdd sg13_lv_pmos w=40u l=1u ng=4 $ cascode, weak inversion for a low knee
 
 * main leg to iout
-XPM2 n2 ey vdd vdd sg13_lv_pmos w=80u l=5u ng=8 $ matched to the input
-XPC2 iout vcp n2 vdd sg13_lv_pmos w=20u l=1u ng=2
+XPM2 n2 ey vdd vdd sg13_lv_pmos w=25u l=16u ng=3 $ matched to the input
+XPC2 iout vcp n2 vdd sg13_lv_pmos w=40u l=1u ng=4
 
 * test leg, its cascode gate switched
-XPM3 n3 ey vdd vdd sg13_lv_pmos w=80u l=5u ng=8 $ matched to the main leg
-XPC3 tleg vcl n3 vdd sg13_lv_pmos w=20u l=1u ng=2
+XPM3 n3 ey vdd vdd sg13_lv_pmos w=25u l=16u ng=3 $ matched to the main leg
+XPC3 tleg vcl n3 vdd sg13_lv_pmos w=40u l=1u ng=4
 XTN vcp leg_on vcl vss sg13_lv_nmos w=1u l=0.13u $ transmission gate
 XTP vcp leg_off vcl vdd sg13_lv_pmos w=1u l=0.13u
 XPU vcl leg_on vdd vdd sg13_lv_pmos w=1u l=0.13u $ pulls the cascode off

@@ -13,8 +13,8 @@ import sg13g2_pycell_lib  # noqa: E402,F401
 SIZES = {
     "MC": ("nmos", 110, 2, 22),
     "MCC": ("nmos", 20, 1, 2),
-    "MF": ("nmos", 40, 2, 4),
-    "MFS": ("nmos", 0.3, 10, 1),
+    "MF": ("nmos", 10, 2, 4),
+    "MFS": ("nmos", 0.3, 20, 1),
     "MFB": ("nmos", 3, 10, 1),
     "ME1R": ("nmos", 18, 6, 2),
     "ME1RC": ("nmos", 3, 10, 1),
