@@ -19,19 +19,19 @@ XCC4 in vss cap_cmim w=57.7u l=57.7u
 
 * integrator 1, E-cell I_tun1*x2/x1
 XME1R d1r g1 v1 vss sg13_lv_nmos w=18u l=6u ng=2 $ W/L 3 at 16 nA, weak inversion, 108 um2 for flicker
-XME1RC g1d g1d d1r vss sg13_lv_nmos w=3u l=10u $ dense diode, copies its V_GS to the output cascode
+XME1RC g1d g1d d1r vss sg13_lv_nmos w=1.5u l=10u $ dense diode, V_GS clear of its own knee at ff, copied to the output cascode
 XME1F vdd g1d g1 vss sg13_lv_nmos w=0.6u l=10u $ follower lifts the diode drain clear of the knee
-XME1FB g1 vbn vss vss sg13_lv_nmos w=1.5u l=10u $ 150 nA, follower pole well above the loop crossing
+XME1FB g1 vbn vss vss sg13_lv_nmos w=3u l=10u $ 300 nA, follower pole well above the loop crossing, and V_GS of XME1F to match the denser diode
 XME1O d1o g1 v2 vss sg13_lv_nmos w=18u l=6u ng=2 $ matched to the reference
-XME1OC v1c g1d d1o vss sg13_lv_nmos w=3u l=10u $ holds d1o at d1r, so both see one V_DS
+XME1OC v1c g1d d1o vss sg13_lv_nmos w=1.5u l=10u $ holds d1o at d1r, so both see one V_DS
 
 * integrator 2, E-cell I_tun2*(u/2)/x2
 XME2R d2r g2 v2 vss sg13_lv_nmos w=60u l=2u ng=6 $ W/L 30 at 163 nA, weak inversion, 120 um2
-XME2RC g2d g2d d2r vss sg13_lv_nmos w=30u l=10u ng=3 $ dense diode, copies its V_GS to the output cascode
+XME2RC g2d g2d d2r vss sg13_lv_nmos w=15u l=10u ng=3 $ dense diode, V_GS clear of its own knee at ff, copied to the output cascode
 XME2F vdd g2d g2 vss sg13_lv_nmos w=3.5u l=10u $ follower lifts the diode drain clear of the knee
-XME2FB g2 vbn vss vss sg13_lv_nmos w=4u l=10u $ 400 nA, follower pole well above the loop crossing
+XME2FB g2 vbn vss vss sg13_lv_nmos w=8u l=10u $ 800 nA, follower pole well above the loop crossing, and V_GS of XME2F to match the denser diode
 XME2O d2o g2 vu vss sg13_lv_nmos w=60u l=2u ng=6 $ matched to the reference
-XME2OC v2c g2d d2o vss sg13_lv_nmos w=30u l=10u ng=3 $ holds d2o at d2r
+XME2OC v2c g2d d2o vss sg13_lv_nmos w=15u l=10u ng=3 $ holds d2o at d2r
 
 * state capacitors, 5 pF units
 * The capacitors return to vg, not ground. Noise on vg then moves the states with
