@@ -3,7 +3,13 @@
 Each loop is broken at one gate inside its cell's netlist, as signoff hands it over, by a
 series voltage source and a shunt current source (a Tian probe). Both sources carry no DC,
 so the operating point is that of the closed loop. The loop gain comes from the voltage
-and current return ratios: T = (Tv*Ti - 1) / (Tv + Ti + 2).
+and current return ratios: T = (Tv*Ti - 1) / (Tv + Ti + 2). The conveyor loop is measured
+over a sweep of DC input current from 0 to the top of the dr bench's THD ladder.
+
+A loop whose gain never reaches 1 has no crossing, so no margin. It prints its peak gain
+and enters the worst margin, phase_margin_deg, as 0 degrees, so it fails the stability row:
+the conveyor has then lost the regulation that holds its input, which is a fault of the
+loop and not a stable point.
 """
 
 import argparse
@@ -21,12 +27,37 @@ from kahshelf import MeasurementError, wave
 FREQUENCIES = "dec 20 10 100meg"
 TESTER_PF = 100
 
+# Top of the THD ladder in benches/dr.sp (a test holds the two equal)
+DR_LADDER_TOP = 3.3e-6
+
+# Margin that a loop without a unity crossing counts as in the worst
+NO_CROSSING_DEG = 0.0
+
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+
+# Two widths agree within this share; a missing finger of a 4-finger device is 25 %
+WIDTH_TOLERANCE = 0.005
+
 
 def loop_gain(voltage_ratio, current_ratio):
     """Loop gain from the voltage and current return ratios (complex arrays)."""
     tv = np.asarray(voltage_ratio, dtype=complex)
     ti = np.asarray(current_ratio, dtype=complex)
     return (tv * ti - 1) / (tv + ti + 2)
+
+
+def _checked_gain(f, gain):
+    f = np.asarray(f, dtype=float)
+    gain = np.asarray(gain, dtype=complex)
+    if f.ndim != 1 or f.size < 3 or f.size != gain.size or not np.all(np.isfinite(gain)):
+        raise MeasurementError("loop gain record is short or not finite")
+    return f, gain
+
+
+def peak_gain(f, gain):
+    """Largest |T| of a checked record."""
+    _, gain = _checked_gain(f, gain)
+    return float(np.abs(gain).max())
 
 
 def phase_margin(f, gain):
@@ -37,10 +68,7 @@ def phase_margin(f, gain):
     negative margin. A loop that another loop holds at low frequency has a band-pass
     loop gain, which is why only the crossing is looked at.
     """
-    f = np.asarray(f, dtype=float)
-    gain = np.asarray(gain, dtype=complex)
-    if f.ndim != 1 or f.size < 3 or f.size != gain.size or not np.all(np.isfinite(gain)):
-        raise MeasurementError("loop gain record is short or not finite")
+    f, gain = _checked_gain(f, gain)
     magnitude = np.abs(gain)
     if magnitude.max() <= 1:
         raise MeasurementError(f"loop gain peaks at {magnitude.max():.3g}, below 1, so no crossing can be judged")
@@ -60,32 +88,69 @@ def phase_margin(f, gain):
     return 180 - lag, crossing
 
 
-# Loops: (name, cell, instance, gate node, condition). The gate of that instance is cut.
-# Every cut gate is an inner node of its cell, so it is probed under the cell's path.
+def ladder_top(text):
+    """Largest amplitude, in amperes, of the 'set amps = ( ... )' list of a dr deck."""
+    match = re.search(r"(?im)^\s*set\s+amps\s*=\s*\(([^)]*)\)", text)
+    if not match or not match.group(1).split():
+        raise MeasurementError("the dr deck has no amplitude list")
+    return max(spice_number(word) for word in match.group(1).split())
+
+
+def conveyor_inputs(top=DR_LADDER_TOP):
+    """DC inputs of the conveyor sweep, in amperes: 0.3 uA steps, then 0.1 uA over the top 0.9 uA."""
+    tenths = round(top / 1e-7)
+    if tenths <= 0 or abs(tenths * 1e-7 - top) > 1e-12:
+        raise MeasurementError(f"the sweep top {top:g} A is not a positive multiple of 0.1 uA")
+
+    # the common-gate current, and with it the margin, is smallest at the top
+    fine = max(tenths - 9, 0)
+    return [step * 1e-7 for step in list(range(0, fine, 3)) + list(range(fine, tenths + 1))]
+
+
+def input_label(current):
+    """Figure label of a DC input, 3.3e-6 -> 'i3p3u'."""
+    return "i" + f"{current * 1e6:.1f}".replace("-", "m").replace(".", "p") + "u"
+
+
+# Loops: (name, cell, instance, gate node, DC input, test mode (test_en, test_sel1, test_sel0)).
+# The gate of that instance is cut, and every cut gate is an inner node of its cell.
 # An E-cell loop is cut at the reference gate, which keeps its integrator's loop
 # closed, since an open integrator would put a right-half-plane pole in the loop gain.
 # The closed integrator holds the E-cell loop at low frequency.
-LOOPS = [
-    ("conveyor_rest", "conveyor", "xmcg", "vreg", "rest"),
-    ("conveyor_trough", "conveyor", "xmcg", "vreg", "trough"),
-    ("conveyor_tester", "conveyor", "xmcg", "vreg", "mode00"),
-    ("compressor", "logcore", "xmf", "mfg", "rest"),
-    ("ecell1", "logcore", "xme1r", "g1", "rest"),
-    ("ecell2", "logcore", "xme2r", "g2", "rest"),
-    ("follower1", "state_follower#xf1", "xms", "ob", "rest"),
-    ("follower2", "state_follower#xf2", "xms", "ob", "rest"),
-    ("follower1_tester", "state_follower#xf1", "xms", "ob", "mode01"),
-    ("follower2_tester", "state_follower#xf2", "xms", "ob", "mode10"),
+LOOPS = [(f"conveyor_{input_label(dc)}", "conveyor", "xmcg", "vreg", dc, (0, 0, 0)) for dc in conveyor_inputs()] + [
+    ("conveyor_tester", "conveyor", "xmcg", "vreg", 0.0, (1, 0, 0)),
+    ("compressor", "logcore", "xmf", "mfg", 0.0, (0, 0, 0)),
+    ("ecell1", "logcore", "xme1r", "g1", 0.0, (0, 0, 0)),
+    ("ecell2", "logcore", "xme2r", "g2", 0.0, (0, 0, 0)),
+    ("follower1", "state_follower#xf1", "xms", "ob", 0.0, (0, 0, 0)),
+    ("follower2", "state_follower#xf2", "xms", "ob", 0.0, (0, 0, 0)),
+    ("follower1_tester", "state_follower#xf1", "xms", "ob", 0.0, (1, 0, 1)),
+    ("follower2_tester", "state_follower#xf2", "xms", "ob", 0.0, (1, 1, 0)),
 ]
 
-# Where each cell sits in shelf_ip, for probing its nodes.
+# Where each cell sits in shelf_ip
 PATHS = {"conveyor": "xdut.xfilt.xconv", "logcore": "xdut.xfilt.xcore",
          "state_follower#xf1": "xdut.xfilt.xcore.xf1", "state_follower#xf2": "xdut.xfilt.xcore.xf2"}
 
-# DC input current and test mode (test_en, test_sel1, test_sel0) of each condition.
-# The trough is the input peak at 1% THD, 2.1 uA, which leaves 0.9 uA in the common gate.
-CONDITIONS = {"rest": (0.0, (0, 0, 0)), "trough": (2.1e-6, (0, 0, 0)),
-              "mode00": (0.0, (1, 0, 0)), "mode01": (0.0, (1, 0, 1)), "mode10": (0.0, (1, 1, 0))}
+
+def spice_number(word):
+    """A SPICE value with an optional scale suffix, '5u' -> 5e-6."""
+    match = re.fullmatch(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?[a-z]*", word.strip().lower())
+    if not match:
+        raise MeasurementError(f"garbled value {word!r}")
+    scale = {None: 1, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
+             "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}[match.group(2)]
+    return float(match.group(1)) * scale
+
+
+def _joined(lines):
+    joined = []
+    for line in lines:
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line)
+    return joined
 
 
 def _subcircuit_span(text, name):
@@ -95,15 +160,15 @@ def _subcircuit_span(text, name):
     return match.span()
 
 
+def _with_probe(joined, net, tag):
+    probe = [f"vtian_{tag} {net}_{tag} {net} dc 0 ac 0", f"itian_{tag} 0 {net}_{tag} dc 0 ac 0"]
+    end = next(index for index in range(len(joined) - 1, -1, -1) if joined[index].lower().startswith(".ends"))
+    return "\n".join(joined[:end] + probe + joined[end:])
+
+
 def _cut_gate(body, instance, gate, tag):
     """Move the gate of one instance to a new node and put the probe between it and the old one."""
-    lines = body.split("\n")
-    joined = []
-    for line in lines:
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:].strip()
-        else:
-            joined.append(line)
+    joined = _joined(body.split("\n"))
     found = 0
     for index, line in enumerate(joined):
         words = line.split()
@@ -115,20 +180,136 @@ def _cut_gate(body, instance, gate, tag):
             found += 1
     if found != 1:
         raise MeasurementError(f"instance {instance} found {found} times")
-    probe = [f"vtian_{tag} {gate}_{tag} {gate} dc 0 ac 0", f"itian_{tag} 0 {gate}_{tag} dc 0 ac 0"]
-    end = next(index for index in range(len(joined) - 1, -1, -1) if joined[index].lower().startswith(".ends"))
-    return "\n".join(joined[:end] + probe + joined[end:])
+    return _with_probe(joined, gate, tag)
 
 
-def probed_netlist(text):
-    """The cells' netlist with one Tian probe in every loop of LOOPS, all at zero."""
-    done = set()
-    for name, cell, instance, gate, _ in LOOPS:
-        if (cell, instance) in done:
+def _mos(words):
+    """(nodes, model, parameters) of a MOS line, or None for any other line."""
+    plain = [word.lower() for word in words if "=" not in word]
+    if len(plain) != 6 or plain[5] not in MOS_MODELS or not plain[0].startswith(("x", "m")):
+        return None
+    parameters = {}
+    for word in words:
+        if "=" in word:
+            key, _, value = word.partition("=")
+            parameters[key.lower()] = value
+    return plain[1:5], plain[5], parameters
+
+
+def schematic_device(text, cell, instance, mapping=None, prefix=""):
+    """(drain, gate, source, total width) of one MOS of a schematic cell, nets as seen from outside.
+
+    mapping takes the cell's ports to the nets of the cell above; the inner nets
+    get the flat prefix (ob of instance xf1 is xf1_ob).
+    """
+    start, end = _subcircuit_span(text, cell)
+    body = _joined(text[start:end].split("\n"))
+    ports = [word.lower() for word in body[0].split()[2:] if "=" not in word]
+    for line in body[1:]:
+        words = line.split("$")[0].split()
+        if words and words[0].lower() == instance:
+            device = _mos(words)
+            if device is None or "w" not in device[2]:
+                raise MeasurementError(f"{cell}: {instance} is no MOS with a width: {line.strip()}")
+            nets = []
+            for net in device[0][:3]:
+                if mapping is not None and net in ports:
+                    nets.append(mapping[net])
+                else:
+                    nets.append(prefix + net)
+            return (*nets, spice_number(device[2]["w"]))
+    raise MeasurementError(f"{cell} has no instance {instance}")
+
+
+def is_flat(text):
+    """True when the logcore of the netlist holds no state_follower instance, as an extracted one."""
+    start, end = _subcircuit_span(text, "logcore")
+    for line in _joined(text[start:end].split("\n"))[1:]:
+        words = [word.lower() for word in line.split("$")[0].split() if "=" not in word]
+        if words and words[0].startswith("x") and words[-1] == "state_follower":
+            return False
+    return True
+
+
+def cut_fingers(body, drain, gate, source, width, tag):
+    """Cut the gate of every device of a flat cell that has these drain, gate and source nets.
+
+    Drain and source may be swapped. The widths of the devices found must add up to
+    the schematic width, or a finger is missing or foreign. Returns the body with the
+    probe in it and the number of devices cut.
+    """
+    joined = _joined(body.split("\n"))
+    found = []
+    for index, line in enumerate(joined):
+        words = line.split()
+        device = _mos(words) if words else None
+        if device is None:
             continue
-        done.add((cell, instance))
+        (d, g, s, _), _, parameters = device
+        if g != gate or {d, s} != {drain, source}:
+            continue
+        if "w" not in parameters:
+            raise MeasurementError(f"device without a width: {line.strip()}")
+        if parameters.get("ng", "1") not in ("1", "1.0"):
+            raise MeasurementError(f"an extracted device has more than one finger: {line.strip()}")
+        found.append((index, spice_number(parameters["w"])))
+    if not found:
+        raise MeasurementError(f"no device with drain {drain}, gate {gate} and source {source}")
+    total = sum(share for _, share in found)
+    if abs(total - width) > WIDTH_TOLERANCE * width:
+        raise MeasurementError(f"devices on {drain} {gate} {source} add up to {total * 1e6:.4g} um, "
+                               f"the schematic has {width * 1e6:.4g} um")
+    for index, _ in found:
+        words = joined[index].split()
+        words[2] = f"{gate}_{tag}"
+        joined[index] = " ".join(words)
+    return _with_probe(joined, gate, tag), len(found)
+
+
+def _instance_ports(text, owner, base="state_follower"):
+    """{port: net} of a follower instance in the schematic logcore."""
+    start, end = _subcircuit_span(text, "logcore")
+    for line in _joined(text[start:end].split("\n"))[1:]:
+        words = [word.lower() for word in line.split("$")[0].split() if "=" not in word]
+        if words and words[0] == owner and words[-1] == base:
+            follower_start, follower_end = _subcircuit_span(text, base)
+            header = text[follower_start:follower_end].split("\n")[0].split()
+            ports = [word.lower() for word in header[2:] if "=" not in word]
+            if len(ports) != len(words) - 2:
+                raise MeasurementError(f"{owner} gives {len(words) - 2} nets to {base} of {len(ports)} ports")
+            return dict(zip(ports, words[1:-1]))
+    raise MeasurementError(f"logcore has no instance {owner} of {base}")
+
+
+def probed_netlist(text, schematic=None):
+    """The cells' netlist with one Tian probe in every loop of LOOPS, all at zero.
+
+    Returns the netlist and {probe tag: (path, net)} of each cut. A flat logcore is cut
+    finger by finger against the schematic logcore text (circuits/logcore.sp).
+    """
+    flat = is_flat(text)
+    if flat and schematic is None:
+        raise MeasurementError("the logcore is flat, and no schematic logcore was given to cut it by")
+    sites = {}
+    for name, cell, instance, gate, _, _ in LOOPS:
         tag = name.split("_")[0]
-        if "#" in cell:
+        if tag in sites:
+            continue
+        if flat and cell != "conveyor":
+            if "#" in cell:
+                base, owner = cell.split("#")
+                drain, cut, source, width = schematic_device(
+                    schematic, base, instance, _instance_ports(schematic, owner, base), f"{owner}_")
+            else:
+                drain, cut, source, width = schematic_device(schematic, cell, instance)
+            start, end = _subcircuit_span(text, "logcore")
+            try:
+                body, _ = cut_fingers(text[start:end], drain, cut, source, width, tag)
+            except MeasurementError as error:
+                raise MeasurementError(f"loop {name}: {error}") from None
+            text = text[:start] + body + "\n" + text[end:]
+            sites[tag] = (PATHS["logcore"], cut)
+        elif "#" in cell:
             # each follower instance gets a copy of the follower with its own probe
             base, owner = cell.split("#")
             start, end = _subcircuit_span(text, base)
@@ -140,18 +321,20 @@ def probed_netlist(text):
             if core == text[start:end]:
                 raise MeasurementError(f"logcore has no instance {owner} of {base}")
             text = text[:start] + core + "\n" + copy + "\n" + text[end:]
+            sites[tag] = (PATHS[cell], gate)
         else:
             start, end = _subcircuit_span(text, cell)
             text = text[:start] + _cut_gate(text[start:end], instance, gate, tag) + "\n" + text[end:]
-    return text
+            sites[tag] = (PATHS[cell], gate)
+    return text, sites
 
 
-def deck(vdd, root):
+def deck(vdd, root, sites, header):
     """An ngspice deck that runs both injections for every loop and writes Tv and Ti records."""
     bench = root / "benches"
     lines = [
         "* loop: Tian probes in every feedback loop of shelf_ip",
-        f".include {os.environ['SIGNOFF_HEADER']}",
+        f".include {header}",
         ".include probed_cells.spice",
         f".include {bench / '..' / 'circuits' / 'shelf_filter.sp'}",
         f".include {bench / '..' / 'circuits' / 'shelf_ip.sp'}",
@@ -164,16 +347,18 @@ def deck(vdd, root):
         "ven test_en 0 0", "vs1 test_sel1 0 0", "vs0 test_sel0 0 0", f"vrst rst_n 0 {vdd}",
         "xdut vdd 0 iin iout ibias iref dac_code4 dac_code3 dac_code2 dac_code1 dac_code0",
         "+ test_en test_sel1 test_sel0 rst_n tpad shelf_ip",
+        # Newton from a cold start runs into non-finite iterates at some inputs near
+        # I_DC; a 1 Tohm shunt on every node keeps it finite and moves no margin.
+        ".option rshunt=1e12",
         ".control", "set wr_singlescale", "set wr_vecnames",
     ]
-    for name, cell, _, gate, condition in LOOPS:
+    for name, _, _, _, dc, (enable, high, low) in LOOPS:
         tag = name.split("_")[0]
-        path = PATHS[cell]
+        path, net = sites[tag]
         source = f"v.{path}.vtian_{tag}"
         current = f"i.{path}.itian_{tag}"
-        x, y = f"{path}.{gate}_{tag}", f"{path}.{gate}"
-        dc, (enable, high, low) = CONDITIONS[condition]
-        lines += [f"alter @iin_src[dc] = {dc}", f"alter @ven[dc] = {enable * vdd}",
+        x, y = f"{path}.{net}_{tag}", f"{path}.{net}"
+        lines += [f"alter @iin_src[dc] = {dc:.4g}", f"alter @ven[dc] = {enable * vdd}",
                   f"alter @vs1[dc] = {high * vdd}", f"alter @vs0[dc] = {low * vdd}",
                   f"alter @{source}[acmag] = 1", f"ac {FREQUENCIES}",
                   f"let tv = -v({y})/v({x})", f"wrdata loop_{name}_tv.txt tv", "destroy all",
@@ -191,8 +376,17 @@ def _complex(path):
     return data[:, 0], data[:, 1] + 1j * data[:, 2]
 
 
+def judge(f, gain):
+    """(margin, crossing, None) of a loop with a unity crossing, or (None, None, peak) of one without."""
+    peak = peak_gain(f, gain)
+    if peak <= 1:
+        return None, None, peak
+    margin, crossing = phase_margin(f, gain)
+    return margin, crossing, peak
+
+
 def margins(folder):
-    """{loop: (phase margin in degrees, crossing in Hz)} from the records in folder."""
+    """{loop: (phase margin in degrees or None, crossing in Hz or None, peak |T|)} from the records in folder."""
     found = {}
     for name, *_ in LOOPS:
         f, tv = _complex(Path(folder) / f"loop_{name}_tv.txt")
@@ -200,10 +394,32 @@ def margins(folder):
         if f.shape != f_i.shape or not np.allclose(f, f_i):
             raise MeasurementError(f"loop {name}: the two injections have different frequencies")
         try:
-            found[name] = phase_margin(f, loop_gain(tv, ti))
+            found[name] = judge(f, loop_gain(tv, ti))
         except MeasurementError as error:
             raise MeasurementError(f"loop {name}: {error}") from None
     return found
+
+
+def worst_margin(found):
+    """Smallest margin of every loop, a loop without a unity crossing counting as NO_CROSSING_DEG."""
+    if not found:
+        raise MeasurementError("no loop measured")
+    return min(NO_CROSSING_DEG if margin is None else margin for margin, _, _ in found.values())
+
+
+def report(found):
+    """The lines that the bench prints."""
+    lines = []
+    for name, (margin, crossing, peak) in found.items():
+        if margin is None:
+            lines.append(f"loop {name}: the loop gain peaks at {peak:.3g} and never reaches 1, "
+                         f"counted as {NO_CROSSING_DEG:g} deg in the worst margin")
+            lines.append(f"peak_{name} = {peak:.4g}")
+        else:
+            lines.append(f"pm_{name}_deg = {margin:.4g}")
+            lines.append(f"ugf_{name}_khz = {crossing / 1e3:.4g}")
+    lines.append(f"phase_margin_deg = {worst_margin(found):.4g}")
+    return lines
 
 
 def main(argv=None):
@@ -213,25 +429,30 @@ def main(argv=None):
         folder = Path(os.environ["SIGNOFF_DIR"])
         netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
         vdd = float(os.environ["SIGNOFF_VDD"])
+        header = os.environ["SIGNOFF_HEADER"]
     except (KeyError, OSError, ValueError) as error:
         print(f"kahshelf.loop: error: needs SIGNOFF_DIR, SIGNOFF_NETLIST, SIGNOFF_HEADER and SIGNOFF_VDD ({error})", file=sys.stderr)
         return 2
     try:
-        (folder / "probed_cells.spice").write_text(probed_netlist(netlist))
-        (folder / "loop.sp").write_text(deck(vdd, Path.cwd()))
+        schematic = None
+        if is_flat(netlist):
+            try:
+                schematic = (Path.cwd() / "circuits" / "logcore.sp").read_text()
+            except OSError as error:
+                raise MeasurementError(f"the logcore is flat and its schematic cannot be read ({error})") from None
+        probed, sites = probed_netlist(netlist, schematic)
+        (folder / "probed_cells.spice").write_text(probed)
+        (folder / "loop.sp").write_text(deck(vdd, Path.cwd(), sites, header))
         run = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=folder, capture_output=True, text=True)
         (folder / "loop.log").write_text(run.stdout + run.stderr)
         errors = [line for line in run.stdout.split("\n") if re.match(r"\s*(Error|error:)", line)]
         if run.returncode or errors:
             raise MeasurementError(f"ngspice failed (exit {run.returncode}): {errors[:2]}; see loop.log")
-        found = margins(folder)
+        lines = report(margins(folder))
     except MeasurementError as error:
         print(f"kahshelf.loop: error: {error}", file=sys.stderr)
         return 1
-    for name, (margin, crossing) in found.items():
-        print(f"pm_{name}_deg = {margin:.4g}")
-        print(f"ugf_{name}_khz = {crossing / 1e3:.4g}")
-    print(f"phase_margin_deg = {min(margin for margin, _ in found.values()):.4g}")
+    print("\n".join(lines))
     return 0
 
 
