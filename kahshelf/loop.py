@@ -10,6 +10,11 @@ A loop whose gain never reaches 1 has no crossing, so no margin. It prints its p
 and enters the worst margin, phase_margin_deg, as 0 degrees, so it fails the stability row:
 the conveyor has then lost the regulation that holds its input, which is a fault of the
 loop and not a stable point.
+
+An extracted logcore comes flat, one device a finger. There every finger whose drain,
+gate and source match the schematic device is cut, and their widths must add up to the
+schematic width read from circuits/logcore.sp; the follower nets go by their flat names
+(xf1_ob). Each loop runs in its own ngspice process.
 """
 
 import argparse
@@ -329,44 +334,67 @@ def probed_netlist(text, schematic=None):
     return text, sites
 
 
-def deck(vdd, root, sites, header):
-    """An ngspice deck that runs both injections for every loop and writes Tv and Ti records."""
+# Solver settings tried in turn on a loop whose operating point fails. Newton from
+# a cold start can run into non-finite iterates near I_DC, and which setting gets
+# through differs from point to point. None of them moves the operating point: a
+# 1 Tohm shunt on every node is far above any node resistance in the loops.
+SOLVER_OPTIONS = ["", ".option noopiter", ".option rshunt=1e12", ".option noopiter rshunt=1e12"]
+
+
+def deck(vdd, root, sites, header, loop, options=""):
+    """An ngspice deck that runs both injections for one loop of LOOPS and writes its Tv and Ti records."""
+    name, _, _, _, dc, (enable, high, low) = loop
     bench = root / "benches"
+    tag = name.split("_")[0]
+    path, net = sites[tag]
+    source = f"v.{path}.vtian_{tag}"
+    current = f"i.{path}.itian_{tag}"
+    x, y = f"{path}.{net}_{tag}", f"{path}.{net}"
     lines = [
-        "* loop: Tian probes in every feedback loop of shelf_ip",
+        f"* loop: Tian probe in loop {name} of shelf_ip",
         f".include {header}",
         ".include probed_cells.spice",
         f".include {bench / '..' / 'circuits' / 'shelf_filter.sp'}",
         f".include {bench / '..' / 'circuits' / 'shelf_ip.sp'}",
         f".include {bench / 'fixture.inc'}",
         f"vdd vdd 0 {vdd}",
-        "iin_src 0 iin dc 0",
+        f"iin_src 0 iin dc {dc:.4g}",
         f"ctester tpad 0 {TESTER_PF}p",
         f"vc4 dac_code4 0 {vdd}",
         *(f"vc{bit} dac_code{bit} 0 0" for bit in range(4)),
-        "ven test_en 0 0", "vs1 test_sel1 0 0", "vs0 test_sel0 0 0", f"vrst rst_n 0 {vdd}",
+        f"ven test_en 0 {enable * vdd}", f"vs1 test_sel1 0 {high * vdd}", f"vs0 test_sel0 0 {low * vdd}",
+        f"vrst rst_n 0 {vdd}",
         "xdut vdd 0 iin iout ibias iref dac_code4 dac_code3 dac_code2 dac_code1 dac_code0",
         "+ test_en test_sel1 test_sel0 rst_n tpad shelf_ip",
-        # Newton from a cold start runs into non-finite iterates at some inputs near
-        # I_DC; a 1 Tohm shunt on every node keeps it finite and moves no margin.
-        ".option rshunt=1e12",
+        *([options] if options else []),
         ".control", "set wr_singlescale", "set wr_vecnames",
+        f"alter @{source}[acmag] = 1", f"ac {FREQUENCIES}",
+        f"let tv = -v({y})/v({x})", f"wrdata loop_{name}_tv.txt tv", "destroy all",
+        f"alter @{source}[acmag] = 0", f"alter @{current}[acmag] = 1", f"ac {FREQUENCIES}",
+        f"let ti = i({source})/(1 - i({source}))", f"wrdata loop_{name}_ti.txt ti",
+        ".endc", ".end", "",
     ]
-    for name, _, _, _, dc, (enable, high, low) in LOOPS:
-        tag = name.split("_")[0]
-        path, net = sites[tag]
-        source = f"v.{path}.vtian_{tag}"
-        current = f"i.{path}.itian_{tag}"
-        x, y = f"{path}.{net}_{tag}", f"{path}.{net}"
-        lines += [f"alter @iin_src[dc] = {dc:.4g}", f"alter @ven[dc] = {enable * vdd}",
-                  f"alter @vs1[dc] = {high * vdd}", f"alter @vs0[dc] = {low * vdd}",
-                  f"alter @{source}[acmag] = 1", f"ac {FREQUENCIES}",
-                  f"let tv = -v({y})/v({x})", f"wrdata loop_{name}_tv.txt tv", "destroy all",
-                  f"alter @{source}[acmag] = 0", f"alter @{current}[acmag] = 1", f"ac {FREQUENCIES}",
-                  f"let ti = i({source})/(1 - i({source}))", f"wrdata loop_{name}_ti.txt ti", "destroy all",
-                  f"alter @{current}[acmag] = 0"]
-    lines += [".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def run_loop(folder, vdd, root, sites, header, loop):
+    """Simulate one loop, trying SOLVER_OPTIONS in turn; returns the setting that got through."""
+    name = loop[0]
+    records = [folder / f"loop_{name}_tv.txt", folder / f"loop_{name}_ti.txt"]
+    tried = []
+    for options in SOLVER_OPTIONS:
+        for record in records:
+            record.unlink(missing_ok=True)
+        (folder / f"loop_{name}.sp").write_text(deck(vdd, root, sites, header, loop, options))
+        run = subprocess.run(["ngspice", "-b", f"loop_{name}.sp"], cwd=folder, capture_output=True, text=True)
+        (folder / f"loop_{name}.log").write_text(run.stdout + run.stderr)
+        text = run.stdout + "\n" + run.stderr
+        errors = [line for line in text.split("\n") if re.match(r"\s*(Error|error:)", line)]
+        if not run.returncode and not errors and all(record.exists() for record in records):
+            return options
+        tried.append(f"{options or 'defaults'}: exit {run.returncode}, {errors[:1]}")
+    raise MeasurementError(f"loop {name}: ngspice failed with every solver setting ({'; '.join(tried)}); "
+                           f"see loop_{name}.log")
 
 
 def _complex(path):
@@ -442,16 +470,14 @@ def main(argv=None):
                 raise MeasurementError(f"the logcore is flat and its schematic cannot be read ({error})") from None
         probed, sites = probed_netlist(netlist, schematic)
         (folder / "probed_cells.spice").write_text(probed)
-        (folder / "loop.sp").write_text(deck(vdd, Path.cwd(), sites, header))
-        run = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=folder, capture_output=True, text=True)
-        (folder / "loop.log").write_text(run.stdout + run.stderr)
-        errors = [line for line in run.stdout.split("\n") if re.match(r"\s*(Error|error:)", line)]
-        if run.returncode or errors:
-            raise MeasurementError(f"ngspice failed (exit {run.returncode}): {errors[:2]}; see loop.log")
+        settings = {loop[0]: run_loop(folder, vdd, Path.cwd(), sites, header, loop) for loop in LOOPS}
         lines = report(margins(folder))
     except MeasurementError as error:
         print(f"kahshelf.loop: error: {error}", file=sys.stderr)
         return 1
+    for name, options in settings.items():
+        if options:
+            print(f"loop {name}: operating point found with '{options}'")
     print("\n".join(lines))
     return 0
 
