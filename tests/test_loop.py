@@ -274,3 +274,42 @@ def test_flat_cut_of_a_multi_finger_device_fails():
 def test_flat_core_without_a_schematic_fails():
     with pytest.raises(MeasurementError):
         probed_netlist(CONVEYOR + FLAT)
+
+
+# one ngspice run per loop
+
+class FakeRun:
+    def __init__(self, returncode=0, stdout="", stderr=""):
+        self.returncode, self.stdout, self.stderr = returncode, stdout, stderr
+
+
+def test_failed_operating_point_tries_every_setting_then_fails(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(loop.subprocess, "run", lambda *args, **kwargs: calls.append(args) or FakeRun(
+        0, "Error: The operating point could not be simulated successfully."))
+    sites = {"conveyor": ("xdut.xfilt.xconv", "vreg")}
+    with pytest.raises(MeasurementError, match="every solver setting"):
+        tester = next(entry for entry in loop.LOOPS if entry[0] == "conveyor_tester")
+        loop.run_loop(tmp_path, 1.2, ROOT, sites, "header.spice", tester)
+    assert len(calls) == len(loop.SOLVER_OPTIONS)
+
+
+def test_second_setting_is_kept(tmp_path, monkeypatch):
+    name = "conveyor_i3p3u"
+    point = next(entry for entry in loop.LOOPS if entry[0] == name)
+    attempts = []
+
+    def run(*args, **kwargs):
+        attempts.append(1)
+        if len(attempts) == 1:
+            return FakeRun(1, "", "")
+        for suffix in ("tv", "ti"):
+            (tmp_path / f"loop_{name}_{suffix}.txt").write_text("frequency re im\n")
+        return FakeRun()
+
+    monkeypatch.setattr(loop.subprocess, "run", run)
+    sites = {"conveyor": ("xdut.xfilt.xconv", "vreg")}
+    assert loop.run_loop(tmp_path, 1.2, ROOT, sites, "header.spice", point) == loop.SOLVER_OPTIONS[1]
+    text = (tmp_path / f"loop_{name}.sp").read_text()
+    assert "iin_src 0 iin dc 3.3e-06" in text and loop.SOLVER_OPTIONS[1] in text
+    assert "alter @v.xdut.xfilt.xconv.vtian_conveyor[acmag] = 1" in text
