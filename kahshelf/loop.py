@@ -338,7 +338,7 @@ def probed_netlist(text, schematic=None):
 # a cold start can run into non-finite iterates near I_DC, and which setting gets
 # through differs from point to point. None of them moves the operating point: a
 # 1 Tohm shunt on every node is far above any node resistance in the loops.
-SOLVER_OPTIONS = ["", ".option noopiter", ".option rshunt=1e12", ".option noopiter rshunt=1e12"]
+SOLVER_OPTIONS = ["", ".option rshunt=1e12", ".option noopiter", ".option noopiter rshunt=1e12"]
 
 
 def deck(vdd, root, sites, header, loop, options=""):
