@@ -198,7 +198,7 @@ def test_no_loop_fails():
 
 # extracted, flat logcore
 
-SCHEMATIC = (ROOT / "circuits" / "logcore.sp").read_text()
+SCHEMATIC = (CASES / "logcore_schematic.sp").read_text()
 FLAT = (CASES / "logcore_flat_small.sp").read_text()
 CONVEYOR = """.subckt conveyor vdd vss iin out vbn vbp
 XMCG dcg vreg iin vss sg13_lv_nmos w=40u l=1u ng=4

@@ -1,0 +1,93 @@
+* logcore schematic at the sizes that the flat test case was drawn from, for the loop bench tests
+
+.subckt logcore vdd vss in ey vg vbc vbn vbp v1c g1d v2c g2d v1 v2
+
+* compressor, two expander units in parallel, held by a flipped follower
+* The shunt works in weak inversion, so its gate barely moves with the signal, and
+* a dense follower holds the compressor input above the cascode.
+XMC1 dc vg vu vss sg13_lv_nmos w=110u l=2u ng=22 $ expander unit, weak inversion at 1.5 uA
+XMC2 dc vg vu vss sg13_lv_nmos w=110u l=2u ng=22 $ second unit, so 3 uA at the expander's density
+XMCC1 in vbc dc vss sg13_lv_nmos w=20u l=1u ng=2 $ cascode, holds the drain where the expanders' sit
+XMCC2 in vbc dc vss sg13_lv_nmos w=20u l=1u ng=2
+XMF vu mfg vss vss sg13_lv_nmos w=40u l=2u ng=4 $ shunt for u plus the E-cell current, weak inversion for a small gate swing
+XMFS vdd in mfg vss sg13_lv_nmos w=0.3u l=10u $ dense follower lifts the cascode drain clear of the log drains
+XMFB mfg vbn vss vss sg13_lv_nmos w=3u l=10u $ 300 nA follower bias
+XCC1 in vss cap_cmim w=57.7u l=57.7u $ 20 pF dominant pole of the compressor loop, below the follower pole
+XCC2 in vss cap_cmim w=57.7u l=57.7u
+XCC3 in vss cap_cmim w=57.7u l=57.7u
+XCC4 in vss cap_cmim w=57.7u l=57.7u
+
+* integrator 1, E-cell I_tun1*x2/x1
+XME1R d1r g1 v1 vss sg13_lv_nmos w=18u l=6u ng=2 $ W/L 3 at 16 nA, weak inversion, 108 um2 for flicker
+XME1RC g1d g1d d1r vss sg13_lv_nmos w=3u l=10u $ dense diode, copies its V_GS to the output cascode
+XME1F vdd g1d g1 vss sg13_lv_nmos w=0.6u l=10u $ follower lifts the diode drain clear of the knee
+XME1FB g1 vbn vss vss sg13_lv_nmos w=1.5u l=10u $ 150 nA, follower pole well above the loop crossing
+XME1O d1o g1 v2 vss sg13_lv_nmos w=18u l=6u ng=2 $ matched to the reference
+XME1OC v1c g1d d1o vss sg13_lv_nmos w=3u l=10u $ holds d1o at d1r, so both see one V_DS
+
+* integrator 2, E-cell I_tun2*(u/2)/x2
+XME2R d2r g2 v2 vss sg13_lv_nmos w=60u l=2u ng=6 $ W/L 30 at 163 nA, weak inversion, 120 um2
+XME2RC g2d g2d d2r vss sg13_lv_nmos w=30u l=10u ng=3 $ dense diode, copies its V_GS to the output cascode
+XME2F vdd g2d g2 vss sg13_lv_nmos w=3.5u l=10u $ follower lifts the diode drain clear of the knee
+XME2FB g2 vbn vss vss sg13_lv_nmos w=4u l=10u $ 400 nA, follower pole well above the loop crossing
+XME2O d2o g2 vu vss sg13_lv_nmos w=60u l=2u ng=6 $ matched to the reference
+XME2OC v2c g2d d2o vss sg13_lv_nmos w=30u l=10u ng=3 $ holds d2o at d2r
+
+* state capacitors, 5 pF units
+* The capacitors return to vg, not ground. Noise on vg then moves the states with
+* the compressor, so the expanders see little of it.
+XC1_1 v1c vg cap_cmim w=57.7u l=57.7u $ C1 is 20 units
+XC1_2 v1c vg cap_cmim w=57.7u l=57.7u
+XC1_3 v1c vg cap_cmim w=57.7u l=57.7u
+XC1_4 v1c vg cap_cmim w=57.7u l=57.7u
+XC1_5 v1c vg cap_cmim w=57.7u l=57.7u
+XC1_6 v1c vg cap_cmim w=57.7u l=57.7u
+XC1_7 v1c vg cap_cmim w=57.7u l=57.7u
+XC1_8 v1c vg cap_cmim w=57.7u l=57.7u
+XC1_9 v1c vg cap_cmim w=57.7u l=57.7u
+XC1_10 v1c vg cap_cmim w=57.7u l=57.7u
+XC1_11 v1c vg cap_cmim w=57.7u l=57.7u
+XC1_12 v1c vg cap_cmim w=57.7u l=57.7u
+XC1_13 v1c vg cap_cmim w=57.7u l=57.7u
+XC1_14 v1c vg cap_cmim w=57.7u l=57.7u
+XC1_15 v1c vg cap_cmim w=57.7u l=57.7u
+XC1_16 v1c vg cap_cmim w=57.7u l=57.7u
+XC1_17 v1c vg cap_cmim w=57.7u l=57.7u
+XC1_18 v1c vg cap_cmim w=57.7u l=57.7u
+XC1_19 v1c vg cap_cmim w=57.7u l=57.7u
+XC1_20 v1c vg cap_cmim w=57.7u l=57.7u
+XC2_1 v2c vg cap_cmim w=57.7u l=57.7u $ C2 is 8 units
+XC2_2 v2c vg cap_cmim w=57.7u l=57.7u
+XC2_3 v2c vg cap_cmim w=57.7u l=57.7u
+XC2_4 v2c vg cap_cmim w=57.7u l=57.7u
+XC2_5 v2c vg cap_cmim w=57.7u l=57.7u
+XC2_6 v2c vg cap_cmim w=57.7u l=57.7u
+XC2_7 v2c vg cap_cmim w=57.7u l=57.7u
+XC2_8 v2c vg cap_cmim w=57.7u l=57.7u
+
+* state followers
+XF1 vdd vss v1c v1 vbp state_follower
+XF2 vdd vss v2c v2 vbp state_follower
+
+* expanders
+XMX1 dx1 vg v1 vss sg13_lv_nmos w=110u l=2u ng=22 $ one unit, x1
+XMX2 dx2 vg v2 vss sg13_lv_nmos w=110u l=2u ng=22 $ one unit, x2
+XMXC1 ey vbc dx1 vss sg13_lv_nmos w=20u l=1u ng=2 $ cascode, same density as the compressor's
+XMXC2 ey vbc dx2 vss sg13_lv_nmos w=20u l=1u ng=2
+
+.ends logcore
+
+* The follower's output sits one PMOS V_SG below its input. Every reader of a state
+* uses that output, so the shift drops out of the filter, and it gives the E-cell
+* cascodes their drain headroom.
+.subckt state_follower vdd vss inp out vbp
+XPT tail vbp vdd vdd sg13_lv_pmos w=1.6u l=8u $ 0.4 bias unit, 100 nA tail
+XPA na fb tail tail sg13_lv_pmos w=20u l=4u ng=2 $ weak inversion, own well, long for gain
+XPB ob inp tail tail sg13_lv_pmos w=20u l=4u ng=2
+XNA na na vss vss sg13_lv_nmos w=4u l=8u $ mirror load
+XNB ob na vss vss sg13_lv_nmos w=4u l=8u
+XCF ob vss cap_cmim w=10u l=10u $ 150 fF dominant pole
+XMS out ob vss vss sg13_lv_nmos w=10u l=2u $ weak inversion sink, gate kept above the mirror knee
+XPS vss out fb fb sg13_lv_pmos w=20u l=2u ng=2 $ level shift, well tied to source for unity gain
+XPB2 fb vbp vdd vdd sg13_lv_pmos w=4u l=8u ng=2 $ one bias unit, 250 nA
+.ends state_follower
