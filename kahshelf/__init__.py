@@ -18,3 +18,17 @@ def checked_pair(first, second, names, non_finite=None):
     if not (np.all(np.isfinite(first)) and np.all(np.isfinite(second))):
         raise MeasurementError(non_finite or f"non-finite value in {names[0]} or {names[1]}")
     return first, second
+
+
+def run_ngspice(folder, deck):
+    """Run one deck in batch in folder, keep its output as the deck's .log, and return
+    (exit code, output, error lines)."""
+    import re
+    import subprocess
+    from pathlib import Path
+
+    run = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
+    output = run.stdout + "\n" + run.stderr
+    (Path(folder) / (Path(deck).stem + ".log")).write_text(output)
+    errors = [line for line in output.split("\n") if re.match(r"\s*(Error|error:)", line)]
+    return run.returncode, output, errors

@@ -10,11 +10,10 @@ import argparse
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
-from kahshelf import MeasurementError
+from kahshelf import MeasurementError, run_ngspice
 
 HEADROOM_INPUT = 2.7e-6
 BOLTZMANN_OVER_Q = 8.617333e-5
@@ -202,14 +201,12 @@ def main(argv=None):
     try:
         listed = devices(netlist)
         (folder / "headroom.sp").write_text(deck(vdd, Path.cwd(), listed))
-        run = subprocess.run(["ngspice", "-b", "headroom.sp"], cwd=folder, capture_output=True, text=True)
-        (folder / "headroom.log").write_text(run.stdout + run.stderr)
-        errors = [line for line in run.stdout.split("\n") if re.match(r"\s*(Error|error:)", line)]
-        if run.returncode or errors:
-            raise MeasurementError(f"ngspice failed (exit {run.returncode}): {errors[:2]}; see headroom.log")
-        if "Transient op" in run.stdout:
+        code, output, errors = run_ngspice(folder, "headroom.sp")
+        if code or errors:
+            raise MeasurementError(f"ngspice failed (exit {code}): {errors[:2]}; see headroom.log")
+        if "Transient op" in output:
             raise MeasurementError("the operating point fell back to a transient one; see headroom.log")
-        found = margins(read_log(run.stdout, listed))
+        found = margins(read_log(output, listed))
     except MeasurementError as error:
         print(f"kahshelf.headroom: error: {error}", file=sys.stderr)
         return 1

@@ -21,13 +21,12 @@ import argparse
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from kahshelf import MeasurementError, wave
+from kahshelf import MeasurementError, run_ngspice, wave
 
 FREQUENCIES = "dec 20 10 100meg"
 TESTER_PF = 100
@@ -386,13 +385,10 @@ def run_loop(folder, vdd, root, sites, header, loop):
         for record in records:
             record.unlink(missing_ok=True)
         (folder / f"loop_{name}.sp").write_text(deck(vdd, root, sites, header, loop, options))
-        run = subprocess.run(["ngspice", "-b", f"loop_{name}.sp"], cwd=folder, capture_output=True, text=True)
-        (folder / f"loop_{name}.log").write_text(run.stdout + run.stderr)
-        text = run.stdout + "\n" + run.stderr
-        errors = [line for line in text.split("\n") if re.match(r"\s*(Error|error:)", line)]
-        if not run.returncode and not errors and all(record.exists() for record in records):
+        code, _, errors = run_ngspice(folder, f"loop_{name}.sp")
+        if not code and not errors and all(record.exists() for record in records):
             return options
-        tried.append(f"{options or 'defaults'}: exit {run.returncode}, {errors[:1]}")
+        tried.append(f"{options or 'defaults'}: exit {code}, {errors[:1]}")
     raise MeasurementError(f"loop {name}: ngspice failed with every solver setting ({'; '.join(tried)}); "
                            f"see loop_{name}.log")
 

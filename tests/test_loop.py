@@ -1,4 +1,5 @@
 import math
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -285,7 +286,7 @@ class FakeRun:
 
 def test_failed_operating_point_tries_every_setting_then_fails(tmp_path, monkeypatch):
     calls = []
-    monkeypatch.setattr(loop.subprocess, "run", lambda *args, **kwargs: calls.append(args) or FakeRun(
+    monkeypatch.setattr(subprocess, "run", lambda *args, **kwargs: calls.append(args) or FakeRun(
         0, "Error: The operating point could not be simulated successfully."))
     sites = {"conveyor": ("xdut.xfilt.xconv", "vreg")}
     with pytest.raises(MeasurementError, match="every solver setting"):
@@ -307,7 +308,7 @@ def test_second_setting_is_kept(tmp_path, monkeypatch):
             (tmp_path / f"loop_{name}_{suffix}.txt").write_text("frequency re im\n")
         return FakeRun()
 
-    monkeypatch.setattr(loop.subprocess, "run", run)
+    monkeypatch.setattr(subprocess, "run", run)
     sites = {"conveyor": ("xdut.xfilt.xconv", "vreg")}
     assert loop.run_loop(tmp_path, 1.2, ROOT, sites, "header.spice", point) == loop.SOLVER_OPTIONS[1]
     text = (tmp_path / f"loop_{name}.sp").read_text()
