@@ -3,7 +3,7 @@
 .subckt conveyor vdd vss iin out vbn vbp
 
 * class-A bias sink, 3 uA
-XND1 iin vbn vss vss sg13_lv_nmos w=10u l=10u $ three bias units, area floor 200 um2
+XND1 iin vbn vss vss sg13_lv_nmos w=10u l=10u $ three bias units of 100 um2, 300 um2 in all over the sink floor of 200 um2
 XND2 iin vbn vss vss sg13_lv_nmos w=10u l=10u
 XND3 iin vbn vss vss sg13_lv_nmos w=10u l=10u
 
@@ -17,10 +17,10 @@ XPS1 dcg vbp vdd vdd sg13_lv_pmos w=7u l=8u $ 3.5 PMOS bias units in all, return
 XPS2 dcg vbp vdd vdd sg13_lv_pmos w=7u l=8u
 
 * regulating amplifier
-XMA vreg iin vss vss sg13_lv_nmos w=2u l=4u $ sets the input near 0.35 V at 0.5 uA
+XMA vreg iin vss vss sg13_lv_nmos w=2u l=4u $ sets the input at 0.27 V at tt, 0.22 V at ff and 0.32 V at ss, with 0.5 uA
 XPL1 vreg vbp vdd vdd sg13_lv_pmos w=4u l=8u $ two bias units, 0.5 uA
 XPL2 vreg vbp vdd vdd sg13_lv_pmos w=4u l=8u
-XCR1 vreg vss cap_cmim w=57.7u l=57.7u $ 10 pF dominant pole, margin at the signal trough
+XCR1 vreg vss cap_cmim w=57.7u l=57.7u $ 10 pF dominant pole, margin at the top of the input swing
 XCR2 vreg vss cap_cmim w=57.7u l=57.7u
 
 * common-gate device

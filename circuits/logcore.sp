@@ -11,7 +11,7 @@ XMCC1 in vbc dc vss sg13_lv_nmos w=20u l=1u ng=2 $ cascode, holds the drain wher
 XMCC2 in vbc dc vss sg13_lv_nmos w=20u l=1u ng=2
 XMF vu mfg vss vss sg13_lv_nmos w=10u l=2u ng=4 $ shunt for u plus the E-cell current, near moderate inversion to lift in
 XMFS vdd in mfg vss sg13_lv_nmos w=0.3u l=20u $ dense follower lifts the cascode drain clear of the log drains at ff
-XMFB mfg vbn vss vss sg13_lv_nmos w=3u l=10u $ 300 nA follower bias
+XMFB mfg vbn vss vss sg13_lv_nmos w=3u l=10u $ follower bias, 175 to 205 nA over the corners at its low V_DS
 XCC1 in vss cap_cmim w=57.7u l=57.7u $ 20 pF dominant pole of the compressor loop, below the follower pole
 XCC2 in vss cap_cmim w=57.7u l=57.7u
 XCC3 in vss cap_cmim w=57.7u l=57.7u
