@@ -18,5 +18,7 @@ biref 0 iref_in i=100n*(temper+273.15)/300.15*v(vdd)/{vdd}
 viref iref_in iref 0
 rref iref_in 0 1g
 
-* unbonded test pad
+* unbonded test pad, with 1 pF for the pad and its probe trace, which the
+* bond-pad model lacks
 rpad tpad 0 1g
+cpad tpad 0 1p

@@ -17,11 +17,6 @@ vs1 test_sel1 0 0
 vs0 test_sel0 0 0
 vrst rst_n 0 pwl(0 0 20u 0 20.001u {vdd})
 
-* The kit's bond pad model has no capacitance. At slow, the fast step near 1.2 ms,
-* where C2 leaves the supply rail during start-up, then stalls the time step on the
-* pad's ESD diode. 1 pF stands for the pad and its probe trace, and draws no idle current.
-cpad tpad 0 1p
-
 xdut vdd 0 iin iout ibias iref dac_code4 dac_code3 dac_code2 dac_code1 dac_code0
 + test_en test_sel1 test_sel0 rst_n tpad shelf_ip
 
