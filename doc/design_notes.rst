@@ -100,21 +100,119 @@ Failures met while closing the corners and drawing the core
        bond-pad model has no capacitance, jumps through its ESD diodes.
      - 1 pF on tpad in the bench, standing for the pad and its probe trace. Power
        at tt is unchanged to five digits (22.27 uW).
+   * - Conveyor loop margin 48 deg at 3.0 uA of DC input, and no crossing at
+       all from 3.1 uA, inside the THD ladder of the dr bench.
+     - The common gate carries the sink current less the input, so its
+       transconductance collapses as the input nears I_DC, and its source pole
+       (the 10 pF of the input source and the wiring) falls into the regulator's
+       crossing near 130 kHz.
+     - A standing current of 1 uA runs through the common gate alone. XND4 sinks
+       it at the input and XPS1/XPS2 return it into the drain node, so XPD still
+       carries I_DC - i_in. The common gate keeps 0.8 uA at 3.3 uA of input,
+       and the loop bench sweeps the input from 0 to 3.3 uA at every corner.
+       XPD/XPO are denser (W/L 4, still 400 um2) so that XPS stays saturated
+       when XPD nears zero current. It costs 1.2 uW, and no change of the output
+       noise shows in the dynamic range.
+   * - Loop bench stopped on the extracted core, and the follower loops could
+       not be found by instance name.
+     - The extracted core is flat, with one device a finger and no instance
+       names.
+     - Every net of the core is labelled, and the loop bench cuts every finger
+       whose drain, gate and source match the schematic device, checking that
+       the widths add up. Each loop runs in its own ngspice process, and an
+       operating point that fails is retried with a node shunt of 1e12 ohm or
+       without the first Newton pass, which do not move the point.
+   * - Tran bench stopped with a time step too small at slow, near 1.4 ms.
+     - Same start-up event as the power bench, on the pad's ESD diode.
+     - The 1 pF of the pad is now in the bench fixture, for every bench.
    * - ac bench voided on the extracted core.
      - It probed the follower tail as xf1.tail, a name that exists only in the
        hierarchical schematic (the drawn core calls it xf1_tail).
      - The ac bench no longer probes drain headroom. The headroom bench reads
        every device from the netlist that it is given.
 
-Headroom at the slow corner
----------------------------
+Saturation headroom
+-------------------
 
-The shortest bench (``signoff sim signoff/shelf.toml ac --corner slow --samples 0``)
-prints the drain headroom of the core. At ss, 1.08 V and 0 C the core's gate bias
-sits 566 mV below vdd, so the plan's 100 mV limit holds with room. The tightest
-nodes there are the follower tail current source (75 mV) and the expander
-cascodes (86 mV), both above 3.5 U_T at 0 C. The compressor's log devices have
-257 mV.
+Every saturated device of the conveyor, the core and the output mirror should keep
+V_DS at least 2 U_T above the model's vdss, at every corner, at rest and at a DC
+input of plus and minus 2.7 uA. The headroom bench (``kahshelf/headroom.py``)
+reads every device from the netlist it is given, the extracted core finger by
+finger, takes the three operating points and prints each margin, the fingers of
+a drawn device grouped by their nets. The first landing's headroom paragraph
+quoted drain-to-source voltages against a fixed 100 mV, which hid that several
+devices sat below their own vdss.
+
+We closed part of it in five steps, each run with ``signoff sim signoff/shelf.toml
+headroom --corner tt``, ``slow`` and ``fast`` on the extracted core:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 42 30
+
+   * - Step
+     - What it did
+     - What it cost
+   * - States and log drains biased from V_GS differences
+     - The states sat on a resistor under the expander replica, 280 mV at slow
+       but 155 mV at fast, where the state sinks and the compressor shunt left
+       saturation. A dense sink XNS whose gate is on ``vg`` now sets the state
+       level (180 mV at slow, 245 mV at fast), and XNB holds the log drains about
+       6.5 U_T above it. Compressor and expanders clear 2 U_T at every corner,
+       and the compressor's +0.30 dB DC gain error at fast is gone.
+     - THD at tt went from -73.7 to -63.8 dB (second harmonic). The cause was
+       not found. The stretch row keeps 11 dB of room.
+   * - Compressor input lifted
+     - The shunt XMF is four times denser and its follower XMFS twice as long,
+       which lifts the compressor cascode's drain about 170 mV. XMCC and XMFB
+       clear 2 U_T at rest at every corner.
+     - The conveyor's output device keeps only 100 mV at slow and -2.7 uA.
+   * - Output mirror denser
+     - XPM is 25u/16u (400 um2 kept) and the cascodes wider, with the cascode
+       gate diode resized. The input pair clears 2 U_T at rest everywhere.
+     - About 3 dB of the THD change above. A two-diode replica bias was tried
+       and dropped, because it starved the output leg at slow.
+   * - E-cell diodes and cascodes twice as dense, follower bias doubled
+     - The reference diodes were below their knee at fast. E-cell devices now
+       keep 15 to 30 mV at fast, where they had none.
+     - The output cascodes lose about 20 mV at every corner, and power rises by
+       0.7 uW.
+   * - Follower mirror load denser (reverted)
+     - Fixed XNA at fast.
+     - Follower 2's margin fell to 60.6 deg and the power bench stopped, so it
+       was reverted.
+
+Still short at rest, in mV of margin (need 52 at tt, 47 at slow, 59 at fast):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Devices under 2 U_T at rest
+     - Worst at rest, +2.7 uA, -2.7 uA
+   * - tt
+     - E-cell output cascodes (-12, -10), follower mirror loads XNA (47)
+     - -12, -41 (XPC1), -15 (XPM2)
+   * - slow
+     - E-cell output cascodes (6, 12), expander cascodes (45), XPM2 (47)
+     - 6, 0, -27 (XPM2)
+   * - fast
+     - E-cell output cascodes (-50, -41), follower mirror loads (-32) and
+       sinks of their mirror (3, 9), E-cell devices (7 to 31), XMFB (50)
+     - -50, -121 (XPC1), -48
+
+The E-cell output device and its cascode share the V_SG of the follower's level
+shifter XPS, and together need 364 mV at fast, where the weak-inversion V_SG of
+XPS is 225 mV. At slow the follower tail only has room while v1 + V_SG(XPS) +
+V_SG(XPB) stays under about 0.9 V, so no size of XPS serves both corners. Closing
+the gap needs about 140 mV more room in the follower (a tail from a local
+low-overdrive reference and a wider input pair, or another follower topology),
+which is a change of the core's topology and layout. The cost of leaving it is
+a lower output resistance of the E-cell output, which the shelf and f_U rows
+absorb: they are met at every corner on the extracted core. At +2.7 uA the output
+mirror's cascode loses about twice the mirror's V_SG drop, because its gate is
+fixed; a gate that follows ``ey`` would mend it. These misses stay listed in the
+pending list with the figures above.
 
 Range crossings
 ---------------
