@@ -22,6 +22,7 @@ import math
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -30,6 +31,7 @@ from kahshelf import MeasurementError, run_ngspice, wave
 
 FREQUENCIES = "dec 20 10 100meg"
 TESTER_PF = 100
+LOOP_WORKERS = 3
 
 # Top of the THD ladder in benches/dr.sp (a test holds the two equal)
 DR_LADDER_TOP = 3.3e-6
@@ -466,7 +468,10 @@ def main(argv=None):
                 raise MeasurementError(f"the logcore is flat and its schematic cannot be read ({error})") from None
         probed, sites = probed_netlist(netlist, schematic)
         (folder / "probed_cells.spice").write_text(probed)
-        settings = {loop[0]: run_loop(folder, vdd, Path.cwd(), sites, header, loop) for loop in LOOPS}
+        # loops are independent runs, one ngspice thread each
+        with ThreadPoolExecutor(max_workers=LOOP_WORKERS) as pool:
+            found = pool.map(lambda loop: run_loop(folder, vdd, Path.cwd(), sites, header, loop), LOOPS)
+            settings = dict(zip((loop[0] for loop in LOOPS), found))
         lines = report(margins(folder))
     except MeasurementError as error:
         print(f"kahshelf.loop: error: {error}", file=sys.stderr)
