@@ -57,8 +57,9 @@ built yet, with its reason, and `make check` prints it.
 ## Running it
 
 The project needs the `signoff` sign-off command, which is installed on the
-design machines, together with ngspice, Yosys, Icarus Verilog and the IHP SG13G2
-kit under `PDK_ROOT`. Only a `signoff run` whose last line reads `SIGNOFF PASS`
+design machines, together with ngspice, Yosys, Icarus Verilog, KLayout (and its
+Python module, from `PYTHON_EXE` where that is set), Magic, netgen and the IHP
+SG13G2 kit under `PDK_ROOT`. Only a `signoff run` whose last line reads `SIGNOFF PASS`
 is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending
 list.
 
@@ -68,29 +69,33 @@ make
 ```
 
 `make` synthesises the test decoder to the kit's standard cells, writes its SPICE
-netlist and runs the whole circuit at typical, then prints the results table.
+netlist, draws the core into `build/gds/logcore.gds` and runs the whole circuit at
+typical, then prints the results table.
 `make check` is the test command: it builds, runs the unit tests, runs
 `signoff run` on every configuration in `signoff/` and prints the pending list.
 `.ci/run` installs what is missing and calls `make check`.
 
 Other targets: `make codes` (shelf and supply current at codes 0, 1, 16 and 31),
-`make crossings` (the shortest bench at the range crossings, and the loop
-margins there), and `make blocks` (block benches of the DAC and the mux at the
-three corners).
+`make crossings` (the short benches at the crossings of the supply, temperature
+and passive ranges, from `benches/crossings.toml`), `make mismatch` (the ac bench
+over 100 mismatch samples and the spread of shelf and f_U), `make blocks` (block
+benches of the DAC and the mux at the three corners), `make gds` and
+`make layout-plot` (the drawn core and `doc/logcore.png`), and `make plots`.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | `circuits/` | one SPICE subcircuit a block, and the hierarchy files `shelf_filter.sp` and `shelf_ip.sp` |
+| `layout/` | the KLayout script that draws the core from the kit's PCells, and its picture |
 | `rtl/` | the test decoder in SystemVerilog |
 | `verif/` | the decoder's self-checking testbench and reset test |
-| `benches/` | ngspice decks of every row, and `blocks/` for block benches |
-| `kahshelf/` | measurements that ngspice can't make: tones, THD, the 1 % THD search, noise integration, loop gain |
+| `benches/` | ngspice decks of every row, `blocks/` for block benches, and the crossings configuration |
+| `kahshelf/` | measurements that ngspice can't make: tones, THD, the 1 % THD search, noise integration, loop gain, saturation margins, the fit of H(s), start-up settling, mismatch spread |
 | `scripts/` | decoder synthesis, its SPICE writer, the logic bench |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations of the whole IP (`shelf.toml`) and of the drawn core (`logcore.toml`), the locked limits and the pending list |
 | `doc/` | design notes and the design review |
-| `tests/` | unit tests, with `cases/` for inputs written here |
+| `tests/` | unit tests, with `cases/` for inputs written here and `faults/` for the planted faults |
 
 The measurement code follows the definitions of the specification: shelf depth is
 the gain at 500 Hz minus that at 6 kHz, and the dynamic range is the rms input at
