@@ -32,3 +32,16 @@ def run_ngspice(folder, deck):
     (Path(folder) / (Path(deck).stem + ".log")).write_text(output)
     errors = [line for line in output.split("\n") if re.match(r"\s*(Error|error:)", line)]
     return run.returncode, output, errors
+
+
+def command_environment():
+    """(folder, netlist text, header path, supply, temperature) that signoff gives a command bench."""
+    import os
+    from pathlib import Path
+
+    try:
+        return (Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_NETLIST"]).read_text(),
+                os.environ["SIGNOFF_HEADER"], float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]))
+    except (KeyError, OSError, ValueError) as error:
+        raise MeasurementError("needs SIGNOFF_DIR, SIGNOFF_NETLIST, SIGNOFF_HEADER, SIGNOFF_VDD and "
+                               f"SIGNOFF_TEMP ({error})") from None

@@ -13,7 +13,7 @@ import re
 import sys
 from pathlib import Path
 
-from kahshelf import MeasurementError, run_ngspice
+from kahshelf import MeasurementError, command_environment, run_ngspice
 
 HEADROOM_INPUT = 2.7e-6
 BOLTZMANN_OVER_Q = 8.617333e-5
@@ -190,13 +190,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m kahshelf.headroom", description=__doc__.split("\n")[0])
     parser.parse_args(argv)
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        temp = float(os.environ["SIGNOFF_TEMP"])
-    except (KeyError, OSError, ValueError) as error:
-        print(f"kahshelf.headroom: error: needs SIGNOFF_DIR, SIGNOFF_NETLIST, SIGNOFF_HEADER, "
-              f"SIGNOFF_VDD and SIGNOFF_TEMP ({error})", file=sys.stderr)
+        folder, netlist, _, vdd, temp = command_environment()
+    except MeasurementError as error:
+        print(f"kahshelf.headroom: error: {error}", file=sys.stderr)
         return 2
     try:
         listed = devices(netlist)

@@ -19,7 +19,6 @@ schematic width read from circuits/logcore.sp; the follower nets go by their fla
 
 import argparse
 import math
-import os
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -27,7 +26,7 @@ from pathlib import Path
 
 import numpy as np
 
-from kahshelf import MeasurementError, run_ngspice, wave
+from kahshelf import MeasurementError, command_environment, run_ngspice, wave
 
 FREQUENCIES = "dec 20 10 100meg"
 TESTER_PF = 100
@@ -452,12 +451,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m kahshelf.loop", description=__doc__.split("\n")[0])
     parser.parse_args(argv)
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        header = os.environ["SIGNOFF_HEADER"]
-    except (KeyError, OSError, ValueError) as error:
-        print(f"kahshelf.loop: error: needs SIGNOFF_DIR, SIGNOFF_NETLIST, SIGNOFF_HEADER and SIGNOFF_VDD ({error})", file=sys.stderr)
+        folder, netlist, header, vdd, _ = command_environment()
+    except MeasurementError as error:
+        print(f"kahshelf.loop: error: {error}", file=sys.stderr)
         return 2
     try:
         schematic = None
