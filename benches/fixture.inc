@@ -22,3 +22,8 @@ rref iref_in 0 1g
 * bond-pad model lacks
 rpad tpad 0 1g
 cpad tpad 0 1p
+
+* Nodes that only leakage holds (the idle test leg, the off mux channels) stall
+* the time step when C2 leaves the rail during start-up, and some operating points
+* near clipping. 1e12 ohm from every node to ground mends it and adds under 1 pA.
+.option rshunt=1e12

@@ -95,11 +95,15 @@ Failures met while closing the corners and drawing the core
    * - Failure
      - Cause
      - Fix
-   * - Power bench stopped with a time step too small at slow, at 1.18 ms.
-     - At that time C2 releases from vdd (see Start-up) and the pad node, whose
-       bond-pad model has no capacitance, jumps through its ESD diodes.
-     - 1 pF on tpad in the bench, standing for the pad and its probe trace. Power
-       at tt is unchanged to five digits (22.27 uW).
+   * - Power, tran and dr benches stopped with a time step too small, at slow
+       near 1.2 to 1.4 ms and later at tt too, and loop operating points near
+       clipping failed.
+     - At start-up C2 leaves the supply rail (see Start-up), and nodes that only
+       leakage holds, such as the idle test leg (1.065 V at slow) and the off mux
+       channels, stall the solver. A run without the ESD diodes stalled too, so
+       the diode that ngspice names is not the cause.
+     - The bench fixture sets ``rshunt=1e12`` (under 1 pA at any node) and gives
+       the pad its 1 pF. Runs at 0.5 us steps or ``trtol=1`` also went through.
    * - Conveyor loop margin 48 deg at 3.0 uA of DC input, and no crossing at
        all from 3.1 uA, inside the THD ladder of the dr bench.
      - The common gate carries the sink current less the input, so its
@@ -122,14 +126,6 @@ Failures met while closing the corners and drawing the core
        the widths add up. Each loop runs in its own ngspice process, and an
        operating point that fails is retried with a node shunt of 1e12 ohm or
        without the first Newton pass, which do not move the point.
-   * - Tran bench stopped with a time step too small at slow, near 1.4 ms.
-     - Same start-up event as the power bench, on the pad's ESD diode.
-     - The 1 pF of the pad is now in the bench fixture, for every bench.
-   * - ac bench voided on the extracted core.
-     - It probed the follower tail as xf1.tail, a name that exists only in the
-       hierarchical schematic (the drawn core calls it xf1_tail).
-     - The ac bench no longer probes drain headroom. The headroom bench reads
-       every device from the netlist that it is given.
 
 Saturation headroom
 -------------------

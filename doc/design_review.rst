@@ -118,9 +118,11 @@ corner. Figures are from the schematic unless a row says the extracted core.
    * - R5
      - The power bench stopped with a time step too small at slow.
      - medium
-     - 1 pF on the pad in the bench, for the pad and its probe trace. Every deck
-       bench now runs at every corner.
-     - ``signoff sim signoff/shelf.toml power --corner tt,slow,fast``.
+     - The bench fixture sets a 1e12 ohm node shunt, which holds the nodes that
+       only leakage defines through the start-up step, and gives the pad its
+       1 pF. Every bench now runs at every corner.
+     - Every bench at every corner in ``signoff run signoff/shelf.toml``, and
+       ``signoff sim`` of codes and the block benches at tt, slow and fast.
    * - R6
      - The output sources several times I_DC for 1 to 2 ms after the supply
        ramp.
