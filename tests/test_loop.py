@@ -314,3 +314,11 @@ def test_second_setting_is_kept(tmp_path, monkeypatch):
     text = (tmp_path / f"loop_{name}.sp").read_text()
     assert "iin_src 0 iin dc 3.3e-06" in text and loop.SOLVER_OPTIONS[1] in text
     assert "alter @v.xdut.xfilt.xconv.vtian_conveyor[acmag] = 1" in text
+
+
+def test_idle_tester_holds_the_pad_only_with_the_mux_off():
+    sites = {"conveyor": ("xdut.xfilt.xconv", "vreg")}
+    idle = next(item for item in loop.LOOPS if item[0] == "conveyor_i3p3u")
+    routed = next(item for item in loop.LOOPS if item[0] == "conveyor_tester")
+    assert "rtester tpad 0" in loop.deck(1.2, ROOT, sites, "header.spice", idle)
+    assert "rtester tpad 0" not in loop.deck(1.2, ROOT, sites, "header.spice", routed)
