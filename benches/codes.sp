@@ -20,6 +20,7 @@ vrst rst_n 0 {vdd}
 
 xdut vdd 0 iin iout ibias iref dac_code4 dac_code3 dac_code2 dac_code1 dac_code0
 + test_en test_sel1 test_sel0 rst_n tpad shelf_ip
+.include idle_pad.inc
 
 * starting guess for the operating point at tt, since at codes 0 and 1 the
 * state nodes carry only one or two nA and Newton stalls from zero

@@ -18,11 +18,6 @@ biref 0 iref_in i=100n*(temper+273.15)/300.15*v(vdd)/{vdd}
 viref iref_in iref 0
 rref iref_in 0 1g
 
-* unbonded test pad, with 1 pF for the pad and its probe trace, which the
-* bond-pad model lacks
-rpad tpad 0 1g
-cpad tpad 0 1p
-
 * Nodes that only leakage holds (the idle test leg, the off mux channels) stall
 * the time step when C2 leaves the rail during start-up, and some operating points
 * near clipping. 1e12 ohm from every node to ground mends it and adds under 1 pA.

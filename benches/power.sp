@@ -19,6 +19,7 @@ vrst rst_n 0 pwl(0 0 20u 0 20.001u {vdd})
 
 xdut vdd 0 iin iout ibias iref dac_code4 dac_code3 dac_code2 dac_code1 dac_code0
 + test_en test_sel1 test_sel0 rst_n tpad shelf_ip
+.include idle_pad.inc
 
 * The start-up step, where C2 leaves the supply rail, needs the tighter truncation
 * error limit, or the time step collapses.

@@ -102,8 +102,18 @@ Failures met while closing the corners and drawing the core
        leakage holds, such as the idle test leg (1.065 V at slow) and the off mux
        channels, stall the solver. A run without the ESD diodes stalled too, so
        the diode that ngspice names is not the cause.
-     - The bench fixture sets ``rshunt=1e12`` (under 1 pA at any node) and gives
-       the pad its 1 pF. Runs at 0.5 us steps or ``trtol=1`` also went through.
+     - The bench fixture sets ``rshunt=1e12`` (under 1 pA at any node), and the
+       start-up benches (tran, power) run at ``trtol=1``. Runs at 0.5 us steps
+       also went through.
+   * - dr and loop benches stopped once the core clipped (DC or peak inputs of
+       3.1 uA and more), and a DC sweep of the input stalled at 3.2 uA.
+     - The unbonded pad floats between its two large ESD diodes. With the pad
+       held through 10 kohm the same sweep reached 3.3 uA in 33 s, and with
+       1 Mohm it still stalled.
+     - With the mux off the benches hold the pad near 0 V through an idle tester
+       of 10 kohm, with 1 pF for the pad and its probe trace
+       (``benches/idle_pad.inc``). Benches that route the mux keep their own
+       tester model.
    * - Conveyor loop margin 48 deg at 3.0 uA of DC input, and no crossing at
        all from 3.1 uA, inside the THD ladder of the dr bench.
      - The common gate carries the sink current less the input, so its

@@ -118,9 +118,10 @@ corner. Figures are from the schematic unless a row says the extracted core.
    * - R5
      - The power bench stopped with a time step too small at slow.
      - medium
-     - The bench fixture sets a 1e12 ohm node shunt, which holds the nodes that
-       only leakage defines through the start-up step, and gives the pad its
-       1 pF. Every bench now runs at every corner.
+     - The bench fixture sets a 1e12 ohm node shunt, the start-up benches a
+       tighter truncation limit, and with the mux off an idle tester of 10 kohm
+       holds the pad, which floated between its ESD diodes. Every bench now runs
+       at every corner.
      - Every bench at every corner in ``signoff run signoff/shelf.toml``, and
        ``signoff sim`` of codes and the block benches at tt, slow and fast.
    * - R6

@@ -31,10 +31,6 @@ from kahshelf import MeasurementError, command_environment, run_ngspice, wave
 FREQUENCIES = "dec 20 10 100meg"
 TESTER_PF = 100
 
-# With the mux off the tester holds the pad near 0 V. A pad left floating between its
-# ESD diodes stalls the operating point at inputs of 3.1 uA and more, where the core
-# has clipped.
-IDLE_TESTER_OHM = "10k"
 LOOP_WORKERS = 3
 
 # Top of the THD ladder in benches/dr.sp (a test holds the two equal)
@@ -365,7 +361,7 @@ def deck(vdd, root, sites, header, loop, options=""):
         f"vdd vdd 0 {vdd}",
         f"iin_src 0 iin dc {dc:.4g}",
         f"ctester tpad 0 {TESTER_PF}p",
-        *([f"rtester tpad 0 {IDLE_TESTER_OHM}"] if not enable else []),
+        *([f".include {bench / 'idle_pad.inc'}"] if not enable else []),
         f"vc4 dac_code4 0 {vdd}",
         *(f"vc{bit} dac_code{bit} 0 0" for bit in range(4)),
         f"ven test_en 0 {enable * vdd}", f"vs1 test_sel1 0 {high * vdd}", f"vs0 test_sel0 0 {low * vdd}",

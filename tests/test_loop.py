@@ -320,5 +320,5 @@ def test_idle_tester_holds_the_pad_only_with_the_mux_off():
     sites = {"conveyor": ("xdut.xfilt.xconv", "vreg")}
     idle = next(item for item in loop.LOOPS if item[0] == "conveyor_i3p3u")
     routed = next(item for item in loop.LOOPS if item[0] == "conveyor_tester")
-    assert "rtester tpad 0" in loop.deck(1.2, ROOT, sites, "header.spice", idle)
-    assert "rtester tpad 0" not in loop.deck(1.2, ROOT, sites, "header.spice", routed)
+    assert "idle_pad.inc" in loop.deck(1.2, ROOT, sites, "header.spice", idle)
+    assert "idle_pad.inc" not in loop.deck(1.2, ROOT, sites, "header.spice", routed)
