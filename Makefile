@@ -50,7 +50,7 @@ codes: build
 	$(SIGNOFF) sim signoff/shelf.toml codes --corner tt --at code=0,1,16,31
 
 # shortest benches at the range crossings, each --at one end of one range
-CROSSING_BENCHES := ac thd testpath loop headroom
+CROSSING_BENCHES := ac thd testpath loop headroom tuning_dac_block test_mux_block
 CROSSING_CORES ?= 8
 crossings: build
 	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) -j $(CROSSING_CORES) --corner slow --at temp=70 --out build/crossings/slow_70c

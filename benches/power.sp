@@ -26,7 +26,7 @@ xdut vdd 0 iin iout ibias iref dac_code4 dac_code3 dac_code2 dac_code1 dac_code0
 .option trtol=1
 
 .control
-tran 1u 8m 0 2u
+tran 1u 8m 0 1u
 meas tran supply_a avg i(vdd) from=6m to=8m
 meas tran ibias_a avg i(vibias) from=6m to=8m
 meas tran iref_a avg i(viref) from=6m to=8m

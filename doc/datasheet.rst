@@ -84,18 +84,18 @@ bias. The tran bench gives, from a 10 us ramp at mid code:
      - Peak output current after the ramp (uA)
      - Settled within 5 % of the bias after (ms)
    * - tt
-     - 34.9
-     - 1.74
+     - 18.7
+     - 1.86
    * - slow
-     - 29.2
-     - 2.25
+     - 15.6
+     - 2.31
    * - fast
-     - 39.7
-     - 1.32
+     - 20.0
+     - 1.23
 
 The next stage must take this surge, or ignore the output for the first 3 ms.
-Figures are from the schematic run ``signoff sim signoff/shelf.toml tran
---corner tt,slow,fast``.
+Figures are from ``signoff sim signoff/shelf.toml tran --corner tt,slow,fast``
+with the extracted core and the other blocks as schematic.
 
 Test port
 ---------

@@ -309,6 +309,31 @@ the states follow ``vg`` at audio frequencies as the compressor does, and the
 output noise at tt is 1.4 nA rms with the response unchanged within 0.05 dB at
 6 kHz.
 
+Stability on the extracted core
+-------------------------------
+
+The loop bench sweeps the conveyor's DC input from 0 to 3.3 uA, the top of the
+THD ladder, and breaks every other loop at rest and in its test mode. On the
+extracted core (``signoff sim signoff/shelf.toml loop --corner tt,slow,fast``)
+every point that ran is met: the worst is follower 2 at 63.9 deg (fast), and the
+conveyor keeps 73.4 to 80.0 deg from 3.0 to 3.3 uA. Four points found no
+operating point in the time the bench allows: 3.2 and 3.3 uA at tt, 3.1 and
+3.2 uA at slow. There the input exceeds I_DC, so the core has clipped and its
+log nodes sit where only leakage holds them. Three attempts are recorded:
+
+1. Solver retries in the bench (a 1e12 ohm node shunt, then no first Newton
+   pass, then both). At tt on the extracted core each retry ran for minutes and
+   the whole bench did not finish within signoff's 30 minutes.
+2. The node shunt in the fixture for every bench. The same four points stalled.
+3. An idle tester of 10 kohm on the pad with the mux off. A DC sweep of the input
+   then reached 3.3 uA in 33 s (it stalled at 3.2 uA without it), but a cold
+   operating point at those inputs still stalled.
+
+The schematic core converged at every point with the retries and gave at least
+73 deg at 3.3 uA at every corner. The next step is to seed each high-input point
+from a DC sweep (a ``.nodeset`` from the swept solution). Until then the stability
+row stays on the pending list with these figures.
+
 Upper band edge
 ---------------
 
@@ -369,7 +394,8 @@ Start-up
 The tran bench starts from a 10 us supply ramp and prints the output's peak after
 the ramp (surge_peak_ua) and the time after the ramp from which the output stays
 within 5 % of its final mean (settle_ms), with the two tones fitted out
-(schematic, ``signoff sim signoff/shelf.toml tran --corner tt,slow,fast``):
+(``signoff sim signoff/shelf.toml tran --corner tt,slow,fast`` on the extracted
+core, with the first landing's schematic figures in parentheses):
 
 .. list-table::
    :header-rows: 1
@@ -378,19 +404,20 @@ within 5 % of its final mean (settle_ms), with the two tones fitted out
      - surge_peak_ua
      - settle_ms
    * - tt
-     - 34.9
-     - 1.74
+     - 18.7 (34.9)
+     - 1.86 (1.74)
    * - slow
-     - 29.2
-     - 2.25
+     - 15.6 (29.2)
+     - 2.31 (2.25)
    * - fast
-     - 39.7
-     - 1.32
+     - 20.0 (39.7)
+     - 1.23 (1.32)
 
 At power-up C1 and C2 hold no charge, so v1c and v2c rise with ``vg``. In
 operation each capacitor holds about 0.16 V, so each state reads hundreds of
-times its working current, and the expanders drive the output mirror to 29 to
-40 uA. C1 recharges only from I_tun1, which takes about C1 x 0.16 V / 16 nA, or
+times its working current, and the expanders drive the output mirror to several
+times I_DC (29 to 40 uA in the first landing, 16 to 20 uA since the headroom
+changes). C1 recharges only from I_tun1, which takes about C1 x 0.16 V / 16 nA, or
 1 ms. Follower 2's sink can't take the expander current meanwhile, so v2 stalls,
 E-cell 2 turns off and C2 charges to vdd (0.15 ms at tt, 0.38 ms at slow). When
 the follower recovers, C2 drops about 1 V within a microsecond and kicks ``vg``
@@ -402,7 +429,7 @@ alone). A buildable mend is a reset-gated precharge of both capacitors to a
 replica of their working voltage: two T-switches with shunts on the state nodes,
 whose leakage must fit the 160 pA budget at fast, a replica branch of a few
 hundred nA during reset, one more decoder output, and rst_n held low about 50 us
-after the supply is up. It is not built. The next stage must take up to 40 uA
+after the supply is up. It is not built. The next stage must take up to 20 uA
 for about 2 ms after power-up, which the datasheet states.
 
 Deviations from the plan

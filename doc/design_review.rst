@@ -98,6 +98,28 @@ corner. Figures are from the schematic unless a row says the extracted core.
        netlist in every row, thd included.
      - ``signoff run signoff/shelf.toml`` (thd on the extracted core at every
        corner).
+   * - R1
+     - The conveyor loop was judged at 2.1 uA of input, but the dr bench drives
+       up to 3.3 uA peak. At 3.0 uA the margin was 48.5 deg, and from 3.1 uA the
+       loop gain never reached 1.
+     - high
+     - A standing current of 1 uA runs through the common gate and is not
+       mirrored to the output. The loop bench sweeps the conveyor's DC input
+       from 0 to 3.3 uA at every corner and prints each point. A point with no
+       crossing prints its peak gain and counts as 0 deg.
+     - loop bench on the extracted core: 73.4 deg or more for the conveyor where
+       it converged. Four points above I_DC (3.2 and 3.3 uA at tt, 3.1 and
+       3.2 uA at slow) find no operating point, so the row is pending.
+   * - R2
+     - Saturated devices sat at or below their vdss at slow and fast.
+     - medium
+     - The headroom bench prints V_DS less vdss of every device at rest and at
+       plus and minus 2.7 uA. Five sizing and bias steps closed the compressor,
+       expanders, their cascodes, the state sinks and the mirror input at rest.
+       The E-cell output cascodes, the follower mirror loads at fast and the
+       mirror cascode at plus 2.7 uA still miss, for the reasons in the design
+       notes, and stay on the pending list.
+     - ``signoff sim signoff/shelf.toml headroom --corner tt,slow,fast``.
    * - R3
      - No figure showed the upper band edge, and above 20 kHz the response sat
        up to 2.8 dB over the fitted H(s).
@@ -132,6 +154,13 @@ corner. Figures are from the schematic unless a row says the extracted core.
        design notes, not built. Peak and settling time are stated in the
        datasheet.
      - tran bench prints surge_peak_ua and settle_ms at every corner.
+   * - R7
+     - Size comments that the simulation contradicted (XMFB, XMA, XND, the loop
+       bench's trough).
+     - low
+     - Comments now give the simulated current or level, and the trough is
+       replaced by the input sweep.
+     - headroom bench operating points at the three corners.
    * - R8
      - A block bench script kept its own copy of the corners, and matplotlib
        was missing from the requirements.
