@@ -12,6 +12,10 @@ iin_src 0 iin dc 0 ac 1 sin(0 1u 1k)
 hsense nsense 0 vload 1
 rsense nsense 0 1meg
 
+* Amplitudes past clipping need the tighter truncation error limit, or the time
+* step collapses.
+.option trtol=1
+
 .control
 set wr_singlescale
 set wr_vecnames
