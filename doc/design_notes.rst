@@ -223,12 +223,108 @@ pending list with the figures above.
 Range crossings
 ---------------
 
-``make crossings`` runs the ac bench at the slow and fast corners, at the fast
-corner with a 1.08 V supply, and the loop bench at slow and fast. At ff, 1.08 V
-and 70 C the shelf is 5.19 dB and every headroom figure stays above 105 mV. At
-ss and 70 C (a trial run with ``--at temp=70``) the shelf is 5.03 dB. Passive
-corners against the opposite transistor corner were not run, because a corner's
-resistor and capacitor settings can't be changed from ``signoff sim``.
+``make crossings`` runs the short benches once at the crossings that the ranges
+allow, from ``benches/crossings.toml`` (its own corners, no locked file): slow at
+70 C and at 1.32 V, fast at 0 C and at 1.08 V (``--at``, one key a flag), and the
+passives against the transistors (ss with res and cap bcs, ff with res and cap
+wcs). It holds the shelf, THD, stability and test path to the specification's
+limits as rows of its own. The run below used the extracted core and the final
+circuits, with the benches ac, thd, testpath, headroom and the two block benches
+(the loop bench was left out of this run for its time, see Stability):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Shelf (dB)
+     - f_U (Hz)
+     - THD (dB)
+     - Test path (dB)
+     - Worst headroom (mV)
+     - DAC unit, code 16 (nA)
+   * - slow, 70 C
+     - 5.12
+     - 1663
+     - -48.5
+     - 0.0003
+     - -97
+     - 18.6
+   * - slow, 1.32 V
+     - 5.14
+     - 1658
+     - -62.3
+     - 0.0002
+     - -17
+     - 14.7
+   * - fast, 0 C
+     - 5.21
+     - 2017
+     - -60.8
+     - 0.0003
+     - -54
+     - 14.8
+   * - fast, 1.08 V
+     - 5.19
+     - 2018
+     - -67.0
+     - 0.0003
+     - -116
+     - 18.8
+   * - ss, passives bcs
+     - 5.20
+     - 2011
+     - -55.5
+     - 0.0012
+     - -27
+     - 14.7
+   * - ff, passives wcs
+     - 5.14
+     - 1711
+     - -66.7
+     - 0.0006
+     - -121
+     - 19.3
+
+Every crossing row is met, and no block stops working. The DAC keeps its ratio of
+10 within 0.1 %, and the mux leaks at most 67 pA from a state node (fast at
+1.08 V), inside the 160 pA budget. The lowest THD is slow at 70 C, where the
+core sits hot at the low supply, still 8.5 dB inside the row. The headroom
+column shows the same misses as the saturation headroom section, worst at
++2.7 uA in the mirror cascode.
+
+An earlier run of the first landing's circuit, with the loop bench, gave at least
+65 deg over every loop at these crossings.
+
+Mismatch
+--------
+
+``make mismatch`` runs the ac bench over 100 fixed-seed samples at tt and prints
+the spread (``kahshelf/mismatch.py``, f_U taken over its value without mismatch):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Least
+     - Greatest
+     - Mean
+     - Sigma
+   * - Shelf (dB)
+     - 5.00
+     - 5.34
+     - 5.18
+     - 0.075
+   * - f_U over typical
+     - 0.894
+     - 1.102
+     - 1.002
+     - 0.042
+
+The run used the extracted core and the final circuits
+(``signoff sim signoff/shelf.toml ac --corner tt --samples 100``). Both stay well
+inside their rows: the shelf 1.0 dB from either limit, and f_U within 11 % where
+25 % is allowed. An earlier 100-sample run of the first landing's schematic gave
+4.96 to 5.36 dB and 0.93 to 1.08.
 
 Codes 0, 1, 16 and 31
 ---------------------

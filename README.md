@@ -43,7 +43,7 @@ a `signoff sim` run. Mismatch rows are 20 fixed-seed samples at tt.
 | Upper transition frequency, mismatch over typical | 0.75 to 1.25 | | 0.89, 1.07 | samples | met |
 | THD at 1 kHz, 1 uA peak | at most -40 dB | -61.1 | -57.1 | slow | met |
 | THD stretch at typical | at most -50 dB | -61.1 | | tt | met |
-| Dynamic range | at least 60 dB | DR_TT | DR_WORST | DR_WHERE | met |
+| Dynamic range | at least 60 dB | 64.2 | 63.8 | slow | met |
 | Test path shelf, pad in mode 11 against iout with the mux off | at most 0.5 dB | 0.0003 | 0.0007 | slow | met |
 | 6 kHz gain, mux off against no mux | at most 0.3 dB | 0.0007 | 0.002 | slow | met |
 | Power, bias inputs included | at most 25 uW | 24.4 | | tt | met |
@@ -60,10 +60,11 @@ to the kit's DRC deck, matches it by LVS and extracts it. The drawn core measure
 
 ![Drawn core](doc/logcore.png)
 
-Power, dynamic range and the loop margins are from `signoff sim
-signoff/shelf.toml power tran`, `dr` and `loop` at the three corners on the final
-netlists, because the full run that gave the other rows was made before the bench
-fixture held the idle pad (see the design notes). Saturation headroom is not a row
+Power, the transient shelf, dynamic range and the loop margins are from the
+`signoff run` of the last CI run on a clean clone, or, for the loop margins,
+`signoff sim signoff/shelf.toml loop --corner tt,slow,fast`; the other rows are
+from a `signoff run` made before the bench fixture held the idle pad (see the
+design notes), with the same circuits. Saturation headroom is not a row
 of the specification; its misses are listed in `signoff/pending`.
 
 `signoff/pending` lists every row, cell and planted fault that is not met or not
