@@ -412,9 +412,11 @@ The loop bench sweeps the conveyor's DC input from 0 to 3.3 uA, the top of the
 THD ladder, and breaks every other loop at rest and in its test mode. On the
 extracted core (``signoff sim signoff/shelf.toml loop --corner tt,slow,fast``)
 every point that ran is met: the worst is follower 2 at 63.9 deg (fast), and the
-conveyor keeps 73.4 to 80.0 deg from 3.0 to 3.3 uA. Four points found no
-operating point in the time the bench allows: 3.2 and 3.3 uA at tt, 3.1 and
-3.2 uA at slow. There the input exceeds I_DC, so the core has clipped and its
+conveyor keeps 73.4 to 80.0 deg from 3.0 to 3.3 uA. In one ``signoff sim`` run
+four points found no operating point in the time the bench allows (3.2 and 3.3 uA
+at tt, 3.1 and 3.2 uA at slow). In the last CI run tt went through with the
+retries (75.9 and 74.8 deg at 3.2 and 3.3 uA), and slow still ran into
+signoff's 30-minute limit at 3.1 and 3.2 uA. There the input exceeds I_DC, so the core has clipped and its
 log nodes sit where only leakage holds them. Three attempts are recorded:
 
 1. Solver retries in the bench (a 1e12 ohm node shunt, then no first Newton

@@ -108,8 +108,8 @@ corner. Figures are from the schematic unless a row says the extracted core.
        from 0 to 3.3 uA at every corner and prints each point. A point with no
        crossing prints its peak gain and counts as 0 deg.
      - loop bench on the extracted core: 73.4 deg or more for the conveyor where
-       it converged. Four points above I_DC (3.2 and 3.3 uA at tt, 3.1 and
-       3.2 uA at slow) find no operating point, so the row is pending.
+       it converged. At slow two points above I_DC (3.1 and 3.2 uA) find no
+       operating point within signoff's time, so the row is pending.
    * - R2
      - Saturated devices sat at or below their vdss at slow and fast.
      - medium

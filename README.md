@@ -47,7 +47,7 @@ a `signoff sim` run. Mismatch rows are 20 fixed-seed samples at tt.
 | Test path shelf, pad in mode 11 against iout with the mux off | at most 0.5 dB | 0.0003 | 0.0007 | slow | met |
 | 6 kHz gain, mux off against no mux | at most 0.3 dB | 0.0007 | 0.002 | slow | met |
 | Power, bias inputs included | at most 25 uW | 24.4 | | tt | met |
-| Worst phase margin over every loop, conveyor swept from 0 to 3.3 uA | at least 60 deg | 64.0 | 63.9 | fast | pending: four points near clipping find no operating point (design notes) |
+| Worst phase margin over every loop, conveyor swept from 0 to 3.3 uA | at least 60 deg | 64.0 | 63.9 | fast | pending: at slow two points past clipping find no operating point (design notes) |
 | Model against transistors, 6 kHz gain | at most 0.5 dB | | | | model not built, pending |
 | Decoder testbench failures, reset unknowns | 0 | 0, 0 | | | met |
 | Decoder slack and routing | no negative slack, no violation | | | | flow not built, pending |
