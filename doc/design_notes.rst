@@ -134,8 +134,9 @@ Failures met while closing the corners and drawing the core
      - Every net of the core is labelled, and the loop bench cuts every finger
        whose drain, gate and source match the schematic device, checking that
        the widths add up. Each loop runs in its own ngspice process, and an
-       operating point that fails is retried with a node shunt of 1e12 ohm or
-       without the first Newton pass, which do not move the point.
+       operating point that fails is retried without the first Newton pass,
+       which does not move the point. The 1e12 ohm node shunt is in the bench
+       fixture for every deck.
 
 Saturation headroom
 -------------------

@@ -1,5 +1,10 @@
 """Measurements on the ngspice records of the shelving filter benches."""
 
+import os
+import re
+import subprocess
+from pathlib import Path
+
 import numpy as np
 
 
@@ -23,10 +28,6 @@ def checked_pair(first, second, names, non_finite=None):
 def run_ngspice(folder, deck):
     """Run one deck in batch in folder, keep its output as the deck's .log, and return
     (exit code, output, error lines)."""
-    import re
-    import subprocess
-    from pathlib import Path
-
     run = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
     output = run.stdout + "\n" + run.stderr
     (Path(folder) / (Path(deck).stem + ".log")).write_text(output)
@@ -36,9 +37,6 @@ def run_ngspice(folder, deck):
 
 def command_environment():
     """(folder, netlist text, header path, supply, temperature) that signoff gives a command bench."""
-    import os
-    from pathlib import Path
-
     try:
         return (Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_NETLIST"]).read_text(),
                 os.environ["SIGNOFF_HEADER"], float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]))

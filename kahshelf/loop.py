@@ -336,10 +336,10 @@ def probed_netlist(text, schematic=None):
 
 
 # Solver settings tried in turn on a loop whose operating point fails. Newton from
-# a cold start can run into non-finite iterates near I_DC, and which setting gets
-# through differs from point to point. None of them moves the operating point: a
-# 1 Tohm shunt on every node is far above any node resistance in the loops.
-SOLVER_OPTIONS = ["", ".option rshunt=1e12", ".option noopiter", ".option noopiter rshunt=1e12"]
+# a cold start can run into non-finite iterates near I_DC. Skipping the first Newton
+# pass does not move the operating point. The 1 Tohm node shunt is set for every
+# deck by the bench fixture, so it is no retry of its own here.
+SOLVER_OPTIONS = ["", ".option noopiter"]
 
 
 def deck(vdd, root, sites, header, loop, options=""):
