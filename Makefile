@@ -1,19 +1,29 @@
 # kahshelf build, simulation and sign-off
 
-PYTHON ?= python3
-SIGNOFF ?= signoff
+SYSTEM_PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python3
 CONFIGS := signoff/shelf.toml signoff/logcore.toml
 NETLIST := build/netlist
-KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+
+# signoff's benches call python3, which must be the one with the packages
+SIGNOFF ?= env PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff
 
 .PHONY: all build gds layout-plot sim test check signoff pending codes crossings mismatch blocks plots clean
 
 all: build sim
 
-build: $(NETLIST)/test_decoder.sp gds
+build: $(VENV)/installed $(NETLIST)/test_decoder.sp gds
+
+# Python packages, in a venv that also sees the system's own
+$(VENV)/installed: requirements.txt
+	$(SYSTEM_PYTHON) -m venv --system-site-packages $(VENV)
+	$(PYTHON) -m pip install -q --no-cache-dir --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # drawn core, build/gds/logcore.gds, remade on every build
-gds:
+gds: $(VENV)/installed
 	mkdir -p build/gds
 	$(KLAYOUT_PYTHON) layout/logcore.py build/gds/logcore.gds
 
@@ -25,7 +35,7 @@ $(NETLIST)/test_decoder.v: rtl/test_decoder.sv scripts/synth_decoder.tcl
 	mkdir -p $(NETLIST)
 	TMPDIR=/tmp yosys -q -c scripts/synth_decoder.tcl -- $@ rtl/test_decoder.sv
 
-$(NETLIST)/test_decoder.sp: $(NETLIST)/test_decoder.v scripts/spice_netlist.py
+$(NETLIST)/test_decoder.sp: $(NETLIST)/test_decoder.v scripts/spice_netlist.py $(VENV)/installed
 	$(PYTHON) scripts/spice_netlist.py $< $@ --rename test_sel=sel
 
 # whole circuit at typical, then its results table
