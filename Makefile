@@ -25,8 +25,8 @@ $(NETLIST)/test_decoder.v: rtl/test_decoder.sv scripts/synth_decoder.tcl
 	mkdir -p $(NETLIST)
 	TMPDIR=/tmp yosys -q -c scripts/synth_decoder.tcl -- $@ rtl/test_decoder.sv
 
-$(NETLIST)/test_decoder.sp: $(NETLIST)/test_decoder.v scripts/spice_netlist.py
-	$(PYTHON) scripts/spice_netlist.py $< $@ --rename test_sel=sel
+$(NETLIST)/test_decoder.sp: $(NETLIST)/test_decoder.v scripts/spice_decoder.tcl scripts/test_decoder_pins.v
+	TMPDIR=/tmp yosys -q -c scripts/spice_decoder.tcl -- $@ $<
 
 # whole circuit at typical, then its results table
 sim: build
