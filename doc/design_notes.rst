@@ -531,6 +531,104 @@ hundred nA during reset, one more decoder output, and rst_n held low about 50 us
 after the supply is up. It is not built. The next stage must take up to 20 uA
 for about 2 ms after power-up, which the datasheet states.
 
+Test decoder through the stock flow
+-----------------------------------
+
+The decoder is combinational, so we time it against a virtual clock (``vclk``,
+20 ns) that stands for the clock of the chip registers driving its pins. The
+constraints are in ``flow/test_decoder.sdc`` and come from the pins' real
+drivers and loads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Constraint
+     - Value
+     - Where it comes from
+   * - Driving cell, every input
+     - sg13g2_dfrbp_1, pin Q
+     - the inputs are taken to be register outputs, and the reset flop at drive
+       strength 1 gives a slow edge
+   * - Input delay
+     - 0.34 ns max, 0.15 ns min
+     - that flop's clock-to-Q at 1 fF and a 0.1 ns clock edge, in the slow and
+       fast Liberty, since OpenSTA adds only the load-dependent part of the
+       driving cell's delay
+   * - Load, ch_off0 to ch_off2
+     - 21.6 fF
+     - gate area of the T-switch PMOS pair and the shunt in the test mux
+   * - Load, ch_off3
+     - 23.9 fF
+     - as above, plus the output leg's transmission gate
+   * - Load, ch_on3
+     - 12.3 fF
+     - the mux's 2 um NMOS pair and the output leg's switch and pull-up
+   * - Load, ch_on0 to ch_on2
+     - 1.2 fF
+     - three small NMOS in each mux channel
+   * - Load, code and code_b
+     - 1.37 fF
+     - four DAC steering switches for each bit
+   * - Output delay
+     - 0
+     - no register follows the decoder
+   * - Derate
+     - 0.95 early, 1.05 late
+     - the specification's 5% derate
+
+A load is the summed gate area on the net times the oxide capacitance of the
+kit's lv MOS model (15.4 fF/um2 for the NMOS, 17.5 fF/um2 for the PMOS), with
+no wire. Setup slack is the period less the longest path from the register
+clock to a switch gate. With no register after the decoder the hold
+requirement is zero, so the hold slack is the shortest such path. It shows
+that no output moves before the edge that launched it, and it is not a margin
+against a capture flop.
+
+``signoff sim signoff/shelf.toml flow`` runs the bench (``kahshelf/flow.py``).
+It calls ``scripts/flow_decoder.sh``, which runs the kit's stock OpenROAD flow
+to 6_final in ``build/signoff/shelf.sim.flow`` with ``flow/config.mk``: slang
+for synthesis, the slow and fast Liberty as the flow's two corners, a 100 um
+die with a 60 um core (smaller cores stop the power grid with PDN-0185), and
+filler cells without decaps. OpenSTA then loads 6_final.odb, 6_final.sdc and
+6_final.spef with one corner's Liberty at a time. The figures below are from
+that run, on the routed layout with the flow's own parasitics:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Setup slack (ns)
+     - Longest path
+     - Hold slack (ns)
+     - Shortest path
+   * - slow (1.08 V, 125 C)
+     - 18.733
+     - rst_n to ch_on[1]
+     - 0.467
+     - dac_code[1] to code[1]
+   * - fast (1.32 V, -40 C)
+     - 19.279
+     - rst_n to ch_on[1]
+     - 0.283
+     - dac_code[1] to code[1]
+
+Detailed routing ended with no violation after three iterations (9, 2, then 0),
+and the run took about 80 s on 2 cores. The flow's own ``make lvs`` fails as installed,
+so it is not used.
+
+The first constraints had input delays of zero, on the belief that OpenSTA adds
+the driving flop's whole delay. The arrival at an input pin was then 26 ps at
+slow against a clock-to-Q of about 0.3 ns, because OpenSTA adds only what the
+pin load adds to the delay. The input delays now carry the clock-to-Q.
+
+The whole-circuit benches use a SPICE subcircuit of the synthesized decoder
+that Yosys writes (``write_spice``, ``scripts/spice_decoder.tcl``), with each
+cell's pins in the order of the kit's own cell netlist. Its cells and nets are
+those of the earlier netlist. Changing to it moved ``signoff sim
+signoff/shelf.toml muxoff --corner tt`` from 0.000436 to 0.000178 dB, and the
+same netlist with the instances in the earlier order gives 0.000436 dB again,
+so the step is the solver's tolerance.
+
 Deviations from the plan
 ------------------------
 
