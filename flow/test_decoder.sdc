@@ -2,8 +2,8 @@
 current_design test_decoder
 
 # The decoder has no clock of its own. Its inputs come from the chip's registers,
-# so the virtual clock stands for their clock. At 20 ns it is faster than any
-# control interface we expect, and far faster than the mux and DAC settle.
+# so the virtual clock stands for their clock. Its 20 ns period is far shorter
+# than the mux and the DAC take to settle.
 create_clock -name vclk -period 20
 
 # Drivers
@@ -22,9 +22,9 @@ set_input_delay -min 0.15 -clock vclk [all_inputs]
 # Every output drives only MOS gates. Each load below is the summed gate area of
 # the switches on that net, times the oxide capacitance of the kit's lv MOS model
 # (eps_ox / toxo, 15.4 fF/um2 nmos at toxo 2.24 nm, 17.5 fF/um2 pmos at 1.97 nm).
-# Overlap and fringe are left out. An ngspice AC run at tt with the gate at 1.2 V
-# gives 0.31 fF for a 0.15 x 0.13 um nmos (0.30 fF here) and 7.7 fF for a
-# 2 x 0.3 um pmos (10.5 fF here).
+# Overlap and fringe are left out. A one-off ngspice AC run on the kit's tt models
+# with the gate at 1.2 V gave 0.31 fF for a 0.15 x 0.13 um nmos (0.30 fF here)
+# and 7.7 fF for a 2 x 0.3 um pmos (10.5 fF here).
 #
 #   port             gates on the net                              nmos um2  pmos um2  load fF
 #   ch_on0..2        mux XN0A, XN0B, XN0C (and channels 1, 2)      0.078     0         1.20
