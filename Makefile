@@ -2,15 +2,21 @@
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
+OPENVAF ?= openvaf
 CONFIGS := signoff/shelf.toml signoff/logcore.toml
 NETLIST := build/netlist
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all build gds layout-plot sim test check signoff pending codes crossings mismatch blocks plots clean
+.PHONY: all build gds layout-plot sim test check signoff pending codes crossings mismatch blocks plots clean model-codes model-thd
 
 all: build sim
 
-build: $(NETLIST)/test_decoder.sp gds
+build: $(NETLIST)/test_decoder.sp gds build/model/shelf_core.osdi
+
+# Verilog-A model of the core, loaded by every simulation of signoff/shelf.toml
+build/model/shelf_core.osdi: model/shelf_core.va
+	mkdir -p build/model
+	$(OPENVAF) $< -o $@
 
 # drawn core, build/gds/logcore.gds, remade on every build
 gds:
@@ -69,6 +75,18 @@ mismatch: build
 blocks: build
 	$(SIGNOFF) sim signoff/shelf.toml tuning_dac_block --corner tt,slow,fast
 	$(SIGNOFF) sim signoff/shelf.toml test_mux_block --corner tt,slow,fast
+
+# Verilog-A model at tt over every code and over THD amplitude and frequency, tables in doc/.
+# Each bench fails, and writes no table, where the model leaves the transistors at its checked point.
+model-codes: build
+	rm -rf build/model_sweeps/codes
+	$(SIGNOFF) sim benches/model_sweeps.toml model_codes --corner tt --out build/model_sweeps/codes
+	cp build/model_sweeps/codes/spec/model_codes/tt/model_codes.csv doc/model_codes.csv
+
+model-thd: build
+	rm -rf build/model_sweeps/thd
+	$(SIGNOFF) sim benches/model_sweeps.toml model_thd --corner tt --out build/model_sweeps/thd
+	cp build/model_sweeps/thd/spec/model_thd/tt/model_thd.csv doc/model_thd.csv
 
 clean:
 	rm -rf build

@@ -531,6 +531,197 @@ hundred nA during reset, one more decoder output, and rst_n held low about 50 us
 after the supply is up. It is not built. The next stage must take up to 20 uA
 for about 2 ms after power-up, which the datasheet states.
 
+Behavioural model
+-----------------
+
+``model/shelf_core.va`` states the core in its own terms, and OpenVAF compiles it
+to ``build/model/shelf_core.osdi`` in ``make build``. The module has an input
+terminal, which takes i_in into 1 kohm, and an
+output terminal, which sources x1 + x2. Three inner nodes hold the two states
+and the compressor's source. Each has a DC path, so the operating point needs
+no transient start:
+
+.. code-block:: text
+
+   u            = I_DC - i_in               (held smoothly above 1 nA)
+   F(Vu)        = u/2                       (compressor, two units)
+   C1 dV1/dt    = I_tun1c - E1(I_tun1e, V1 - V2)
+   C2 dV2/dt    = I_tun2c - E2(I_tun2e, V2 - Vu)
+   iout         = F(V1) + F(V2)             (expanders)
+
+   F(V)         = ispec ln^2(1 + exp((vp - V)/(2 slope U_T)))
+   E(I_ref, dV) = the same law for the E-cell's own devices, with its
+                  reference carrying I_ref and the output's source dV lower
+
+In weak inversion E(I_ref, dV) = I_ref exp(dV/U_T), so E-cell 1 gives
+I_tun1e x2/x1 and E-cell 2 gives I_tun2e (u/2)/x2, and the model is the plan's
+H(s) = (w2/2)(s + 2 w1)/((s + w1)(s + w2)) with w = I_tun/(U_T C), inverted
+at the output (iout = I_DC - H(s) i_in). The compressor and both expanders share
+one law, so the gain from compressor to expanders is the drawn 1. Nothing is
+taken from the core's own response. U_T comes from ``$vt($temperature)``.
+
+The model bench (``python3 -m kahshelf.model``) runs short block simulations on
+the netlist that signoff hands it, with the extracted core, at the corner of the
+run:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Parameters
+     - Block simulation
+   * - itun1c, itun1e, itun2c, itun2e
+     - tuning_dac at code 16, its outputs held at the levels of v1c, g1d, v2c
+       and g2d in the whole circuit's operating point
+   * - c1, c2
+     - AC run at 1 kHz of every capacitor that the netlist holds on v1c and v2c
+       (cap_cmim units and extracted wiring), other plates grounded, so the
+       kit's cap corner is in
+   * - idc
+     - conveyor and bias_gen at zero input, output held at the core input's level
+   * - ispec, vp, slope
+     - source voltage of the x1 expander as drawn, with its cascode, from 30 nA
+       to 4.5 uA, gate and cascode gate at their operating levels
+   * - ispec_e1, slope_e1, ispec_e2, slope_e2
+     - the same sweep of each E-cell output device with its cascode, 0.8 to
+       80 nA and 8 to 800 nA
+   * - temperature
+     - the corner's, checked in the model deck against ``SIGNOFF_TEMP``
+
+The fits of the law miss the simulated currents by at most 0.25 % rms. The
+bench then runs the model and the whole circuit (shelf_ip, fixture, mid code,
+mux off, the ac bench's sweep) and prints the 6 kHz gains. Two 0 V probes in its
+copy of shelf_filter split the transistors' DC gain into conveyor, core and
+output mirror. At tt it also runs the thd bench's stimulus on both. Figures from
+``signoff sim signoff/shelf.toml model --corner tt,slow,fast`` (model against
+the extracted core, the other blocks as schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - gain6k_delta_db (row: at most 0.5)
+     - 0.188
+     - 0.404
+     - 0.083
+   * - model_gain6k_db
+     - -6.023
+     - -6.129
+     - -5.853
+   * - circuit_gain6k_db
+     - -6.211
+     - -6.533
+     - -5.936
+   * - core_dc_gain_db, input to output
+     - -0.175
+     - -0.397
+     - -0.064
+   * - of which conveyor, core, mirror (dB)
+     - -0.040, -0.127, -0.007
+     - -0.167, -0.223, -0.007
+     - +0.004, -0.051, -0.017
+   * - f1 fitted, model and transistors (Hz)
+     - 922, 894
+     - 837, 815
+     - 1081, 1027
+   * - f2 fitted, model and transistors (kHz)
+     - 22.8, 23.1
+     - 20.8, 21.1
+     - 26.8, 27.0
+   * - itun1c, itun1e (nA)
+     - 16.12, 16.12
+     - 14.69, 14.68
+     - 19.31, 19.28
+   * - itun2c, itun2e (nA)
+     - 161.3, 161.3
+     - 146.9, 146.9
+     - 193.1, 193.0
+   * - c1, c2 (pF)
+     - 100.6, 40.4
+     - 110.6, 44.4
+     - 90.6, 36.4
+   * - idc (uA)
+     - 3.105
+     - 3.132
+     - 3.075
+   * - law ispec (uA), slope, inversion coefficient at I_DC/2
+     - 131.4, 1.049, 0.012
+     - 110.5, 1.047, 0.014
+     - 142.4, 1.043, 0.011
+   * - E-cell 1 and 2 inversion coefficient
+     - 0.0018, 0.0023
+     - 0.0014, 0.0018
+     - 0.0043, 0.0056
+
+The row is met at every corner. Most of the difference is the transistors' own
+DC gain, which the model does not follow, and at slow that leaves 0.1 dB of
+room. The core accounts for 0.22 dB of it there and the conveyor for 0.17 dB.
+The conveyor's ratio could enter the model from its block simulation without
+touching the core's drawn gain, but it has not been needed. The model's f1 lies
+3 to 5 % above the transistors' at every corner, which moves the 6 kHz gain by
+under 0.05 dB.
+
+At tt the THD at 1 kHz and 1 uA peak is -64.4 dB on the model and -61.2 dB on
+the transistors. The first model kept the E-cells exponential, as the plan
+wrote them, and gave -57.5 dB. The E-cells run at a lower inversion coefficient
+than the log array, but their departure from the exponential law works against
+that of the array, so both are in the model. Sweeping the laws with the drains
+held at fixed levels read a slope below 1 at low currents, where the drain nears
+the source, so each device is swept with its cascode. The second harmonic of the
+model lags the transistors' by about 60 degrees. The probes put the core alone at
+-62.7 dB, and the output mirror lifts it to -61.1 dB. Holding ``vg`` with 1 uF in
+a trial run made the transistors worse (-59.0 dB), so ``vg`` is not the missing
+term. We take the model's THD as agreeing within a factor of 2 (6 dB) of the
+transistors'.
+
+A run of the model bench takes 53 s of wall time at tt (73 s of CPU, most of
+it the transistor THD) and 19 s at slow and fast.
+
+Model sweeps
+~~~~~~~~~~~~
+
+``make model-codes`` and ``make model-thd`` run the model at tt from
+``benches/model_sweeps.toml``, which CI does not run, and write
+``doc/model_codes.csv`` and ``doc/model_thd.csv``. Each first repeats the model
+bench's block simulations, and records a table only where the model meets the
+transistors at its checked point: the 6 kHz gain at mid code within the row's
+0.5 dB, and the THD at 1 kHz, 1 uA peak within 6 dB. The first lines of each
+table give the figures at that point.
+
+Over the codes the DAC units step by 0.95 nA and 9.5 nA, and the fitted f1
+follows the code everywhere, from 55 Hz at code 0 to 1722 Hz at code 31. The
+shelf runs from 12.7 dB at code 0 through 5.21 dB at code 16 to 4.95 dB at
+code 31, near the transistors' figures in the codes section above (12.61, 5.12
+and 4.90 dB). Neither transition frequency is monotonic at the lowest codes,
+because f2 comes down into the band there. f_U is least at code 2 (505 Hz) and
+f_L at code 7 (707 Hz), and f_L at code 1 (1140 Hz) lies above its value at
+code 16 (841 Hz). A trim that searches on f_L must therefore stay above code 7,
+or search on I_tun1.
+
+THD on the model rises by 20 dB a decade of amplitude, from -84.5 dB at 0.1 uA
+to -64.4 dB at 1 uA, and reaches -54.4 dB at 3 uA peak. The transistors reach 1 %
+near 3 uA peak (dynamic range section), so the model does not follow the
+approach to clipping, where the conveyor and the core's other stages add their
+own distortion. Over frequency at 1 uA it is -93 dB at 100 Hz, where compressor
+and expanders cancel, peaks at -63.9 dB near 1.5 kHz and falls to -75 dB at
+6 kHz.
+
+Planted fault in the conveyor
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``tests/faults/conveyor_sink_long.patch`` gives the three class-A bias units of
+the conveyor sink 100 um of length in place of 10 um. On a patched copy
+(``signoff sim signoff/shelf.toml model --corner tt`` and ``thd --corner
+tt,fast``) the model's idc_ua fell from 3.105 to 0.588 and model_thd_db rose from
+-64.4 to -18.3 dB, next to -18.3 dB on the transistors. The thd row went from
+met (-61.2 dB at tt) to missed, with -18.3 dB at tt and -15.0 dB at fast, and
+the fault entry expects it there. The model agreement stays met (0.04 dB),
+because the model takes I_DC from the same conveyor. A first try with 30 um gave
+1.42 uA and left the thd row met (-43.9 dB at fast), so it was dropped.
+
 Deviations from the plan
 ------------------------
 

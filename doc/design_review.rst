@@ -33,8 +33,10 @@ corner. Figures are from the schematic unless a row says the extracted core.
    * - O3
      - The filter inverts, so iout = I_DC - H i_in.
      - low
-     - Port table states the sign.
-     - model bench, not built yet (pending).
+     - Port table states the sign, and the model inverts as the transistors do.
+     - model bench, which fails if the model and the transistors differ in the
+       sign of their response at 1 Hz (``signoff sim signoff/shelf.toml model
+       --corner tt,slow,fast``, extracted core).
    * - L1
      - At code 0 a plain binary DAC gives no tuning current and the states drift.
      - medium
@@ -50,13 +52,17 @@ corner. Figures are from the schematic unless a row says the extracted core.
    * - L3
      - The model took C1 and C2 from W and L and missed the cap corner.
      - low
-     - The model is to take the capacitance simulated at the corner.
-     - model bench, not built yet (pending).
+     - The model takes C1 and C2 from an AC run of the capacitors that the
+       netlist holds on v1c and v2c at the corner.
+     - model bench on the extracted core: 100.6, 110.6 and 90.6 pF for C1 at
+       tt, slow and fast.
    * - L4
      - f_U is not monotonic in the code below code 10.
      - low
      - A trim searches on f_L or on I_tun1.
-     - model sweep over all codes, not built yet (pending).
+     - ``make model-codes`` (``doc/model_codes.csv``): on the model at tt the
+       fitted f1 follows the code at every code, f_U is least at code 2 and f_L
+       at code 7.
    * - B1
      - Flicker noise was left out of the budget.
      - high
@@ -179,8 +185,13 @@ corner. Figures are from the schematic unless a row says the extracted core.
      - A model fitted to the core's own gain would follow a gain error in the
        core.
      - high
-     - The model takes the drawn gain of exactly 1. Not built yet (pending).
-     - model bench, not built yet (pending).
+     - The model takes the drawn gain of exactly 1, with one law for the
+       compressor and both expanders, and nothing from the core's response. The
+       bench prints the transistors' DC gain beside the agreement, split into
+       conveyor, core and mirror.
+     - model bench at every corner on the extracted core: 0.19, 0.40 and
+       0.08 dB at tt, slow and fast. Planted fault conveyor_sink_long moves the
+       model's I_DC and THD.
    * - P3
      - Followers in one n-well each would short the input pair's bulk to the
        level shifter's, and mirrored followers would not cancel a gradient.
@@ -202,6 +213,8 @@ corner. Figures are from the schematic unless a row says the extracted core.
    * - P5
      - A model with exact exponentials has only clipping for distortion.
      - medium
-     - The model is to take the departure from the exponential law from a DC
-       run of the log array. Not built yet (pending).
-     - model bench, not built yet (pending).
+     - The model takes the law of the log array and of both E-cells from DC
+       runs of the drawn devices with their cascodes, at the corner.
+     - model bench at tt: THD at 1 kHz, 1 uA peak of -64.4 dB on the model and
+       -61.2 dB on the extracted core. ``make model-thd`` records its sweeps
+       only within 6 dB of the transistors there.

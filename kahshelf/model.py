@@ -1,0 +1,866 @@
+"""The Verilog-A model of the core against the transistors of shelf_ip, at one corner."""
+
+import argparse
+import csv
+import io
+import json
+import math
+import os
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares
+
+from kahshelf import MeasurementError, command_environment, fit, post, run_ngspice, spectrum, wave
+from kahshelf.headroom import BOLTZMANN_OVER_Q, joined_lines
+from kahshelf.loop import schematic_device, spice_number
+
+MID_CODE = 16
+CODES = range(32)
+
+# response figures, as benches/ac.sp takes them
+DC_AT_HZ = 1.0
+GAIN_AT_HZ = 6000.0
+SHELF_AT_HZ = (500.0, 6000.0)
+UPPER_FROM_HZ, UPPER_DROP_DB = 100.0, 4.0
+LOWER_FROM_HZ, LOWER_DROP_DB = 500.0, 1.0
+
+CAP_AT_HZ = 1e3
+STATE_NETS = ("v1c", "v2c")
+
+# Log devices whose law the model takes: (device, its cascode, source currents swept).
+# Each is swept at its source with its cascode in place, so the drain moves as in the core.
+LAW_DEVICES = {
+    "array": ("xmx1", "xmxc1", np.geomspace(30e-9, 4.5e-6, 31)),
+    "e1": ("xme1o", "xme1oc", np.geomspace(0.8e-9, 80e-9, 31)),
+    "e2": ("xme2o", "xme2oc", np.geomspace(8e-9, 800e-9, 31)),
+}
+LAW_FIT_LIMIT = 0.01
+
+# DAC outputs as the model card names them, and the core ports they feed
+DAC_OUTPUTS = {"itun1c": "v1c", "itun1e": "g1d", "itun2c": "v2c", "itun2e": "g2d"}
+CORE_INPUT = "in"
+CORE_OUTPUT = "ey"
+
+# shelf_filter's instances, and where shelf_filter sits in the benches
+CORE_INSTANCE = "xcore"
+CONVEYOR_INSTANCE = "xconv"
+MIRROR_INSTANCE = "xout"
+FILTER_PATH = "xdut.xfilt"
+
+# A sweep is recorded only where the model meets the transistors at its checked point: the
+# 6 kHz gain within the specification's model-agreement limit, and THD within a factor of 2.
+GAIN_AGREEMENT_DB = 0.5
+THD_AGREEMENT_DB = 6.0
+
+# model sweeps
+SWEEP_AMPLITUDES = (0.1e-6, 0.2e-6, 0.3e-6, 0.5e-6, 0.7e-6, 1.0e-6, 1.5e-6, 2.0e-6, 2.5e-6, 2.8e-6, 3.0e-6)
+SWEEP_FREQUENCIES = (100.0, 200.0, 300.0, 500.0, 700.0, 1e3, 1.5e3, 2e3, 3e3, 4e3, 5e3, 6e3, 8e3)
+SWEEP_AMPLITUDE = 1e-6
+SWEEP_SETTLE_S = 2e-3
+SWEEP_PERIODS = 5
+SWEEP_POINTS_PER_PERIOD = 500
+SWEEP_STEP_S = 2e-6
+
+# the transistor THD runs beside the block simulations
+WORKERS = 2
+
+CAPACITOR_MODELS = ("cap_cmim", "cparasitic")
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+WIDTH_TOLERANCE = 0.005
+
+PRINTED = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*$", re.IGNORECASE)
+
+
+# ngspice output
+
+
+def printed(output, names):
+    """{name: value} of ngspice's 'name = value' lines; every name must appear, finite."""
+    found = {}
+    for line in output.split("\n"):
+        match = PRINTED.match(line)
+        if match and match.group(1).lower() in names:
+            try:
+                value = float(match.group(2))
+            except ValueError:
+                raise MeasurementError(f"garbled value in {line.strip()!r}") from None
+            if not math.isfinite(value):
+                raise MeasurementError(f"non-finite value in {line.strip()!r}")
+            found[match.group(1).lower()] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasurementError(f"ngspice printed no {', '.join(missing)}")
+    return found
+
+
+def printed_points(output, marker, names):
+    """[(key, {name: value})] of the values printed after each 'MARKER key' line, in order."""
+    points = []
+    key, block = None, []
+    for line in output.split("\n"):
+        words = line.split()
+        if len(words) == 2 and words[0] == marker:
+            if key is not None:
+                points.append((key, printed("\n".join(block), names)))
+            key, block = words[1], []
+        elif key is not None:
+            block.append(line)
+    if key is None:
+        raise MeasurementError(f"ngspice printed no '{marker}' line")
+    points.append((key, printed("\n".join(block), names)))
+    return points
+
+
+def ngspice(folder, name, text):
+    """Write and run one deck, and return its output; any error fails."""
+    (folder / f"{name}.sp").write_text(text)
+    code, output, errors = run_ngspice(folder, f"{name}.sp")
+    if code or errors:
+        raise MeasurementError(f"ngspice failed on {name}.sp (exit {code}): {errors[:2]}; see {name}.log")
+    return output
+
+
+# netlists
+
+
+def subcircuit(text, name):
+    """(ports, element lines) of one .subckt, continuations joined and comments dropped."""
+    ports, body = None, []
+    for line in joined_lines(text):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1].lower() == name:
+            ports, body = [word.lower() for word in words[2:] if "=" not in word], []
+        elif keyword == ".ends" and ports is not None:
+            return ports, body
+        elif ports is not None:
+            body.append(line)
+    raise MeasurementError(f"the netlist has no complete .subckt {name}")
+
+
+def probe_paths(netlist, filter_text, nets):
+    """{core net: its name in the benches}; a port takes shelf_filter's net, an inner net the core's path."""
+    ports, _ = subcircuit(netlist, "logcore")
+    _, lines = subcircuit(filter_text, "shelf_filter")
+    instance = [line.split() for line in lines if line.split()[0].lower() == CORE_INSTANCE]
+    if len(instance) != 1 or instance[0][-1].lower() != "logcore" or len(instance[0]) != len(ports) + 2:
+        raise MeasurementError(f"shelf_filter has no instance {CORE_INSTANCE} of logcore with {len(ports)} nets")
+    outside = dict(zip(ports, (word.lower() for word in instance[0][1:-1])))
+    return {net: f"{FILTER_PATH}.{outside[net]}" if net in outside
+            else f"{FILTER_PATH}.{CORE_INSTANCE}.{net}" for net in nets}
+
+
+def probed_filter(text, core_ports):
+    """shelf_filter with a 0 V source from the conveyor into the core (vprobe_u, carrying u) and one
+    from the output mirror into the core (vprobe_y, carrying x1 + x2)."""
+    _, lines = subcircuit(text, "shelf_filter")
+    instances = {line.split()[0].lower(): line.split() for line in lines}
+    for name in (CORE_INSTANCE, CONVEYOR_INSTANCE, MIRROR_INSTANCE):
+        if name not in instances:
+            raise MeasurementError(f"shelf_filter has no instance {name}")
+    core = [word.lower() for word in instances[CORE_INSTANCE][1:-1]]
+    if len(core) != len(core_ports):
+        raise MeasurementError(f"shelf_filter gives the core {len(core)} nets for {len(core_ports)} ports")
+    cut = {CONVEYOR_INSTANCE: core[core_ports.index(CORE_INPUT)], MIRROR_INSTANCE: core[core_ports.index(CORE_OUTPUT)]}
+    probed = []
+    for line in joined_lines(text):
+        words = line.split()
+        name = words[0].lower()
+        if name in cut:
+            nets = [word.lower() for word in words[1:-1]]
+            if nets.count(cut[name]) != 1:
+                raise MeasurementError(f"{name} does not meet the core on {cut[name]} once")
+            words = [f"{word}_probe" if word.lower() == cut[name] else word for word in words]
+        elif name == ".ends":
+            probed += [f"vprobe_u {cut[CONVEYOR_INSTANCE]}_probe {cut[CONVEYOR_INSTANCE]} 0",
+                       f"vprobe_y {cut[MIRROR_INSTANCE]}_probe {cut[MIRROR_INSTANCE]} 0"]
+        probed.append(" ".join(words))
+    return "\n".join(probed) + "\n"
+
+
+def element(line):
+    """(name, nets, model or None, parameter words) of a C or X line, or None for any other line."""
+    words = line.split()
+    kind = words[0][0].lower()
+    if kind == "c":
+        if len(words) < 4:
+            raise MeasurementError(f"garbled capacitor {line!r}")
+        return words[0], [word.lower() for word in words[1:3]], None, words[3:]
+    if kind == "x":
+        plain = [word for word in words[1:] if "=" not in word]
+        if len(plain) < 2:
+            raise MeasurementError(f"garbled instance {line!r}")
+        return words[0], [word.lower() for word in plain[:-1]], plain[-1].lower(), [w for w in words if "=" in w]
+    return None
+
+
+def capacitors_on(lines, nets):
+    """Every capacitor with a plate on one of the nets, its other plate moved to ground."""
+    kept = []
+    for line in lines:
+        found = element(line)
+        if found is None:
+            continue
+        name, nodes, model, parameters = found
+        if model is not None and model not in CAPACITOR_MODELS:
+            continue
+        if len(nodes) != 2:
+            raise MeasurementError(f"capacitor with {len(nodes)} nets: {line!r}")
+        if not set(nodes) & set(nets):
+            continue
+        moved = [node if node in nets else "0" for node in nodes]
+        if moved[0] != moved[1]:
+            kept.append(" ".join([name, *moved, *([model] if model else []), *parameters]))
+    for net in nets:
+        if not any(net in line.split()[1:3] for line in kept):
+            raise MeasurementError(f"no capacitor on {net}")
+    return kept
+
+
+def fingers(lines, device, rename):
+    """Every MOS with the drain, gate and source of a schematic device, nets renamed by `rename`.
+
+    `device` is (drain, gate, source, width). Drain and source may be swapped, and the
+    widths must add up to the schematic width; the bulk goes to ground.
+    """
+    drain, gate, source, width = device
+    kept = []
+    total = 0.0
+    for line in lines:
+        found = element(line)
+        if found is None or found[2] not in MOS_MODELS:
+            continue
+        name, nodes, model, parameters = found
+        if len(nodes) != 4:
+            raise MeasurementError(f"MOS with {len(nodes)} nets: {line!r}")
+        if nodes[1] != gate or {nodes[0], nodes[2]} != {drain, source}:
+            continue
+        values = dict(word.lower().split("=", 1) for word in parameters)
+        if "w" not in values:
+            raise MeasurementError(f"MOS without a width: {line!r}")
+        total += spice_number(values["w"])
+        nets = [rename[net] for net in nodes[:3]] + ["0"]
+        kept.append(" ".join([name, *nets, model, *parameters]))
+    if not kept:
+        raise MeasurementError(f"no device with drain {drain}, gate {gate} and source {source}")
+    if abs(total - width) > WIDTH_TOLERANCE * width:
+        raise MeasurementError(f"devices on {drain} {gate} {source} add up to {total * 1e6:.4g} um, "
+                               f"the schematic has {width * 1e6:.4g} um")
+    return kept
+
+
+def code_bits(code):
+    """Bits 4 down to 0 of a DAC code."""
+    if int(code) != code or not 0 <= code < 32:
+        raise MeasurementError(f"code {code} is outside 0 to 31")
+    return [(int(code) >> bit) & 1 for bit in range(4, -1, -1)]
+
+
+def bench_lines(text, path):
+    """(iin_src line, analysis line) of a bench deck, each found exactly once."""
+    lines = [line.split("$")[0].strip() for line in text.split("\n")]
+    source = [line for line in lines if line.lower().startswith("iin_src ")]
+    analysis = [line for line in lines if re.match(r"(?i)^(ac|tran)\s", line)]
+    if len(source) != 1 or len(analysis) != 1:
+        raise MeasurementError(f"{path}: expected one iin_src line and one ac or tran line")
+    return source[0], analysis[0]
+
+
+# decks
+
+
+def whole_circuit(header, netlist, root, vdd, source, filter_path=None):
+    return [
+        f".include {header}",
+        f".include {netlist}",
+        f".include {filter_path or root / 'circuits' / 'shelf_filter.sp'}",
+        f".include {root / 'circuits' / 'shelf_ip.sp'}",
+        f".include {root / 'benches' / 'fixture.inc'}",
+        f"vdd vdd 0 {vdd}",
+        source,
+        f".include {root / 'benches' / 'mid_code.inc'}",
+    ]
+
+
+def circuit_ac_deck(header, netlist, root, vdd, sweep, paths, filter_path):
+    """Operating point and response of the whole circuit, with u and x1 + x2 read at the probes."""
+    return "\n".join([
+        "* model: whole circuit at mid code, operating point and response",
+        *whole_circuit(header, netlist, root, vdd, "iin_src 0 iin dc 0 ac 1", filter_path),
+        ".control",
+        "op",
+        *(f"let op_{net} = v({path})" for net, path in paths.items()),
+        "print " + " ".join(f"op_{net}" for net in paths),
+        sweep,
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "let h = i(vload)",
+        f"let hu = i(v.{FILTER_PATH}.vprobe_u)",
+        f"let hy = i(v.{FILTER_PATH}.vprobe_y)",
+        "wrdata circuit_ac.txt h hu hy",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def circuit_thd_deck(header, netlist, root, vdd, source, tran):
+    return "\n".join([
+        "* model: whole circuit at mid code, the thd bench's stimulus",
+        *whole_circuit(header, netlist, root, vdd, source),
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        tran,
+        "let iout = i(vload)",
+        "wrdata circuit_thd.txt iout",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def block_deck(header, netlist, root, vdd, levels, codes):
+    """Conveyor with its bias at zero input, and the DAC at each code, outputs held at the core's levels."""
+    lines = [
+        "* model: conveyor and tuning DAC as blocks, outputs held where the core holds them",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {root / 'benches' / 'fixture.inc'}",
+        f"vdd vdd 0 {vdd}",
+        "xbias vdd 0 ibias vbp vcp vg vbc bias_gen",
+        "xconv vdd 0 iin comp ibias vbp conveyor",
+        f"vhold_idc comp 0 {levels[CORE_INPUT]:.6g}",
+        *(f"vhold_{name} {name} 0 {levels[net]:.6g}" for name, net in DAC_OUTPUTS.items()),
+        *(f"vcode{bit} code{bit} 0 0" for bit in range(5)),
+        *(f"vcode_b{bit} code_b{bit} 0 0" for bit in range(5)),
+        "xdac vdd 0 iref " + " ".join(DAC_OUTPUTS) + " code4 code3 code2 code1 code0",
+        "+ code_b4 code_b3 code_b2 code_b1 code_b0 tuning_dac",
+        ".control",
+    ]
+    for code in codes:
+        for bit, value in zip(range(4, -1, -1), code_bits(code)):
+            lines += [f"alter vcode{bit} dc = {value * vdd}", f"alter vcode_b{bit} dc = {(1 - value) * vdd}"]
+        lines += ["op", f"echo code {code}", "let idc = i(vhold_idc)"]
+        lines += [f"let {name} = i(vhold_{name})" for name in DAC_OUTPUTS]
+        lines.append("print idc " + " ".join(DAC_OUTPUTS))
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
+def capacitance_deck(header, capacitors, nets=STATE_NETS):
+    """Each net driven in turn, the others held, so a capacitor between two of them counts for both."""
+    lines = [
+        "* model: capacitance of the state nets as the netlist holds them",
+        f".include {header}",
+        *capacitors,
+        *(f"vdrive_{net} {net} 0 dc 0 ac 0" for net in nets),
+        ".control",
+    ]
+    for net in nets:
+        lines += [f"alter @vdrive_{other}[acmag] = {int(other == net)}" for other in nets]
+        lines += [f"ac lin 1 {CAP_AT_HZ:g} {CAP_AT_HZ:g}",
+                  f"let cap_{net} = -imag(i(vdrive_{net}))/(2*pi*{CAP_AT_HZ:g})", f"print cap_{net}"]
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
+def law_deck(header, groups):
+    """Source voltage of each device group against its source current.
+
+    A group is (tag, device lines, {held net: volts}, currents), its swept source named s_TAG.
+    """
+    lines = ["* model: source voltage of the log devices against their current", f".include {header}"]
+    sizes = {currents.size for *_, currents in groups}
+    if len(sizes) != 1:
+        raise MeasurementError("every device group needs as many currents")
+    for tag, devices, held, _ in groups:
+        lines += devices
+        lines += [f"vhold_{net} {net} 0 {volts:.6g}" for net, volts in held.items()]
+        lines.append(f"isource_{tag} s_{tag} 0 dc 1n")
+    lines.append(".control")
+    for index in range(sizes.pop()):
+        lines += [f"alter isource_{tag} dc = {currents[index]:.6e}" for tag, _, _, currents in groups]
+        lines += ["op", f"echo point {index}"]
+        lines += [f"let vsource_{tag} = v(s_{tag})" for tag, *_ in groups]
+        lines.append("print " + " ".join(f"vsource_{tag}" for tag, *_ in groups))
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
+def model_card(name, parameters):
+    return f".model {name} shelf_core " + " ".join(f"{key}={value:.10g}" for key, value in parameters.items())
+
+
+def model_deck(header, cases, analysis, record):
+    """One model instance a case of (parameters, input source value); their outputs are out0, out1 ..."""
+    lines = ["* model: Verilog-A core at the corner", f".include {header}", "btemp tk 0 v=temper+273.15"]
+    for index, (parameters, value) in enumerate(cases):
+        lines += [f"n{index} iin{index} iout{index} shelf_model{index}",
+                  model_card(f"shelf_model{index}", parameters),
+                  f"vload{index} iout{index} 0 0",
+                  f"iin_src{index} 0 iin{index} {value}"]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "op", "let model_tk = v(tk)", "print model_tk",
+              analysis]
+    lines += [f"let out{index} = i(vload{index})" for index in range(len(cases))]
+    lines.append(f"wrdata {record} " + " ".join(f"out{index}" for index in range(len(cases))))
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
+def source_value(line):
+    """The value of an iin_src line, 'iin_src 0 iin sin(0 1u 1k)' -> 'sin(0 1u 1k)'."""
+    words = line.split(None, 3)
+    if len(words) != 4:
+        raise MeasurementError(f"garbled source {line!r}")
+    return words[3]
+
+
+def sweep_tran(frequency):
+    """tran line of a sweep point: the settling time, then whole periods."""
+    stop = SWEEP_SETTLE_S + SWEEP_PERIODS / frequency
+    step = min(SWEEP_STEP_S, 1 / (frequency * SWEEP_POINTS_PER_PERIOD))
+    return f"tran {step / 2:.6g} {stop:.6g} 0 {step:.6g}"
+
+
+# measurements
+
+
+def responses(path, count):
+    """(frequency, [complex response]) of a wrdata record of `count` complex vectors."""
+    names, data = wave.read(path)
+    if len(names) != 1 + 2 * count:
+        raise MeasurementError(f"{path}: {len(names)} columns, {1 + 2 * count} expected")
+    return data[:, 0], [data[:, 1 + 2 * index] + 1j * data[:, 2 + 2 * index] for index in range(count)]
+
+
+def gain_db(response):
+    magnitude = np.abs(np.asarray(response, dtype=complex))
+    if not np.all(magnitude > 0):
+        raise MeasurementError("the response is zero at some frequency")
+    return 20 * np.log10(magnitude)
+
+
+def _checked(f, y):
+    f, y = np.asarray(f, dtype=float), np.asarray(y, dtype=float)
+    if f.ndim != 1 or f.shape != y.shape or f.size < 2 or np.any(np.diff(f) <= 0):
+        raise MeasurementError("a response needs at least 2 increasing frequencies, one value each")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(y))):
+        raise MeasurementError("a response holds a non-finite value")
+    return f, y
+
+
+def value_at(f, y, at):
+    """y at frequency `at`, linear in frequency between the neighbouring points, as meas find."""
+    f, y = _checked(f, y)
+    if not f[0] <= at <= f[-1]:
+        raise MeasurementError(f"{at:g} Hz lies outside the record, {f[0]:g} to {f[-1]:g} Hz")
+    return float(np.interp(at, f, y))
+
+
+def falling_crossing(f, y, level):
+    """First frequency at which y falls through `level`, linear between the points, as meas when fall=1."""
+    f, y = _checked(f, y)
+    above = y - level
+    for index in range(f.size - 1):
+        if above[index] > 0 >= above[index + 1]:
+            share = above[index] / (above[index] - above[index + 1])
+            return float(f[index] + share * (f[index + 1] - f[index]))
+    raise MeasurementError(f"the response never falls through {level:.4g} dB")
+
+
+def response_figures(f, response):
+    """DC and 6 kHz gain, shelf, f_upper, f_lower, the fitted f1 and f2, and whether it inverts."""
+    gain = gain_db(response)
+    low, high = (value_at(f, gain, at) for at in SHELF_AT_HZ)
+    shelf = fit.fit(f, gain)
+    lowest = float(np.real(response[int(np.argmin(np.abs(np.asarray(f) - DC_AT_HZ)))]))
+    return {
+        "gain_dc_db": value_at(f, gain, DC_AT_HZ),
+        "gain500_db": low,
+        "gain6k_db": value_at(f, gain, GAIN_AT_HZ),
+        "shelf_db": low - high,
+        "f_upper_hz": falling_crossing(f, gain, value_at(f, gain, UPPER_FROM_HZ) - UPPER_DROP_DB),
+        "f_lower_hz": falling_crossing(f, gain, value_at(f, gain, LOWER_FROM_HZ) - LOWER_DROP_DB),
+        "f1_fit_hz": shelf.f1_hz,
+        "f2_fit_hz": shelf.f2_hz,
+        "inverts": lowest < 0,
+    }
+
+
+def agreement(model_db, circuit_db):
+    """Magnitude of the model's figure less the transistors'."""
+    for name, value in (("model", model_db), ("transistor", circuit_db)):
+        if not math.isfinite(value):
+            raise MeasurementError(f"the {name} figure is not finite ({value})")
+    return abs(model_db - circuit_db)
+
+
+def thermal_voltage(temp_c):
+    return BOLTZMANN_OVER_Q * (temp_c + 273.15)
+
+
+def law(voltage, ispec, vp, slope, thermal):
+    """Current of a log device at source voltage V: ispec ln^2(1 + exp((vp - V)/(2 slope U_T)))."""
+    return ispec * np.logaddexp(0.0, (vp - np.asarray(voltage, dtype=float)) / (2 * slope * thermal)) ** 2
+
+
+def law_voltage(current, ispec, vp, slope, thermal):
+    """Source voltage at which law() gives `current`."""
+    return vp - 2 * slope * thermal * np.log(np.expm1(np.sqrt(np.asarray(current, dtype=float) / ispec)))
+
+
+def fit_law(current, voltage, thermal):
+    """(ispec, vp, slope, rms error as a share of the current) of law() through the points.
+
+    The fit runs on the log of the current, so every point counts alike. It starts from
+    several values of ispec, because in weak inversion ispec and vp trade off along a valley.
+    """
+    current, voltage = np.asarray(current, dtype=float), np.asarray(voltage, dtype=float)
+    if current.ndim != 1 or current.shape != voltage.shape or current.size < 8:
+        raise MeasurementError("the log law needs at least 8 points of current and voltage")
+    if not (np.all(np.isfinite(current)) and np.all(np.isfinite(voltage))) or np.any(current <= 0):
+        raise MeasurementError("the log-law points must be finite, with positive currents")
+    if not (math.isfinite(thermal) and thermal > 0):
+        raise MeasurementError(f"U_T must be positive, not {thermal}")
+    order = np.argsort(current)
+    current, voltage = current[order], voltage[order]
+    if np.any(np.diff(current) == 0) or np.any(np.diff(voltage) >= 0):
+        raise MeasurementError("the source voltage must fall as the current rises")
+
+    def residual(parameters):
+        log_ispec, vp, log_slope = parameters
+        return np.log(law(voltage, math.exp(log_ispec), vp, math.exp(log_slope), thermal) / current)
+
+    best = None
+    for share in (1, 3, 10, 30, 100, 300, 1000, 3000):
+        ispec = share * current[-1]
+        vp = float(np.mean(voltage - law_voltage(current, ispec, 0.0, 1.0, thermal)))
+        result = least_squares(residual, [math.log(ispec), vp, 0.0], method="lm", xtol=1e-14, ftol=1e-14)
+        cost = float(np.sum(result.fun ** 2))
+        if best is None or cost < best[0]:
+            best = (cost, result)
+    log_ispec, vp, log_slope = best[1].x
+    rms = float(np.sqrt(np.mean(np.expm1(best[1].fun) ** 2)))
+    return math.exp(log_ispec), float(vp), math.exp(log_slope), rms
+
+
+def thd_of(t, y, f0, window):
+    thd_db, _ = spectrum.thd(t, y, f0, window, post.THD_HARMONICS)
+    return thd_db
+
+
+def model_parameters(block, c1, c2, laws):
+    """Model card of shelf_core from the block figures, the capacitances and the fitted laws.
+
+    The E-cells take their ispec and slope only, since each reference sets its own vp.
+    """
+    return {**{name: block[name] for name in DAC_OUTPUTS}, "c1": c1, "c2": c2, "idc": block["idc"],
+            "ispec": laws["array"][0], "vp": laws["array"][1], "slope": laws["array"][2],
+            "ispec_e1": laws["e1"][0], "slope_e1": laws["e1"][2],
+            "ispec_e2": laws["e2"][0], "slope_e2": laws["e2"][2]}
+
+
+# block simulations at one corner
+
+
+class Corner:
+    """The block simulations of one corner, from signoff's header and netlist, in its folder."""
+
+    def __init__(self, folder, netlist_path, netlist, header, vdd, temp, root):
+        self.folder, self.netlist_path, self.header = folder, netlist_path, header
+        self.vdd, self.temp, self.root = vdd, temp, root
+        self.thermal = thermal_voltage(temp)
+        self.core_ports, self.core = subcircuit(netlist, "logcore")
+        schematic = self.read(root / "circuits" / "logcore.sp")
+        names = [name for device, cascode, _ in LAW_DEVICES.values() for name in (device, cascode)]
+        self.devices = {name: schematic_device(schematic, "logcore", name) for name in names}
+        levels = {CORE_INPUT, *DAC_OUTPUTS.values()}
+        for instance, cascode, _ in LAW_DEVICES.values():
+            levels |= {self.devices[instance][1], *self.devices[cascode][:2]}
+        self.paths = probe_paths(netlist, self.read(root / "circuits" / "shelf_filter.sp"), sorted(levels))
+        self.sweep, self.source, self.tran = self.stimuli()
+
+    @staticmethod
+    def read(path):
+        try:
+            return Path(path).read_text()
+        except OSError as error:
+            raise MeasurementError(f"cannot read {path} ({error})") from None
+
+    def stimuli(self):
+        """The ac line of benches/ac.sp, and the source and tran lines of benches/thd.sp."""
+        _, sweep = bench_lines(self.read(self.root / "benches" / "ac.sp"), "benches/ac.sp")
+        source, tran = bench_lines(self.read(self.root / "benches" / "thd.sp"), "benches/thd.sp")
+        if not sweep.lower().startswith("ac ") or not tran.lower().startswith("tran "):
+            raise MeasurementError("benches/ac.sp needs an ac line and benches/thd.sp a tran line")
+        return sweep, source, tran
+
+    def circuit_ac(self):
+        """(levels of the core nets at rest, frequency, [iout, u, x1 + x2 over i_in]) of the whole circuit."""
+        probed = self.folder / "shelf_filter_probed.sp"
+        probed.write_text(probed_filter(self.read(self.root / "circuits" / "shelf_filter.sp"), self.core_ports))
+        output = ngspice(self.folder, "circuit_ac", circuit_ac_deck(
+            self.header, self.netlist_path, self.root, self.vdd, self.sweep, self.paths, probed))
+        levels = {name[3:]: value for name, value in printed(output, [f"op_{net}" for net in self.paths]).items()}
+        f, found = responses(self.folder / "circuit_ac.txt", 3)
+        return levels, f, found
+
+    def circuit_thd(self):
+        ngspice(self.folder, "circuit_thd", circuit_thd_deck(
+            self.header, self.netlist_path, self.root, self.vdd, self.source, self.tran))
+        t, y = wave.trace(self.folder / "circuit_thd.txt")
+        return thd_of(t, y, post.THD_F0_HZ, post.THD_WINDOW_S)
+
+    def blocks(self, levels, codes):
+        """{code: {idc, itun1c, itun1e, itun2c, itun2e}} in amperes."""
+        output = ngspice(self.folder, "blocks", block_deck(
+            self.header, self.netlist_path, self.root, self.vdd, levels, codes))
+        points = printed_points(output, "code", ["idc", *DAC_OUTPUTS])
+        if [key for key, _ in points] != [str(code) for code in codes]:
+            raise MeasurementError(f"the block deck printed codes {[key for key, _ in points]}")
+        for key, values in points:
+            for name, value in values.items():
+                if not value > 0:
+                    raise MeasurementError(f"{name} at code {key} is {value:.4g} A, not sourced into the core")
+        return {int(key): values for key, values in points}
+
+    def capacitance(self):
+        """(C1, C2) in farads."""
+        output = ngspice(self.folder, "capacitance",
+                         capacitance_deck(self.header, capacitors_on(self.core, STATE_NETS)))
+        found = printed(output, [f"cap_{net}" for net in STATE_NETS])
+        for name, value in found.items():
+            if not value > 0:
+                raise MeasurementError(f"{name} is {value:.4g} F")
+        return tuple(found[f"cap_{net}"] for net in STATE_NETS)
+
+    def laws(self, levels):
+        """{tag: (ispec, vp, slope, rms error)} of every device of LAW_DEVICES."""
+        groups = []
+        for tag, (instance, cascode, currents) in LAW_DEVICES.items():
+            drain, gate, source, _ = self.devices[instance]
+            outer, cascode_gate, inner, _ = self.devices[cascode]
+            if inner != drain:
+                raise MeasurementError(f"{cascode} does not sit on the drain of {instance}")
+            lines = fingers(self.core, self.devices[instance],
+                            {drain: f"d_{tag}", gate: f"g_{tag}", source: f"s_{tag}"})
+            lines += fingers(self.core, self.devices[cascode],
+                             {outer: f"cd_{tag}", cascode_gate: f"cg_{tag}", inner: f"d_{tag}"})
+            held = {f"g_{tag}": levels[gate], f"cg_{tag}": levels[cascode_gate], f"cd_{tag}": levels[outer]}
+            groups.append((tag, lines, held, currents))
+        output = ngspice(self.folder, "law", law_deck(self.header, groups))
+        points = printed_points(output, "point", [f"vsource_{tag}" for tag in LAW_DEVICES])
+        found = {}
+        for tag, (instance, _, currents) in LAW_DEVICES.items():
+            if len(points) != currents.size:
+                raise MeasurementError(f"the law deck printed {len(points)} of {currents.size} points")
+            voltage = np.array([values[f"vsource_{tag}"] for _, values in points])
+            try:
+                ispec, vp, slope, rms = fit_law(currents, voltage, self.thermal)
+            except MeasurementError as error:
+                raise MeasurementError(f"{instance}: {error}") from None
+            if rms > LAW_FIT_LIMIT:
+                raise MeasurementError(f"the log law misses {instance} by {rms:.2%} rms, "
+                                       f"more than {LAW_FIT_LIMIT:.0%}")
+            found[tag] = (ispec, vp, slope, rms)
+        return found
+
+    def parameters(self, levels, codes):
+        """({code: model card parameters}, {tag: law fit error})."""
+        c1, c2 = self.capacitance()
+        blocks = self.blocks(levels, codes)
+        laws = self.laws(levels)
+        cards = {code: model_parameters(values, c1, c2, laws) for code, values in blocks.items()}
+        return cards, {tag: law[3] for tag, law in laws.items()}
+
+    def model(self, name, cases, analysis):
+        """Run the model cases; returns the record's path."""
+        output = ngspice(self.folder, name, model_deck(self.header, cases, analysis, f"{name}.txt"))
+        kelvin = printed(output, ["model_tk"])["model_tk"]
+        if abs(kelvin - (self.temp + 273.15)) > 0.01:
+            raise MeasurementError(f"the model ran at {kelvin - 273.15:.2f} C, the corner is at {self.temp:g} C")
+        return self.folder / f"{name}.txt"
+
+
+def parameter_figures(card, errors, temp):
+    return [
+        ("itun1c_na", card["itun1c"] * 1e9),
+        ("itun1e_na", card["itun1e"] * 1e9),
+        ("itun2c_na", card["itun2c"] * 1e9),
+        ("itun2e_na", card["itun2e"] * 1e9),
+        ("c1_pf", card["c1"] * 1e12),
+        ("c2_pf", card["c2"] * 1e12),
+        ("idc_ua", card["idc"] * 1e6),
+        ("temp_c", temp),
+        ("law_ispec_ua", card["ispec"] * 1e6),
+        ("law_vp_v", card["vp"]),
+        ("law_slope", card["slope"]),
+        ("law_ic", card["idc"] / 2 / card["ispec"]),
+        ("law_e1_ispec_ua", card["ispec_e1"] * 1e6),
+        ("law_e1_slope", card["slope_e1"]),
+        ("law_e1_ic", card["itun1e"] / card["ispec_e1"]),
+        ("law_e2_ispec_ua", card["ispec_e2"] * 1e6),
+        ("law_e2_slope", card["slope_e2"]),
+        ("law_e2_ic", card["itun2e"] / card["ispec_e2"]),
+        *((f"law_{tag}_fit_pct", error * 100) for tag, error in errors.items()),
+    ]
+
+
+# modes
+
+
+def split_gains(f, response, through_u, through_y):
+    """DC gain of the conveyor (u over i_in), the core (x1 + x2 over u) and the output mirror."""
+    stages = (("conveyor", through_u, 1.0), ("logcore", through_y, through_u), ("mirror", response, through_y))
+    return [(f"{name}_dc_gain_db", value_at(f, gain_db(np.asarray(output) / np.asarray(into)), DC_AT_HZ))
+            for name, output, into in stages]
+
+
+def run_agreement(corner, typical):
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        circuit_thd = pool.submit(corner.circuit_thd) if typical else None
+        levels, f, (response, through_u, through_y) = corner.circuit_ac()
+        cards, errors = corner.parameters(levels, [MID_CODE])
+        card = cards[MID_CODE]
+        model_f, (model_response,) = responses(corner.model("model_h", [(card, "dc 0 ac 1")], corner.sweep), 1)
+        if typical:
+            _, data = wave.read(corner.model("model_thd", [(card, source_value(corner.source))], corner.tran))
+            model_thd = thd_of(data[:, 0], data[:, 1], post.THD_F0_HZ, post.THD_WINDOW_S)
+            circuit_thd = circuit_thd.result()
+
+    model = response_figures(model_f, model_response)
+    circuit = response_figures(f, response)
+    if model["inverts"] != circuit["inverts"]:
+        raise MeasurementError("the model and the transistors disagree on the sign of the response")
+    (corner.folder / "model_ac.txt").write_text("frequency_hz gain_db\n" + "".join(
+        f"{x:.6e} {y:.6e}\n" for x, y in zip(model_f, gain_db(model_response))))
+    (corner.folder / "model_params.json").write_text(json.dumps(
+        {"temp_c": corner.temp, "parameters": card, "law_fit_error": errors, "levels_v": levels}, indent=2) + "\n")
+
+    figures = [
+        ("gain6k_delta_db", agreement(model["gain6k_db"], circuit["gain6k_db"])),
+        ("model_gain6k_db", model["gain6k_db"]),
+        ("circuit_gain6k_db", circuit["gain6k_db"]),
+        ("core_dc_gain_db", circuit["gain_dc_db"]),
+        *split_gains(f, response, through_u, through_y),
+        ("model_dc_gain_db", model["gain_dc_db"]),
+        ("model_shelf_db", model["shelf_db"]),
+        ("circuit_shelf_db", circuit["shelf_db"]),
+        ("model_f1_fit_hz", model["f1_fit_hz"]),
+        ("circuit_f1_fit_hz", circuit["f1_fit_hz"]),
+        ("model_f2_fit_hz", model["f2_fit_hz"]),
+        ("circuit_f2_fit_hz", circuit["f2_fit_hz"]),
+        *parameter_figures(card, errors, corner.temp),
+    ]
+    if typical:
+        figures += [("model_thd_db", model_thd), ("circuit_thd_db", circuit_thd)]
+    return figures
+
+
+def run_codes(corner):
+    levels, f, (response, _, _) = corner.circuit_ac()
+    cards, _ = corner.parameters(levels, list(CODES))
+    cases = [(cards[code], "dc 0 ac 1") for code in CODES]
+    model_f, found = responses(corner.model("model_codes", cases, corner.sweep), len(cases))
+    rows = []
+    for code, model_response in zip(CODES, found):
+        figures = response_figures(model_f, model_response)
+        rows.append([code, cards[code]["itun1c"] * 1e9, cards[code]["itun2c"] * 1e9,
+                     *(figures[name] for name in ("f1_fit_hz", "f2_fit_hz", "f_lower_hz", "f_upper_hz",
+                                                  "shelf_db", "gain500_db", "gain6k_db"))])
+    model = response_figures(model_f, found[list(CODES).index(MID_CODE)])
+    circuit = response_figures(f, response)
+    delta = agreement(model["gain6k_db"], circuit["gain6k_db"])
+    if delta > GAIN_AGREEMENT_DB:
+        raise MeasurementError(f"the model's 6 kHz gain at mid code is {delta:.3f} dB from the transistors', "
+                               f"more than {GAIN_AGREEMENT_DB} dB, so the sweep is not recorded")
+    notes = [f"6 kHz gain at code {MID_CODE}: model {model['gain6k_db']:.3f} dB, transistors "
+             f"{circuit['gain6k_db']:.3f} dB, {delta:.3f} dB apart"]
+    header = ["code", "itun1c_na", "itun2c_na", "f1_fit_hz", "f2_fit_hz", "f_lower_hz", "f_upper_hz",
+              "shelf_db", "gain500_db", "gain6k_db"]
+    return notes, header, rows, [("codes_gain6k_delta_db", delta)]
+
+
+def run_thd(corner):
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        circuit_thd = pool.submit(corner.circuit_thd)
+        levels, _, _ = corner.circuit_ac()
+        cards, _ = corner.parameters(levels, [MID_CODE])
+        card = cards[MID_CODE]
+        _, data = wave.read(corner.model("model_thd", [(card, source_value(corner.source))], corner.tran))
+        model_check = thd_of(data[:, 0], data[:, 1], post.THD_F0_HZ, post.THD_WINDOW_S)
+        circuit_check = circuit_thd.result()
+    delta = agreement(model_check, circuit_check)
+    if delta > THD_AGREEMENT_DB:
+        raise MeasurementError(f"THD at 1 kHz, 1 uA peak is {model_check:.2f} dB on the model and "
+                               f"{circuit_check:.2f} dB on the transistors, more than {THD_AGREEMENT_DB:g} dB "
+                               "apart, so the sweep is not recorded")
+
+    rows = []
+    f0 = post.THD_F0_HZ
+    cases = [(card, f"sin(0 {amplitude:.4g} {f0:g})") for amplitude in SWEEP_AMPLITUDES]
+    _, data = wave.read(corner.model("model_amplitudes", cases, sweep_tran(f0)))
+    for index, amplitude in enumerate(SWEEP_AMPLITUDES):
+        thd_db = thd_of(data[:, 0], data[:, 1 + index], f0, SWEEP_PERIODS / f0)
+        rows.append(["amplitude", amplitude * 1e6, f0, thd_db])
+    for index, frequency in enumerate(SWEEP_FREQUENCIES):
+        cases = [(card, f"sin(0 {SWEEP_AMPLITUDE:.4g} {frequency:g})")]
+        _, data = wave.read(corner.model(f"model_frequency{index}", cases, sweep_tran(frequency)))
+        thd_db = thd_of(data[:, 0], data[:, 1], frequency, SWEEP_PERIODS / frequency)
+        rows.append(["frequency", SWEEP_AMPLITUDE * 1e6, frequency, thd_db])
+    notes = [f"THD at 1 kHz, 1 uA peak: model {model_check:.2f} dB, transistors {circuit_check:.2f} dB, "
+             f"{delta:.2f} dB apart (a sweep is recorded within {THD_AGREEMENT_DB:g} dB)"]
+    header = ["sweep", "amplitude_ua_peak", "frequency_hz", "thd_db"]
+    return notes, header, rows, [("model_thd_db", model_check), ("circuit_thd_db", circuit_check),
+                                 ("thd_delta_db", delta)]
+
+
+def table(command, notes, header, rows):
+    """CSV text with the generator and the notes on # lines ahead of the header."""
+    buffer = io.StringIO()
+    writer = csv.writer(buffer, lineterminator="\n")
+    writer.writerow(header)
+    for row in rows:
+        writer.writerow([value if isinstance(value, str) else f"{value:.6g}" for value in row])
+    lines = [f"# generated by {command} (kahshelf/model.py) on the model at tt; do not edit"]
+    return "\n".join(lines + [f"# {note}" for note in notes]) + "\n" + buffer.getvalue()
+
+
+SWEEPS = {
+    "codes": ("model_codes.csv", "make model-codes", run_codes),
+    "thd": ("model_thd.csv", "make model-thd", run_thd),
+}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m kahshelf.model", description=__doc__.split("\n")[0])
+    parser.add_argument("mode", nargs="?", default="agreement", choices=["agreement", *SWEEPS],
+                        help="the model bench (default) or a sweep written as a CSV table")
+    arguments = parser.parse_args(argv)
+    try:
+        folder, netlist, header, vdd, temp = command_environment()
+    except MeasurementError as error:
+        print(f"kahshelf.model: error: {error}", file=sys.stderr)
+        return 2
+    try:
+        corner = Corner(folder, Path(os.environ["SIGNOFF_NETLIST"]), netlist, header, vdd, temp, Path.cwd())
+        if arguments.mode == "agreement":
+            figures = run_agreement(corner, os.environ.get("SIGNOFF_CORNER") == "tt")
+        else:
+            name, command, run = SWEEPS[arguments.mode]
+            notes, columns, rows, figures = run(corner)
+            (folder / name).write_text(table(command, notes, columns, rows))
+        for name, value in figures:
+            if not math.isfinite(value):
+                raise MeasurementError(f"{name} is not finite")
+    except MeasurementError as error:
+        print(f"kahshelf.model: error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,324 @@
+import math
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy.optimize import brentq
+
+from kahshelf import MeasurementError, model
+from kahshelf.fit import shelf_db
+
+ROOT = Path(__file__).resolve().parents[1]
+CASE = (Path(__file__).parent / "cases" / "model_core_small.sp").read_text()
+FILTER = (ROOT / "circuits" / "shelf_filter.sp").read_text()
+PORTS, CORE = model.subcircuit(CASE, "logcore")
+
+F = np.logspace(0, 5, 201)
+
+
+def shelf(f, f1, f2, sign=-1):
+    s = 2j * np.pi * np.asarray(f)
+    w1, w2 = 2 * np.pi * f1, 2 * np.pi * f2
+    return sign * (w2 / 2) * (s + 2 * w1) / ((s + w1) * (s + w2))
+
+
+# ngspice output
+
+
+def test_printed_known_values():
+    output = "Circuit: model\nop_vg = 3.616568e-01\n  idc = 3.105e-06  \nother = 1\n"
+    found = model.printed(output, ["op_vg", "idc"])
+    assert found == {"op_vg": pytest.approx(0.3616568), "idc": pytest.approx(3.105e-6)}
+
+
+@pytest.mark.parametrize("output", ["op_vg = 0.36\n", "op_vg = 0.36\nidc = 3.1x\n", "op_vg = 0.36\nidc = nan\n"])
+def test_printed_missing_or_garbled_fails(output):
+    with pytest.raises(MeasurementError):
+        model.printed(output, ["op_vg", "idc"])
+
+
+def test_printed_points_in_order():
+    output = "code 0\nidc = 1e-6\nitun1c = 2e-9\ncode 16\nidc = 3e-6\nitun1c = 4e-9\n"
+    points = model.printed_points(output, "code", ["idc", "itun1c"])
+    assert [key for key, _ in points] == ["0", "16"]
+    assert points[1][1] == {"idc": 3e-6, "itun1c": 4e-9}
+
+
+@pytest.mark.parametrize("output", ["idc = 1e-6\nitun1c = 2e-9\n", "code 0\nidc = 1e-6\ncode 1\nidc = 2e-6\nitun1c = 1e-9\n"])
+def test_printed_points_missing_fails(output):
+    with pytest.raises(MeasurementError):
+        model.printed_points(output, "code", ["idc", "itun1c"])
+
+
+# netlists
+
+
+def test_capacitors_on_state_nets():
+    kept = model.capacitors_on(CORE, ("v1c", "v2c"))
+    by_name = {line.split()[0]: line.split() for line in kept}
+    assert set(by_name) == {"X0", "X1", "X2", "Cw0", "Cw1", "Cw2", "Cw4"}
+    assert by_name["X1"][:4] == ["X1", "v1c", "0", "cap_cmim"]
+    assert by_name["Cw0"] == ["Cw0", "v1c", "0", "8.5e-14"]
+    # a capacitor between the two state nets stays between them
+    assert by_name["Cw1"][1:3] == ["v1c", "v2c"]
+
+
+def test_capacitors_on_missing_net_fails():
+    with pytest.raises(MeasurementError):
+        model.capacitors_on(CORE, ("v1c", "v9"))
+
+
+def test_fingers_either_way_round():
+    kept = model.fingers(CORE, ("dx1", "vg", "v1", 10e-6), {"dx1": "d_a", "vg": "g_a", "v1": "s_a"})
+    assert [line.split()[:6] for line in kept] == [["X4", "d_a", "g_a", "s_a", "0", "sg13_lv_nmos"],
+                                                   ["X5", "s_a", "g_a", "d_a", "0", "sg13_lv_nmos"]]
+    assert "pre_layout=0" in kept[0]
+
+
+def test_fingers_across_a_continuation():
+    kept = model.fingers(CORE, ("ey", "vbc", "dx1", 10e-6), {"ey": "cd_a", "vbc": "cg_a", "dx1": "d_a"})
+    assert kept[0].split()[:5] == ["X7", "cd_a", "cg_a", "d_a", "0"]
+
+
+@pytest.mark.parametrize("device", [("dx1", "vg", "v1", 15e-6), ("dx1", "vg", "v1", 5e-6), ("dx3", "vg", "v1", 10e-6)])
+def test_fingers_wrong_width_or_none_fails(device):
+    with pytest.raises(MeasurementError):
+        model.fingers(CORE, device, {"dx1": "d", "dx3": "d", "vg": "g", "v1": "s"})
+
+
+def test_probe_paths_ports_and_inner_nets():
+    paths = model.probe_paths(CASE, FILTER, ["vg", "v1c", "g1d", "in", "dx1"])
+    assert paths == {"vg": "xdut.xfilt.vg", "v1c": "xdut.xfilt.tun1c", "g1d": "xdut.xfilt.tun1e",
+                     "in": "xdut.xfilt.comp", "dx1": "xdut.xfilt.xcore.dx1"}
+
+
+def test_probed_filter_cuts_both_sides_of_the_core():
+    probed = model.probed_filter(FILTER, PORTS)
+    lines = {line.split()[0].lower(): line.split() for line in probed.split("\n") if line.strip()}
+    assert lines["xconv"][4] == "comp_probe"
+    assert lines["xout"][3] == "ey_probe"
+    assert lines["xcore"][3:5] == ["comp", "ey"]
+    assert lines["vprobe_u"][1:] == ["comp_probe", "comp", "0"]
+    assert lines["vprobe_y"][1:] == ["ey_probe", "ey", "0"]
+
+
+def test_probed_filter_without_mirror_fails():
+    text = "\n".join(line for line in FILTER.split("\n") if not line.startswith("XOUT"))
+    with pytest.raises(MeasurementError):
+        model.probed_filter(text, PORTS)
+
+
+@pytest.mark.parametrize("code, bits", [(16, [1, 0, 0, 0, 0]), (5, [0, 0, 1, 0, 1]), (31, [1] * 5), (0, [0] * 5)])
+def test_code_bits(code, bits):
+    assert model.code_bits(code) == bits
+
+
+@pytest.mark.parametrize("code", [32, -1, 2.5])
+def test_code_outside_fails(code):
+    with pytest.raises(MeasurementError):
+        model.code_bits(code)
+
+
+def test_stimuli_of_the_benches():
+    source, tran = model.bench_lines((ROOT / "benches" / "thd.sp").read_text(), "thd.sp")
+    _, sweep = model.bench_lines((ROOT / "benches" / "ac.sp").read_text(), "ac.sp")
+    assert model.source_value(source) == "sin(0 1u 1k)"
+    assert tran.split()[0] == "tran"
+    assert sweep.split()[:2] == ["ac", "dec"]
+
+
+def test_two_sources_in_a_bench_fail():
+    with pytest.raises(MeasurementError):
+        model.bench_lines("iin_src 0 iin dc 0\niin_src 0 iin dc 1\ntran 1u 1m\n", "deck")
+
+
+def test_sweep_tran_holds_whole_periods():
+    assert model.sweep_tran(1e3) == "tran 1e-06 0.007 0 2e-06"
+    words = model.sweep_tran(100.0).split()
+    assert float(words[2]) - model.SWEEP_SETTLE_S == pytest.approx(model.SWEEP_PERIODS / 100.0)
+    assert float(words[4]) == pytest.approx(2e-6)
+    assert float(model.sweep_tran(8e3).split()[4]) == pytest.approx(1 / (8e3 * model.SWEEP_POINTS_PER_PERIOD))
+
+
+def test_va_declares_every_card_parameter():
+    declared = set(re.findall(r"parameter\s+real\s+(\w+)", (ROOT / "model" / "shelf_core.va").read_text()))
+    block = {"idc": 3e-6, **{name: 1e-8 for name in model.DAC_OUTPUTS}}
+    laws = {tag: (1e-5, 0.1, 1.0, 0.0) for tag in model.LAW_DEVICES}
+    assert set(model.model_parameters(block, 1e-10, 4e-11, laws)) <= declared
+
+
+# measurements
+
+
+def test_value_at_linear_in_frequency():
+    assert model.value_at([1.0, 2.0, 4.0], [0.0, 10.0, 30.0], 3.0) == pytest.approx(20.0)
+
+
+@pytest.mark.parametrize("f, at", [([1.0, 2.0, 4.0], 0.5), ([1.0, 2.0, 2.0], 1.5)])
+def test_value_at_outside_or_unordered_fails(f, at):
+    with pytest.raises(MeasurementError):
+        model.value_at(f, [0.0, 1.0, 2.0], at)
+
+
+def test_falling_crossing_first_one():
+    f = np.arange(1.0, 21.0)
+    y = np.where(f <= 10, 10 - f, f - 20)
+    assert model.falling_crossing(f, y, 4.5) == pytest.approx(5.5)
+
+
+def test_falling_crossing_never_falls_fails():
+    with pytest.raises(MeasurementError):
+        model.falling_crossing(np.arange(1.0, 11.0), np.arange(1.0, 11.0), 4.5)
+
+
+def test_response_figures_of_the_transfer_function():
+    found = model.response_figures(F, shelf(F, 1e3, 25e3))
+    assert found["gain6k_db"] == pytest.approx(shelf_db(6000, 1e3, 25e3), abs=2e-3)
+    assert found["shelf_db"] == pytest.approx(float(np.diff(shelf_db([6000, 500], 1e3, 25e3))[0]), abs=2e-3)
+    assert found["gain_dc_db"] == pytest.approx(0, abs=1e-4)
+    assert found["f1_fit_hz"] == pytest.approx(1e3, rel=1e-3)
+    assert found["f2_fit_hz"] == pytest.approx(25e3, rel=1e-3)
+    upper = brentq(lambda f: shelf_db(f, 1e3, 25e3) - shelf_db(100, 1e3, 25e3) + 4, 200, 1e4)
+    lower = brentq(lambda f: shelf_db(f, 1e3, 25e3) - shelf_db(500, 1e3, 25e3) + 1, 500, 5e3)
+    assert found["f_upper_hz"] == pytest.approx(upper, rel=2e-3)
+    assert found["f_lower_hz"] == pytest.approx(lower, rel=2e-3)
+    assert found["inverts"]
+    assert not model.response_figures(F, shelf(F, 1e3, 25e3, sign=1))["inverts"]
+
+
+def test_response_figures_follow_f1():
+    base = model.response_figures(F, shelf(F, 1e3, 25e3))
+    doubled = model.response_figures(F, shelf(F, 2e3, 25e3))
+    assert doubled["f1_fit_hz"] == pytest.approx(2e3, rel=1e-3)
+    assert doubled["gain6k_db"] - base["gain6k_db"] == pytest.approx(
+        shelf_db(6000, 2e3, 25e3) - shelf_db(6000, 1e3, 25e3), abs=2e-3)
+
+
+def test_split_gains_known_ratios():
+    ones = np.ones(F.size)
+    found = dict(model.split_gains(F, 0.9 * ones, 0.9 * ones, 0.45 * ones))
+    assert found["conveyor_dc_gain_db"] == pytest.approx(20 * math.log10(0.9))
+    assert found["logcore_dc_gain_db"] == pytest.approx(20 * math.log10(0.5))
+    assert found["mirror_dc_gain_db"] == pytest.approx(20 * math.log10(2))
+
+
+@pytest.mark.parametrize("first, second", [(-5.9, -6.2), (-6.2, -5.9)])
+def test_agreement_either_order(first, second):
+    assert model.agreement(first, second) == pytest.approx(0.3)
+
+
+def test_agreement_not_finite_fails():
+    with pytest.raises(MeasurementError):
+        model.agreement(float("nan"), -6.0)
+
+
+def test_thermal_voltage_at_27c():
+    assert model.thermal_voltage(27) == pytest.approx(25.865e-3, rel=1e-4)
+
+
+@pytest.mark.parametrize("ispec, vp, slope, low, high", [
+    (60e-6, 0.10, 1.04, 30e-9, 4.5e-6),
+    (8e-6, 0.02, 1.05, 0.8e-9, 80e-9),
+    (120e-6, 0.08, 0.99, 30e-9, 4.5e-6),
+])
+def test_fit_law_recovers_known_law(ispec, vp, slope, low, high):
+    thermal = model.thermal_voltage(27)
+    current = np.geomspace(low, high, 31)
+    voltage = model.law_voltage(current, ispec, vp, slope, thermal)
+    assert model.law(voltage, ispec, vp, slope, thermal) == pytest.approx(current, rel=1e-9)
+    found = model.fit_law(current, voltage, thermal)
+    assert found[0] == pytest.approx(ispec, rel=1e-3)
+    assert found[1] == pytest.approx(vp, abs=1e-4)
+    assert found[2] == pytest.approx(slope, rel=1e-4)
+    assert found[3] < 1e-6
+
+
+def test_fit_law_error_of_a_kinked_law():
+    thermal = model.thermal_voltage(27)
+    current = np.geomspace(30e-9, 4.5e-6, 31)
+    voltage = model.law_voltage(current, 60e-6, 0.1, 1.0, thermal)
+    voltage[current > 1e-6] -= 0.005
+    assert model.fit_law(current, voltage, thermal)[3] > 0.01
+
+
+@pytest.mark.parametrize("current, voltage", [
+    (np.geomspace(30e-9, 4.5e-6, 31), np.linspace(0.1, 0.3, 31)),
+    (np.geomspace(30e-9, 4.5e-6, 5), np.linspace(0.3, 0.1, 5)),
+    (np.linspace(-1e-6, 4.5e-6, 31), np.linspace(0.3, 0.1, 31)),
+])
+def test_fit_law_rejects_garbled_points(current, voltage):
+    with pytest.raises(MeasurementError):
+        model.fit_law(current, voltage, model.thermal_voltage(27))
+
+
+def test_table_says_where_it_comes_from():
+    text = model.table("make model-codes", ["a note"], ["code", "shelf_db"], [[16, 5.2051234]])
+    lines = text.split("\n")
+    assert lines[0].startswith("# generated by make model-codes")
+    assert lines[1] == "# a note"
+    assert lines[2:4] == ["code,shelf_db", "16,5.20512"]
+
+
+def test_main_without_environment_fails(monkeypatch, capsys):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
+        monkeypatch.delenv(name, raising=False)
+    assert model.main([]) == 2
+    assert " = " not in capsys.readouterr().out
+
+
+# the Verilog-A model itself
+
+
+@pytest.fixture(scope="module")
+def compiled(tmp_path_factory):
+    for tool in ("openvaf", "ngspice"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is not installed")
+    folder = tmp_path_factory.mktemp("model")
+    run = subprocess.run(["openvaf", str(ROOT / "model" / "shelf_core.va"), "-o", str(folder / "shelf_core.osdi")],
+                         capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    return folder
+
+
+def run_model(folder, parameters, analysis, source="dc 0 ac 1", name="model"):
+    deck = model.model_deck("/dev/null", [(parameters, source)], analysis, f"{name}.txt")
+    deck = deck.replace(".include /dev/null", ".temp 27").replace(".control", f".control\npre_osdi {folder / 'shelf_core.osdi'}")
+    (folder / f"{name}.sp").write_text(deck)
+    run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    assert run.returncode == 0 and "error" not in run.stdout.lower(), run.stdout + run.stderr
+    return folder / f"{name}.txt"
+
+
+# exponential law everywhere: ispec so far above every current that ln^2(1 + exp(z)) is exp(2 z)
+EXPONENTIAL = {"itun1c": 16e-9, "itun1e": 16e-9, "itun2c": 160e-9, "itun2e": 160e-9, "c1": 100e-12, "c2": 40e-12,
+               "idc": 3e-6, "ispec": 1e3, "vp": 0.0, "slope": 1.0, "ispec_e1": 1e3, "slope_e1": 1.0,
+               "ispec_e2": 1e3, "slope_e2": 1.0}
+
+
+def test_model_response_is_the_transfer_function(compiled):
+    f, (response,) = model.responses(run_model(compiled, EXPONENTIAL, "ac dec 40 1 100k"), 1)
+    thermal = model.thermal_voltage(27)
+    f1 = 16e-9 / (thermal * 100e-12) / (2 * math.pi)
+    f2 = 160e-9 / (thermal * 40e-12) / (2 * math.pi)
+    assert np.allclose(response, shelf(f, f1, f2), rtol=1e-4, atol=1e-9)
+
+
+def test_model_e_cell_ratio_moves_the_dc_gain(compiled):
+    parameters = {**EXPONENTIAL, "itun1e": 8e-9}
+    f, (response,) = model.responses(run_model(compiled, parameters, "ac dec 10 1 10", name="ratio"), 1)
+    # x1 falls to half of x2 at DC
+    assert abs(response[0]) == pytest.approx(0.75, rel=1e-4)
+
+
+def test_model_is_linear_with_exponentials_and_clips_at_idc(compiled):
+    tran = "tran 1u 7m 0 2u"
+    _, data = model.wave.read(run_model(compiled, EXPONENTIAL, tran, "sin(0 1u 1k)", "linear"))
+    linear = model.thd_of(data[:, 0], data[:, 1], 1e3, 5e-3)
+    _, data = model.wave.read(run_model(compiled, EXPONENTIAL, tran, "sin(0 4u 1k)", "clipped"))
+    clipped = model.thd_of(data[:, 0], data[:, 1], 1e3, 5e-3)
+    assert linear < -80
+    assert clipped > -30
