@@ -662,7 +662,9 @@ room. The core accounts for 0.22 dB of it there and the conveyor for 0.17 dB.
 The conveyor's ratio could enter the model from its block simulation without
 touching the core's drawn gain, but it has not been needed. The model's f1 lies
 3 to 5 % above the transistors' at every corner, which moves the 6 kHz gain by
-under 0.05 dB.
+under 0.04 dB. Most of it is the state followers, which the model takes as ideal.
+In a trial run of the whole circuit at tt they passed 0.971 and 0.973 of their
+input at 100 Hz, which lowers w1 and w2 by about 3 %.
 
 At tt the THD at 1 kHz and 1 uA peak is -64.4 dB on the model and -61.2 dB on
 the transistors. The first model kept the E-cells exponential, as the plan
@@ -713,14 +715,20 @@ Planted fault in the conveyor
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``tests/faults/conveyor_sink_long.patch`` gives the three class-A bias units of
-the conveyor sink 100 um of length in place of 10 um. On a patched copy
-(``signoff sim signoff/shelf.toml model --corner tt`` and ``thd --corner
-tt,fast``) the model's idc_ua fell from 3.105 to 0.588 and model_thd_db rose from
--64.4 to -18.3 dB, next to -18.3 dB on the transistors. The thd row went from
-met (-61.2 dB at tt) to missed, with -18.3 dB at tt and -15.0 dB at fast, and
-the fault entry expects it there. The model agreement stays met (0.04 dB),
-because the model takes I_DC from the same conveyor. A first try with 30 um gave
-1.42 uA and left the thd row met (-43.9 dB at fast), so it was dropped.
+the conveyor sink 50 um of length in place of 10 um. On a patched copy
+(``signoff sim signoff/shelf.toml model --corner tt,fast`` and ``thd --corner
+slow,tt,fast``) the model's idc_ua fell from 3.105 to 0.978 at tt (0.806 at
+fast), and model_thd_db rose from -64.4 to -48.9 dB, next to -46.9 dB on the
+transistors. The thd row went from met to missed, at -52.3, -46.9 and -24.7 dB
+(slow, tt, fast), and the fault entry expects it there. The model agreement stays
+met (0.08 and 0.09 dB at tt and fast), because the model takes I_DC from the same
+conveyor.
+
+Two other lengths were tried. With 30 um (1.42 uA at tt) the thd row stayed met,
+at -43.9 dB at fast. With 100 um (0.59 uA) it failed at tt and fast (-18.3 and
+-15.0 dB, the model giving -18.3 dB at tt), but the thd run at slow stopped with
+a time step too small in the pad's ESD diode once the core had clipped, and a
+run that stops is no catch.
 
 Deviations from the plan
 ------------------------
