@@ -3,6 +3,7 @@
 SYSTEM_PYTHON ?= python3
 VENV := build/venv
 PYTHON := $(VENV)/bin/python3
+OPENVAF ?= openvaf
 CONFIGS := signoff/shelf.toml signoff/logcore.toml
 NETLIST := build/netlist
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
@@ -10,17 +11,22 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 # signoff's benches call python3, which must be the one with the packages
 SIGNOFF ?= env PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff
 
-.PHONY: all build gds layout-plot sim test check signoff pending codes crossings mismatch blocks plots clean
+.PHONY: all build gds layout-plot sim test check signoff pending codes crossings mismatch blocks plots clean model-codes model-thd
 
 all: build sim
 
-build: $(VENV)/installed $(NETLIST)/test_decoder.sp gds
+build: $(VENV)/installed $(NETLIST)/test_decoder.sp gds build/model/shelf_core.osdi
 
 # Python packages, in a venv that also sees the system's own
 $(VENV)/installed: requirements.txt
 	$(SYSTEM_PYTHON) -m venv --system-site-packages $(VENV)
 	$(PYTHON) -m pip install -q --no-cache-dir --disable-pip-version-check -r requirements.txt
 	touch $@
+
+# Verilog-A model of the core, loaded by every simulation of signoff/shelf.toml
+build/model/shelf_core.osdi: model/shelf_core.va
+	mkdir -p build/model
+	$(OPENVAF) $< -o $@
 
 # drawn core, build/gds/logcore.gds, remade on every build
 gds: $(VENV)/installed
@@ -79,6 +85,18 @@ mismatch: build
 blocks: build
 	$(SIGNOFF) sim signoff/shelf.toml tuning_dac_block --corner tt,slow,fast
 	$(SIGNOFF) sim signoff/shelf.toml test_mux_block --corner tt,slow,fast
+
+# Verilog-A model at tt over every code and over THD amplitude and frequency, tables in doc/.
+# Each bench fails, and writes no table, where the model leaves the transistors at its checked point.
+model-codes: build
+	rm -rf build/model_sweeps/codes
+	$(SIGNOFF) sim benches/model_sweeps.toml model_codes --corner tt --out build/model_sweeps/codes
+	cp build/model_sweeps/codes/spec/model_codes/tt/model_codes.csv doc/model_codes.csv
+
+model-thd: build
+	rm -rf build/model_sweeps/thd
+	$(SIGNOFF) sim benches/model_sweeps.toml model_thd --corner tt --out build/model_sweeps/thd
+	cp build/model_sweeps/thd/spec/model_thd/tt/model_thd.csv doc/model_thd.csv
 
 clean:
 	rm -rf build
