@@ -101,7 +101,7 @@ model-thd: build
 clean:
 	rm -rf build
 
-# datasheet curve, doc/response.png, from the ac bench at the three corners
+# datasheet curves in doc/, from ac, model and dr at the three corners and the model sweeps
 plots: build
-	$(SIGNOFF) sim signoff/shelf.toml ac --corner tt,slow,fast --samples 0
-	$(PYTHON) scripts/plot_response.py build/signoff/shelf.sim.ac/spec/ac doc/response.png
+	$(SIGNOFF) sim signoff/shelf.toml ac model dr --corner tt,slow,fast --samples 0 --out build/plots
+	$(PYTHON) scripts/plot_datasheet.py build/plots/spec doc

@@ -43,7 +43,7 @@ def read_table(path, columns):
     if not rows:
         raise MeasurementError(f"{path}: no rows")
     try:
-        return [[float(row[name]) for row in rows] for name in columns]
+        return [[row[name] if name == "sweep" else float(row[name]) for row in rows] for name in columns]
     except (KeyError, TypeError, ValueError) as error:
         raise MeasurementError(f"{path}: column or value missing or garbled ({error})") from None
 
@@ -82,17 +82,19 @@ def thd_amplitude(spec, model_csv, output):
     for corner, label in CORNERS:
         amplitudes, values = ladder(spec / "dr" / corner)
         axes.plot(amplitudes, values, marker="o", label=f"transistors, {label}")
-    amplitudes, values = read_table(model_csv, ("amplitude_ua", "thd_db"))
-    axes.plot(amplitudes, values, color="k", linestyle="--", label="model, tt")
+    sweep, amplitudes, values = read_table(model_csv, ("sweep", "amplitude_ua_peak", "thd_db"))
+    axes.plot([a for s, a in zip(sweep, amplitudes) if s == "amplitude"],
+              [v for s, v in zip(sweep, values) if s == "amplitude"], color="k", linestyle="--", label="model, tt")
     axes.axhline(-40, color="grey", linewidth=0.8)
     save(figure, axes, output)
 
 
 def tuning(model_csv, output):
     figure, axes = new_axes("Transition frequencies against code, model at tt", "dac_code", "frequency (Hz)")
-    codes, upper, lower = read_table(model_csv, ("code", "f_upper_hz", "f_lower_hz"))
+    codes, upper, lower, pole = read_table(model_csv, ("code", "f_upper_hz", "f_lower_hz", "f1_fit_hz"))
     axes.semilogy(codes, upper, marker=".", label="f_upper (4 dB below 100 Hz)")
     axes.semilogy(codes, lower, marker=".", label="f_lower (1 dB below 500 Hz)")
+    axes.semilogy(codes, pole, marker=".", label="f1, fitted shelf pole")
     save(figure, axes, output)
 
 
@@ -104,7 +106,7 @@ def main():
     try:
         response(arguments.spec, arguments.doc / "response.png")
         noise_spectrum(arguments.spec, arguments.doc / "noise.png")
-        thd_amplitude(arguments.spec, arguments.doc / "model_thd_amplitude.csv", arguments.doc / "thd.png")
+        thd_amplitude(arguments.spec, arguments.doc / "model_thd.csv", arguments.doc / "thd.png")
         tuning(arguments.doc / "model_codes.csv", arguments.doc / "tuning.png")
     except MeasurementError as error:
         print(f"plot_datasheet: {error}", file=sys.stderr)

@@ -73,30 +73,34 @@ built yet, with its reason, and `make check` prints it.
 ## Running it
 
 The project needs the `signoff` sign-off command, which is installed on the
-design machines, together with ngspice, Yosys, Icarus Verilog, KLayout (and its
-Python module, from `PYTHON_EXE` where that is set), Magic, netgen and the IHP
-SG13G2 kit under `PDK_ROOT`. Only a `signoff run` whose last line reads `SIGNOFF PASS`
-is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending
-list.
+design machines, together with ngspice, OpenVAF, Yosys, Icarus Verilog, KLayout,
+Magic, netgen, OpenROAD with the stock OpenROAD flow under `FLOW_HOME`, Python 3
+and the IHP SG13G2 kit under `PDK_ROOT`. Only a `signoff run` whose last line
+reads `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that
+failed is on the pending list.
 
 ```
-python3 -m pip install -r requirements.txt
 make
+make check
 ```
 
-`make` synthesises the test decoder to the kit's standard cells, writes its SPICE
-netlist, draws the core into `build/gds/logcore.gds` and runs the whole circuit at
-typical, then prints the results table.
-`make check` is the test command: it builds, runs the unit tests, runs
+`make` sets up the Python packages of `requirements.txt` in `build/venv` (a venv
+that also sees the system's packages), compiles the Verilog-A model, synthesises
+the test decoder and writes its SPICE netlist with Yosys, draws the core into
+`build/gds/logcore.gds`, runs the whole circuit at typical and prints its results
+table. `make check` is the test command: it builds, runs the unit tests, runs
 `signoff run` on every configuration in `signoff/` and prints the pending list.
-`.ci/run` installs what is missing and calls `make check`.
+`.ci/run` installs the system tools that are missing and calls `make check`.
 
-Other targets: `make codes` (shelf and supply current at codes 0, 1, 16 and 31),
-`make crossings` (the short benches at the crossings of the supply, temperature
-and passive ranges, from `benches/crossings.toml`), `make mismatch` (the ac bench
-over 100 mismatch samples and the spread of shelf and f_U), `make blocks` (block
-benches of the DAC and the mux at the three corners), `make gds` and
-`make layout-plot` (the drawn core and `doc/logcore.png`), and `make plots`.
+Other targets: `make model-codes` and `make model-thd` (the model over every
+code, and its THD over amplitude and frequency, into `doc/model_codes.csv` and
+`doc/model_thd.csv`), `make plots` (the datasheet's curves), `make codes` (shelf
+and supply current at codes 0, 1, 16 and 31 on transistors), `make crossings`
+(the short benches at the crossings of the supply, temperature and passive
+ranges, from `benches/crossings.toml`), `make mismatch` (the ac bench over 100
+mismatch samples and the spread of shelf and f_U), `make blocks` (block benches
+of the DAC and the mux at the three corners), and `make gds` and `make
+layout-plot` (the drawn core and `doc/logcore.png`).
 
 ## Layout of the repository
 
@@ -106,11 +110,13 @@ benches of the DAC and the mux at the three corners), `make gds` and
 | `layout/` | the KLayout script that draws the core from the kit's PCells, and its picture |
 | `rtl/` | the test decoder in SystemVerilog |
 | `verif/` | the decoder's self-checking testbench and reset test |
-| `benches/` | ngspice decks of every row, `blocks/` for block benches, and the crossings configuration |
-| `kahshelf/` | measurements that ngspice can't make: tones, THD, the 1 % THD search, noise integration, loop gain, saturation margins, the fit of H(s), start-up settling, mismatch spread |
-| `scripts/` | decoder synthesis, its SPICE writer, the logic bench |
+| `benches/` | ngspice decks of every row, `blocks/` for block benches, and the crossings and model sweep configurations |
+| `kahshelf/` | measurements that ngspice can't make: tones, THD, the 1 % THD search, noise integration, loop gain, saturation margins, the fit of H(s), start-up settling, mismatch spread, the model bench and its sweeps, the flow's slack and routing figures |
+| `model/` | the Verilog-A model of the core |
+| `flow/` | the decoder's configuration and constraints for the stock OpenROAD flow |
+| `scripts/` | decoder synthesis and its SPICE netlist, the logic bench, the flow run, the datasheet's plots and results table |
 | `signoff/` | the sign-off configurations of the whole IP (`shelf.toml`) and of the drawn core (`logcore.toml`), the locked limits and the pending list |
-| `doc/` | design notes and the design review |
+| `doc/` | datasheet, design notes, design review, the model sweeps' tables and the plots |
 | `tests/` | unit tests, with `cases/` for inputs written here and `faults/` for the planted faults |
 
 The measurement code follows the definitions of the specification: shelf depth is
