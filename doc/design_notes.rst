@@ -410,15 +410,39 @@ Stability on the extracted core
 -------------------------------
 
 The loop bench sweeps the conveyor's DC input from 0 to 3.3 uA, the top of the
-THD ladder, and breaks every other loop at rest and in its test mode. On the
-extracted core (``signoff sim signoff/shelf.toml loop --corner tt,slow,fast``)
-every point that ran is met: the worst is follower 2 at 63.9 deg (fast), and the
-conveyor keeps 73.4 to 80.0 deg from 3.0 to 3.3 uA. In one ``signoff sim`` run
-four points found no operating point in the time the bench allows (3.2 and 3.3 uA
-at tt, 3.1 and 3.2 uA at slow). In the last CI run tt went through with the
-retries (75.9 and 74.8 deg at 3.2 and 3.3 uA), and slow still ran into
-signoff's 30-minute limit at 3.1 and 3.2 uA. There the input exceeds I_DC, so the core has clipped and its
-log nodes sit where only leakage holds them. Three attempts are recorded:
+THD ladder, and breaks every other loop at rest and in its test mode. Every point
+converges at every corner on the extracted core, with three workers
+(``signoff sim signoff/shelf.toml loop --corner tt -j 1``, then ``slow`` and
+``fast``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Worst margin (deg)
+     - Conveyor from 3.0 to 3.3 uA (deg)
+     - Wall time (s)
+     - CPU time (s)
+   * - tt
+     - 64.0 (follower 2)
+     - 74.8 to 80.0
+     - 48
+     - 131
+   * - slow
+     - 65.3 (follower 2)
+     - 76.4 to 79.8
+     - 143
+     - 243
+   * - fast
+     - 63.9 (follower 2)
+     - 73.4 to 77.9
+     - 78
+     - 165
+
+Above I_DC the core has clipped and its log nodes sit where only leakage holds
+them, so a cold operating point there can stall for more than signoff's 30
+minutes (3.2 and 3.3 uA at tt, 3.1 and 3.2 uA at slow). Four attempts are
+recorded:
 
 1. Solver retries in the bench (a 1e12 ohm node shunt, then no first Newton
    pass, then both). At tt on the extracted core each retry ran for minutes and
@@ -427,11 +451,27 @@ log nodes sit where only leakage holds them. Three attempts are recorded:
 3. An idle tester of 10 kohm on the pad with the mux off. A DC sweep of the input
    then reached 3.3 uA in 33 s (it stalled at 3.2 uA without it), but a cold
    operating point at those inputs still stalled.
+4. Seeded operating points, which mend it. A cold operating point at zero input
+   starts a DC sweep of the input in 10 nA steps, and each loop deck in that test
+   mode gets the node voltages at its input as a ``.nodeset``. Where the sweep
+   loses the solution (3.18 uA at slow, 2.99 uA at fast), single operating points
+   take over, each started from the last by Newton alone, and a step that fails
+   is halved. At slow the node of C1 (``tun1c``) runs up to the supply between
+   3.19 and 3.21 uA, and there Newton with Sparse 1.3 fails even from the exact
+   solution, while KLU converges. At fast KLU leaves the nodes of the idle DAC units stepping by more
+   than the tolerance, so Sparse is tried first and KLU second.
 
-The schematic core converged at every point with the retries and gave at least
-73 deg at 3.3 uA at every corner. The next step is to seed each high-input point
-from a DC sweep (a ``.nodeset`` from the swept solution). Until then the stability
-row stays on the pending list with these figures.
+The seed is released before the solution, so the operating point is the
+circuit's own. At tt, where the cold operating point converges, the conveyor
+margins agree within 1e-4 deg with it (85.35 deg at 1.5 uA, 78.61 deg at
+3.0 uA). The loops at rest differ by up to 0.014 deg, because the cold operating
+point leaves the nodes of the idle DAC units about 40 uV off. A Newton restart
+from the cold solution lands on the seeded one.
+
+When every other way fails, ngspice runs a short transient and goes on from
+where it stopped, which is no DC solution. At 3.2 uA at slow that state gave
+88.6 deg where the DC solution gives 79.8 deg, so the bench counts such a run as
+failed.
 
 Upper band edge
 ---------------

@@ -15,6 +15,13 @@ An extracted logcore comes flat, one device a finger. There every finger whose d
 gate and source match the schematic device is cut, and their widths must add up to the
 schematic width read from circuits/logcore.sp; the follower nets go by their flat names
 (xf1_ob). Each loop runs in its own ngspice process.
+
+Past I_DC a cold operating point of the extracted core can stall for half an hour, so
+every loop in the sweep's test mode starts from a seed: the node voltages of that
+input, reached from a cold operating point at zero input by a DC sweep in fine steps
+and, where the sweep loses the solution, by single operating points each started
+from the last. A deck gets its seed as a .nodeset, which is released before the
+solution, so the operating point is the circuit's own.
 """
 
 import argparse
@@ -43,6 +50,18 @@ MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 
 # Two widths agree within this share; a missing finger of a 4-finger device is 25 %
 WIDTH_TOLERANCE = 0.005
+
+# Seeds. In 0.1 uA steps the DC sweep loses the solution at tt between 3.1 and
+# 3.2 uA, where the core clips. In 10 nA steps it gets through at tt, and single
+# operating points take over where it stops (3.18 uA at slow, 2.99 uA at fast).
+SWEEP_STEP = 1e-8
+SWEEP_MODE = (0, 0, 0)
+SWEEP_MATCH = 0.01
+SMALLEST_STEP = 1e-13
+STEP_LIMIT = 200
+START_RECORD = "loop_start.txt"
+SWEEP_RECORD = "loop_sweep.txt"
+STEP_RECORD = "loop_step.txt"
 
 
 def loop_gain(voltage_ratio, current_ratio):
@@ -335,31 +354,36 @@ def probed_netlist(text, schematic=None):
     return text, sites
 
 
-# Solver settings tried in turn on a loop whose operating point fails. Newton from
-# a cold start can run into non-finite iterates near I_DC. Skipping the first Newton
-# pass does not move the operating point. The 1 Tohm node shunt is set for every
-# deck by the bench fixture, so it is no retry of its own here.
-SOLVER_OPTIONS = ["", ".option noopiter"]
+# Solver settings tried in turn on a loop whose operating point fails. Just past
+# clipping at slow (3.2 uA), Newton with Sparse 1.3 does not converge even from the
+# exact solution, and with KLU it does. At fast, KLU leaves the nodes of the idle DAC
+# units stepping by more than the tolerance, and Sparse does not. Newton from a cold
+# start can run into non-finite iterates near I_DC. Skipping the first Newton pass
+# does not move the operating point. The 1 Tohm node shunt is set for every deck by
+# the bench fixture, so it is no retry of its own here.
+SOLVER_OPTIONS = ["", ".option klu", ".option noopiter"]
+SOLVERS = SOLVER_OPTIONS[:2]
+
+# When Newton, gmin and source stepping all fail, ngspice runs a short transient and
+# goes on from wherever it stopped, which is no DC solution. Such a run counts as failed.
+TRANSIENT_OP = "Transient op"
+
+# Newton alone from the seed, so that a step which fails is halved at once
+NEWTON_ONLY = "optran 1 0 0 0 0 0"
 
 
-def deck(vdd, root, sites, header, loop, options=""):
-    """An ngspice deck that runs both injections for one loop of LOOPS and writes its Tv and Ti records."""
-    name, _, _, _, dc, (enable, high, low) = loop
+def circuit(vdd, root, header, dc, mode):
+    """The netlist lines of shelf_ip in its bench, at one DC input and test mode."""
+    enable, high, low = mode
     bench = root / "benches"
-    tag = name.split("_")[0]
-    path, net = sites[tag]
-    source = f"v.{path}.vtian_{tag}"
-    current = f"i.{path}.itian_{tag}"
-    x, y = f"{path}.{net}_{tag}", f"{path}.{net}"
-    lines = [
-        f"* loop: Tian probe in loop {name} of shelf_ip",
+    return [
         f".include {header}",
         ".include probed_cells.spice",
         f".include {bench / '..' / 'circuits' / 'shelf_filter.sp'}",
         f".include {bench / '..' / 'circuits' / 'shelf_ip.sp'}",
         f".include {bench / 'fixture.inc'}",
         f"vdd vdd 0 {vdd}",
-        f"iin_src 0 iin dc {dc:.4g}",
+        f"iin_src 0 iin dc {dc:.10g}",
         f"ctester tpad 0 {TESTER_PF}p",
         *([f".include {bench / 'idle_pad.inc'}"] if not enable else []),
         f"vc4 dac_code4 0 {vdd}",
@@ -368,6 +392,21 @@ def deck(vdd, root, sites, header, loop, options=""):
         f"vrst rst_n 0 {vdd}",
         "xdut vdd 0 iin iout ibias iref dac_code4 dac_code3 dac_code2 dac_code1 dac_code0",
         "+ test_en test_sel1 test_sel0 rst_n tpad shelf_ip",
+    ]
+
+
+def deck(vdd, root, sites, header, loop, options="", seed=None):
+    """An ngspice deck that runs both injections for one loop of LOOPS and writes its Tv and Ti records."""
+    name, _, _, _, dc, mode = loop
+    tag = name.split("_")[0]
+    path, net = sites[tag]
+    source = f"v.{path}.vtian_{tag}"
+    current = f"i.{path}.itian_{tag}"
+    x, y = f"{path}.{net}_{tag}", f"{path}.{net}"
+    lines = [
+        f"* loop: Tian probe in loop {name} of shelf_ip",
+        *circuit(vdd, root, header, dc, mode),
+        *([f".include {seed}"] if seed else []),
         *([options] if options else []),
         ".control", "set wr_singlescale", "set wr_vecnames",
         f"alter @{source}[acmag] = 1", f"ac {FREQUENCIES}",
@@ -379,7 +418,19 @@ def deck(vdd, root, sites, header, loop, options=""):
     return "\n".join(lines)
 
 
-def run_loop(folder, vdd, root, sites, header, loop):
+def failure(code, output, errors, records):
+    """Why an ngspice run gave no operating point or no records, or None when it did."""
+    if code or errors:
+        return f"exit {code}, {errors[:1]}"
+    if TRANSIENT_OP in output:
+        return "operating point left by the transient fallback"
+    missing = [Path(record).name for record in records if not Path(record).exists()]
+    if missing:
+        return f"no {', '.join(missing)}"
+    return None
+
+
+def run_loop(folder, vdd, root, sites, header, loop, seed=None):
     """Simulate one loop, trying SOLVER_OPTIONS in turn; returns the setting that got through."""
     name = loop[0]
     records = [folder / f"loop_{name}_tv.txt", folder / f"loop_{name}_ti.txt"]
@@ -387,13 +438,181 @@ def run_loop(folder, vdd, root, sites, header, loop):
     for options in SOLVER_OPTIONS:
         for record in records:
             record.unlink(missing_ok=True)
-        (folder / f"loop_{name}.sp").write_text(deck(vdd, root, sites, header, loop, options))
-        code, _, errors = run_ngspice(folder, f"loop_{name}.sp")
-        if not code and not errors and all(record.exists() for record in records):
+        (folder / f"loop_{name}.sp").write_text(deck(vdd, root, sites, header, loop, options, seed))
+        reason = failure(*run_ngspice(folder, f"loop_{name}.sp"), records)
+        if reason is None:
             return options
-        tried.append(f"{options or 'defaults'}: exit {code}, {errors[:1]}")
+        tried.append(f"{options or 'defaults'}: {reason}")
     raise MeasurementError(f"loop {name}: ngspice failed with every solver setting ({'; '.join(tried)}); "
                            f"see loop_{name}.log")
+
+
+# seeds
+
+def _seed_deck(title, vdd, root, header, dc, seed, analysis, record, options=""):
+    return "\n".join([
+        f"* loop: {title}",
+        *circuit(vdd, root, header, dc, SWEEP_MODE),
+        *([options] if options else []),
+        *([f".include {seed}", ".control", NEWTON_ONLY] if seed else [".control"]),
+        "set wr_singlescale", "set wr_vecnames", analysis, f"wrdata {record} all",
+        ".endc", ".end", "",
+    ])
+
+
+def start_deck(vdd, root, header):
+    """An ngspice deck that finds the cold operating point at zero input in the sweep's test mode."""
+    return _seed_deck("operating point at zero input that starts the seeds", vdd, root, header, 0.0, None,
+                      "op", START_RECORD)
+
+
+def sweep_deck(vdd, root, header, top, seed, step=SWEEP_STEP):
+    """An ngspice deck that sweeps the input from zero, seeded at zero, and writes every node at every step."""
+    return _seed_deck("DC sweep of the conveyor input that seeds the loop operating points", vdd, root,
+                      header, 0.0, seed, f"dc iin_src 0 {top:.10g} {step:.10g}", SWEEP_RECORD)
+
+
+def step_deck(vdd, root, header, current, seed, options=""):
+    """An ngspice deck that finds the operating point at one input from the seed of a neighbour."""
+    return _seed_deck(f"operating point at {current:.10g} A of input from its neighbour", vdd, root, header,
+                      current, seed, "op", STEP_RECORD, options)
+
+
+def _voltages(names, values, path):
+    voltages = {}
+    for name, value in zip(names, values):
+        # branch currents and device-internal nodes
+        if "#" in name:
+            continue
+        if re.search(r"[\s()=,]", name):
+            raise MeasurementError(f"{path}: node name {name!r} cannot go in a .nodeset")
+        voltages.setdefault(name, float(value))
+    if not voltages:
+        raise MeasurementError(f"{path}: no node voltages in the record")
+    return voltages
+
+
+def read_solution(path):
+    """{node: voltage} of an operating point that ngspice wrote with wrdata: a line of names, a line of values."""
+    try:
+        lines = [line.split() for line in Path(path).read_text(encoding="ascii").split("\n") if line.strip()]
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasurementError(f"{path}: cannot read operating point ({error})") from None
+    if len(lines) != 2 or len(lines[0]) != len(lines[1]):
+        raise MeasurementError(f"{path}: expected one line of names and one of as many values")
+    return _voltages(lines[0], [wave.read_number(token, path, 2) for token in lines[1]], path)
+
+
+def read_sweep(path):
+    """[(input, {node: voltage})] of every point of a DC sweep record, in order."""
+    names, data = wave.read(path)
+    columns = [index for index, name in enumerate(names) if index and name != names[0]]
+    return [(float(row[0]), _voltages([names[index] for index in columns], row[columns], path)) for row in data]
+
+
+def nodeset(voltages):
+    """.nodeset lines of {node: voltage}."""
+    if not voltages:
+        raise MeasurementError("no node voltages to seed")
+    return "".join(f".nodeset v({name})={value:.10g}\n" for name, value in voltages.items())
+
+
+def climb(run, start, voltages, targets, step=SWEEP_STEP):
+    """Operating points at every target above start, each reached from the last one.
+
+    run(current, voltages) returns the operating point at current found from the seed
+    voltages, or None. A step that fails is halved and one that passes doubled, up to
+    ten sweep steps. Returns ({target: voltages}, number of runs).
+    """
+    found = {}
+    current = start
+    runs = 0
+    for target in sorted(targets):
+        while current < target - SWEEP_MATCH * SWEEP_STEP:
+            if runs >= STEP_LIMIT or step < SMALLEST_STEP:
+                raise MeasurementError(f"no operating point past {current:.10g} A of input after {runs} steps "
+                                       f"(step {step:.3g} A)")
+            following = target if current + step >= target - SWEEP_MATCH * SWEEP_STEP else current + step
+            reached = run(following, voltages)
+            runs += 1
+            if reached is None:
+                step /= 2
+                continue
+            current, voltages = following, reached
+            step = min(2 * step, 10 * SWEEP_STEP)
+        found[target] = voltages
+    return found, runs
+
+
+def seed_points(folder, vdd, root, header, inputs):
+    """Operating points of the sweep's test mode at every input, as {input: seed file}, and how they were found.
+
+    A cold operating point at zero input starts a DC sweep in SWEEP_STEP steps. Where
+    the sweep loses the solution, the rest of the inputs are reached by single
+    operating points, each from the last.
+    """
+    records = [folder / name for name in (START_RECORD, SWEEP_RECORD, STEP_RECORD)]
+    for record in records:
+        record.unlink(missing_ok=True)
+    (folder / "loop_start.sp").write_text(start_deck(vdd, root, header))
+    reason = failure(*run_ngspice(folder, "loop_start.sp"), records[:1])
+    if reason:
+        raise MeasurementError(f"no operating point at zero input ({reason}); see loop_start.log")
+    points = [(0.0, read_solution(records[0]))]
+    (folder / "loop_seed_start.inc").write_text(nodeset(points[0][1]))
+
+    # the sweep stops where Newton loses the solution, and the points before stand
+    (folder / "loop_sweep.sp").write_text(sweep_deck(vdd, root, header, max(inputs), "loop_seed_start.inc"))
+    stopped = failure(*run_ngspice(folder, "loop_sweep.sp"), records[1:2])
+    try:
+        points += read_sweep(records[1])
+    except MeasurementError:
+        if not stopped:
+            raise
+    reached = points[-1][0]
+
+    def solve(current, voltages):
+        (folder / "loop_step.inc").write_text(nodeset(voltages))
+        for options in SOLVERS:
+            records[2].unlink(missing_ok=True)
+            (folder / "loop_step.sp").write_text(step_deck(vdd, root, header, current, "loop_step.inc", options))
+            if not failure(*run_ngspice(folder, "loop_step.sp"), records[2:]):
+                return read_solution(records[2])
+        return None
+
+    found = {}
+    for current in inputs:
+        if current <= reached + SWEEP_MATCH * SWEEP_STEP:
+            nearest = min(points, key=lambda point: abs(point[0] - current))
+            if abs(nearest[0] - current) > SWEEP_MATCH * SWEEP_STEP:
+                raise MeasurementError(f"the seeding sweep has no point at {current:.4g} A")
+            found[current] = nearest[1]
+    climbed, runs = climb(solve, reached, points[-1][1], [current for current in inputs if current not in found])
+    found.update(climbed)
+
+    files = {}
+    for current, voltages in found.items():
+        files[current] = f"loop_seed_{input_label(current)}.inc"
+        (folder / files[current]).write_text(nodeset(voltages))
+    return files, (f"loop: seeds from a DC sweep up to {reached * 1e6:.3f} uA"
+                   + (f" and {runs} single operating points above" if runs else ""))
+
+
+def run_all(folder, vdd, root, sites, header):
+    """Simulate every loop of LOOPS; returns {loop: solver setting} and how the seeds were found.
+
+    The seeds and the loops in other test modes start at once. The seeded loops wait
+    for their seeds.
+    """
+    seeded = [loop for loop in LOOPS if loop[5] == SWEEP_MODE]
+    with ThreadPoolExecutor(max_workers=LOOP_WORKERS) as pool:
+        seeds = pool.submit(seed_points, folder, vdd, root, header, sorted({loop[4] for loop in seeded}))
+        futures = {loop[0]: pool.submit(run_loop, folder, vdd, root, sites, header, loop)
+                   for loop in LOOPS if loop[5] != SWEEP_MODE}
+        files, summary = seeds.result()
+        for loop in seeded:
+            futures[loop[0]] = pool.submit(run_loop, folder, vdd, root, sites, header, loop, files[loop[4]])
+        return {name: futures[name].result() for name, *_ in LOOPS}, summary
 
 
 def _complex(path):
@@ -466,14 +685,12 @@ def main(argv=None):
                 raise MeasurementError(f"the logcore is flat and its schematic cannot be read ({error})") from None
         probed, sites = probed_netlist(netlist, schematic)
         (folder / "probed_cells.spice").write_text(probed)
-        # loops are independent runs, one ngspice thread each
-        with ThreadPoolExecutor(max_workers=LOOP_WORKERS) as pool:
-            found = pool.map(lambda loop: run_loop(folder, vdd, Path.cwd(), sites, header, loop), LOOPS)
-            settings = dict(zip((loop[0] for loop in LOOPS), found))
+        settings, summary = run_all(folder, vdd, Path.cwd(), sites, header)
         lines = report(margins(folder))
     except MeasurementError as error:
         print(f"kahshelf.loop: error: {error}", file=sys.stderr)
         return 1
+    print(summary)
     for name, options in settings.items():
         if options:
             print(f"loop {name}: operating point found with '{options}'")

@@ -11,7 +11,8 @@ NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
 NON_FINITE = re.compile(r"[+-]?(nan|inf|infinity)", re.IGNORECASE)
 
 
-def _number(token, path, line_number):
+def read_number(token, path, line_number):
+    """A finite float from one token of a record."""
     if NUMBER.fullmatch(token):
         value = float(token)
         if math.isfinite(value):
@@ -50,7 +51,7 @@ def read(path):
         if len(tokens) != len(names):
             raise MeasurementError(
                 f"{path}:{number}: {len(tokens)} values, header names {len(names)}")
-        data[index] = [_number(token, path, number) for token in tokens]
+        data[index] = [read_number(token, path, number) for token in tokens]
 
     steps = np.diff(data[:, 0])
     if np.any(steps <= 0):

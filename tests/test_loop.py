@@ -1,4 +1,5 @@
 import math
+import re
 import subprocess
 from pathlib import Path
 
@@ -322,3 +323,169 @@ def test_idle_tester_holds_the_pad_only_with_the_mux_off():
     routed = next(item for item in loop.LOOPS if item[0] == "conveyor_tester")
     assert "idle_pad.inc" in loop.deck(1.2, ROOT, sites, "header.spice", idle)
     assert "idle_pad.inc" not in loop.deck(1.2, ROOT, sites, "header.spice", routed)
+
+
+# seeds
+
+SOLUTION = CASES / "loop_operating_point.txt"
+SWEEP = CASES / "loop_sweep_small.txt"
+
+
+def test_operating_point_keeps_only_node_voltages():
+    voltages = loop.read_solution(SOLUTION)
+    assert voltages == {"iin": pytest.approx(0.32027599073), "dac_code0": 0.0, "vdd": pytest.approx(1.08),
+                        "xdut.xfilt.ey": pytest.approx(0.91454432082)}
+
+
+@pytest.mark.parametrize("change", [("9.1454432082e-01", "9.14544x2082e-01"), ("9.1454432082e-01", "nan"),
+                                    ("xdut.xfilt.ey", "v(xdut.xfilt.ey)"), ("dac_code0         ", "")])
+def test_garbled_operating_point_fails(tmp_path, change):
+    path = tmp_path / "op.txt"
+    path.write_text(SOLUTION.read_text().replace(*change))
+    with pytest.raises(MeasurementError):
+        loop.read_solution(path)
+
+
+def test_operating_point_with_two_rows_or_none_fails(tmp_path):
+    text = SOLUTION.read_text()
+    for body in (text + text.split("\n")[1] + "\n", text.split("\n")[0] + "\n"):
+        (tmp_path / "op.txt").write_text(body)
+        with pytest.raises(MeasurementError):
+            loop.read_solution(tmp_path / "op.txt")
+    with pytest.raises(MeasurementError):
+        loop.read_solution(tmp_path / "missing.txt")
+
+
+def test_sweep_gives_every_point_without_its_scale():
+    points = loop.read_sweep(SWEEP)
+    assert [current for current, _ in points] == pytest.approx([0, 1e-8, 2e-8])
+    assert points[1][1] == {"iin": pytest.approx(0.319091), "xdut.xfilt.ey": pytest.approx(0.6412)}
+
+
+def test_garbled_sweep_fails(tmp_path):
+    path = tmp_path / "sweep.txt"
+    path.write_text(SWEEP.read_text().replace("6.4120000000e-01", "6.41200000q0e-01"))
+    with pytest.raises(MeasurementError):
+        loop.read_sweep(path)
+
+
+def test_nodeset_lines():
+    assert loop.nodeset({"xdut.xfilt.ey": 0.91454432082, "iin": 3.2e-1}) == (
+        ".nodeset v(xdut.xfilt.ey)=0.9145443208\n.nodeset v(iin)=0.32\n")
+    with pytest.raises(MeasurementError):
+        loop.nodeset({})
+
+
+def stepper(largest, barrier=None):
+    """A run for climb that passes steps up to `largest` and never past `barrier`; node a holds the input in uA."""
+    calls = []
+
+    def run(current, voltages):
+        calls.append(current)
+        if current - voltages["a"] * 1e-6 > largest * (1 + 1e-9) or (barrier and current > barrier):
+            return None
+        return {"a": current * 1e6}
+    return run, calls
+
+
+def test_climb_reaches_every_target_from_its_neighbour():
+    run, calls = stepper(4e-9)
+    found, runs = loop.climb(run, 3.0e-6, {"a": 3.0}, [3.1e-6, 3.05e-6])
+    assert sorted(found) == [3.05e-6, 3.1e-6]
+    assert found[3.05e-6]["a"] == pytest.approx(3.05) and found[3.1e-6]["a"] == pytest.approx(3.1)
+    assert runs == len(calls)
+
+    # 10 nA fails, 5 nA fails, 2.5 nA passes, then the step doubles and halves again
+    assert calls[:4] == pytest.approx([3.01e-6, 3.005e-6, 3.0025e-6, 3.0075e-6])
+    assert max(calls) == pytest.approx(3.1e-6)
+
+
+def test_climb_that_passes_every_step_takes_sweep_steps_growing():
+    run, calls = stepper(1)
+    found, runs = loop.climb(run, 0.0, {"a": 0.0}, [1.5e-7])
+    assert calls == pytest.approx([1e-8, 3e-8, 7e-8, 1.5e-7])
+    assert found[1.5e-7]["a"] == pytest.approx(0.15)
+
+
+def test_climb_against_a_barrier_fails():
+    run, calls = stepper(1, barrier=3.19e-6)
+    with pytest.raises(MeasurementError, match="past 3.19e-06"):
+        loop.climb(run, 3.18e-6, {"a": 3.18}, [3.2e-6, 3.3e-6])
+    assert len(calls) <= loop.STEP_LIMIT
+
+
+def test_failure_reasons():
+    records = [SOLUTION]
+    assert loop.failure(0, "Note: Dynamic gmin stepping completed", [], records) is None
+    assert "transient" in loop.failure(0, "Note: Transient op finished successfully", [], records)
+    assert loop.failure(1, "", [], records) and loop.failure(0, "", ["Error: x"], records)
+    assert "missing.txt" in loop.failure(0, "", [], [CASES / "missing.txt"])
+
+
+def test_transient_operating_point_tries_the_next_setting(tmp_path, monkeypatch):
+    name = "conveyor_i3p2u"
+    point = next(entry for entry in loop.LOOPS if entry[0] == name)
+    notes = ["Note: Transient op finished successfully", ""]
+
+    def run(*args, **kwargs):
+        for suffix in ("tv", "ti"):
+            (tmp_path / f"loop_{name}_{suffix}.txt").write_text("frequency re im\n")
+        return FakeRun(0, notes.pop(0))
+
+    monkeypatch.setattr(subprocess, "run", run)
+    sites = {"conveyor": ("xdut.xfilt.xconv", "vreg")}
+    assert loop.run_loop(tmp_path, 1.08, ROOT, sites, "header.spice", point, "seed.inc") == loop.SOLVER_OPTIONS[1]
+    text = (tmp_path / f"loop_{name}.sp").read_text()
+    assert ".include seed.inc" in text and ".option klu" in text
+
+
+def test_seed_decks():
+    sweep = loop.sweep_deck(1.2, ROOT, "header.spice", 3.3e-6, "loop_seed_start.inc")
+    assert "dc iin_src 0 3.3e-06 1e-08" in sweep and ".include loop_seed_start.inc" in sweep
+    assert loop.NEWTON_ONLY in sweep and "wrdata loop_sweep.txt all" in sweep
+    step = loop.step_deck(1.08, ROOT, "header.spice", 3.19625e-6, "loop_step.inc", ".option klu")
+    assert "iin_src 0 iin dc 3.19625e-06" in step and ".option klu" in step and loop.NEWTON_ONLY in step
+    start = loop.start_deck(1.2, ROOT, "header.spice")
+    assert loop.NEWTON_ONLY not in start and ".nodeset" not in start and "\nop\n" in start
+    assert "idle_pad.inc" in start
+
+
+def fake_ngspice(top, barrier=None):
+    """A run_ngspice whose circuit has node a at the input in uA; the sweep stops at `top`."""
+    def run(folder, deck):
+        text = (folder / deck).read_text()
+        current = float(re.search(r"iin_src 0 iin dc (\S+)", text).group(1))
+        if deck == "loop_sweep.sp":
+            steps = np.arange(0, top + 5e-9, 1e-8)
+            rows = "".join(f" {x:.10e}  {x:.10e}  {x * 1e6:.10e}\n" for x in steps)
+            (folder / "loop_sweep.txt").write_text(" i-sweep  i-sweep  a\n" + rows)
+            return 1, "", ["Error: The operating point could not be simulated successfully."]
+        if barrier and current > barrier:
+            return 1, "", ["Error: The operating point could not be simulated successfully."]
+        record = "loop_start.txt" if deck == "loop_start.sp" else "loop_step.txt"
+        (folder / record).write_text(f" a  b#branch\n {current * 1e6:.10e}  1e-6\n")
+        return 0, "", []
+    return run
+
+
+def test_seeds_come_from_the_sweep_then_from_single_steps(tmp_path, monkeypatch):
+    monkeypatch.setattr(loop, "run_ngspice", fake_ngspice(3.18e-6))
+    inputs = loop.conveyor_inputs()
+    files, summary = loop.seed_points(tmp_path, 1.08, ROOT, "header.spice", inputs)
+    assert sorted(files) == sorted(inputs)
+    for current in inputs:
+        text = (tmp_path / files[current]).read_text()
+        assert float(re.fullmatch(r"\.nodeset v\(a\)=(\S+)\n", text).group(1)) == pytest.approx(current * 1e6)
+    assert "3.180 uA" in summary and "single operating points" in summary
+
+
+def test_seeds_that_cannot_climb_fail(tmp_path, monkeypatch):
+    monkeypatch.setattr(loop, "run_ngspice", fake_ngspice(2.0e-6, barrier=3.05e-6))
+    with pytest.raises(MeasurementError):
+        loop.seed_points(tmp_path, 1.08, ROOT, "header.spice", loop.conveyor_inputs())
+
+
+def test_seeds_without_a_start_fail(tmp_path, monkeypatch):
+    monkeypatch.setattr(loop, "run_ngspice", lambda folder, deck: (1, "", ["Error: no convergence"]))
+    with pytest.raises(MeasurementError, match="zero input"):
+        loop.seed_points(tmp_path, 1.08, ROOT, "header.spice", loop.conveyor_inputs())

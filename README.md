@@ -47,7 +47,7 @@ a `signoff sim` run. Mismatch rows are 20 fixed-seed samples at tt.
 | Test path shelf, pad in mode 11 against iout with the mux off | at most 0.5 dB | 0.0003 | 0.0007 | slow | met |
 | 6 kHz gain, mux off against no mux | at most 0.3 dB | 0.0007 | 0.002 | slow | met |
 | Power, bias inputs included | at most 25 uW | 24.4 | | tt | met |
-| Worst phase margin over every loop, conveyor swept from 0 to 3.3 uA | at least 60 deg | 64.0 | 63.9 | fast | pending: at slow two points past clipping find no operating point (design notes) |
+| Worst phase margin over every loop, conveyor swept from 0 to 3.3 uA | at least 60 deg | 64.0 | 63.9 | fast | met |
 | Model against transistors, 6 kHz gain | at most 0.5 dB | | | | model not built, pending |
 | Decoder testbench failures, reset unknowns | 0 | 0, 0 | | | met |
 | Decoder slack and routing | no negative slack, no violation | | | | flow not built, pending |
@@ -62,7 +62,7 @@ to the kit's DRC deck, matches it by LVS and extracts it. The drawn core measure
 
 Power, the transient shelf, dynamic range and the loop margins are from the
 `signoff run` of the last CI run on a clean clone, or, for the loop margins,
-`signoff sim signoff/shelf.toml loop --corner tt,slow,fast`; the other rows are
+`signoff sim signoff/shelf.toml loop` at tt, slow and fast in turn; the other rows are
 from a `signoff run` made before the bench fixture held the idle pad (see the
 design notes), with the same circuits. Saturation headroom is not a row
 of the specification; its misses are listed in `signoff/pending`.
