@@ -113,9 +113,10 @@ corner. Figures are from the schematic unless a row says the extracted core.
        mirrored to the output. The loop bench sweeps the conveyor's DC input
        from 0 to 3.3 uA at every corner and prints each point. A point with no
        crossing prints its peak gain and counts as 0 deg.
-     - loop bench on the extracted core: 73.4 deg or more for the conveyor where
-       it converged. At slow two points above I_DC (3.1 and 3.2 uA) find no
-       operating point within signoff's time, so the row is pending.
+     - loop bench on the extracted core, each point seeded from a DC sweep of
+       the input (``signoff sim signoff/shelf.toml loop --corner tt,slow,fast``):
+       every point converges, the conveyor keeps 73.4 deg or more from 3.0 to
+       3.3 uA, and the worst loop is follower 2 at 63.9 deg (fast).
    * - R2
      - Saturated devices sat at or below their vdss at slow and fast.
      - medium
