@@ -632,30 +632,42 @@ so the step is the solver's tolerance.
 Behavioural model
 -----------------
 
-``model/shelf_core.va`` states the core in its own terms, and OpenVAF compiles it
-to ``build/model/shelf_core.osdi`` in ``make build``. The module has an input
-terminal, which takes i_in into 1 kohm, and an
-output terminal, which sources x1 + x2. Three inner nodes hold the two states
-and the compressor's source. Each has a DC path, so the operating point needs
-no transient start:
+``model/shelf_core.va`` states the core in its own terms, with the conveyor
+ahead of it and the output mirror after it, and OpenVAF compiles it to
+``build/model/shelf_core.osdi`` in ``make build``. The module has an input
+terminal, which takes i_in into 1 kohm, and an output terminal, which sources
+iout. Seven inner nodes hold the two capacitor voltages, the compressor's input
+and source, and the inner sources of the log devices. Each has a DC path, so the
+operating point needs no transient start, and the bench fails a model run that
+falls back to one:
 
 .. code-block:: text
 
-   u            = I_DC - i_in               (held smoothly above 1 nA)
-   F(Vu)        = u/2                       (compressor, two units)
-   C1 dV1/dt    = I_tun1c - E1(I_tun1e, V1 - V2)
-   C2 dV2/dt    = I_tun2c - E2(I_tun2e, V2 - Vu)
-   iout         = F(V1) + F(V2)             (expanders)
+   u              = I_DC - a i_in - b i_in^2 - g_o (V_in - V_in0)   (conveyor, held above 1 nA)
+   C_in dV_in/dt  = u - i_c                                         (compressor input)
+   i_c            = 2 F(Vu)                                         (compressor, two units)
+   I_sh(V_in)     = i_c + E2                                        (shunt at vu)
+   C1 dV1c/dt     = I_tun1c - E1(I_tun1e, V1 - V2)
+   C2 dV2c/dt     = I_tun2c - E2(I_tun2e, V2 - Vu)
+   Vk             = Vk0 + g_k dVkc + k_k dVkc^2                     (state followers, k = 1, 2)
+   y              = F(V1) + F(V2)                                   (expanders)
+   iout           = m_0 + m y + m_2 (y - I_DC)^2                    (output mirror)
 
-   F(V)         = ispec ln^2(1 + exp((vp - V)/(2 slope U_T)))
-   E(I_ref, dV) = the same law for the E-cell's own devices, with its
-                  reference carrying I_ref and the output's source dV lower
+   F(V)           = the I that solves I = ispec ln^2(1 + exp((vp - V - rs I)/(2 slope U_T)))
+   E(I_ref, dV)   = the same law without rs for the E-cell's own devices, with
+                    its reference carrying I_ref and the output's source dV lower
+   I_sh(V)        = ispec_sh ln^2(1 + exp((V - vp_sh)/(2 slope_sh U_T)))
 
-In weak inversion E(I_ref, dV) = I_ref exp(dV/U_T), so E-cell 1 gives
-I_tun1e x2/x1 and E-cell 2 gives I_tun2e (u/2)/x2, and the model is the plan's
-H(s) = (w2/2)(s + 2 w1)/((s + w1)(s + w2)) with w = I_tun/(U_T C), inverted
-at the output (iout = I_DC - H(s) i_in). The compressor and both expanders share
-one law, so the gain from compressor to expanders is the drawn 1. Nothing is
+Here dVkc is the capacitor's swing about the level at which the follower was
+swept. Beyond the swept 30 mV each follower carries on along its tangent, so the
+operating-point search never meets a fold. In weak inversion E(I_ref, dV) =
+I_ref exp(dV/U_T), so E-cell 1 gives I_tun1e x2/x1 and E-cell 2 gives I_tun2e
+(u/2)/x2. With exponential laws, unit followers, conveyor and mirror, and no
+C_in, the model is the plan's H(s) = (w2/2)(s + 2 w1)/((s + w1)(s + w2)) with w =
+I_tun/(U_T C), inverted at the output (iout = I_DC - H(s) i_in). A follower gain
+g makes w = g I_tun/(U_T C), because every reader of a state sees g times the
+capacitor's swing. The compressor and both expanders share one law, rs
+included, so the gain from compressor to expanders is the drawn 1. Nothing is
 taken from the core's own response. U_T comes from ``$vt($temperature)``.
 
 The model bench (``python3 -m kahshelf.model``) runs short block simulations on
@@ -671,28 +683,42 @@ run:
    * - itun1c, itun1e, itun2c, itun2e
      - tuning_dac at code 16, its outputs held at the levels of v1c, g1d, v2c
        and g2d in the whole circuit's operating point
-   * - c1, c2
-     - AC run at 1 kHz of every capacitor that the netlist holds on v1c and v2c
-       (cap_cmim units and extracted wiring), other plates grounded, so the
-       kit's cap corner is in
-   * - idc
-     - conveyor and bias_gen at zero input, output held at the core input's level
-   * - ispec, vp, slope
+   * - c1, c2, cin
+     - AC run at 1 kHz of every capacitor that the netlist holds on v1c, v2c
+       and in (cap_cmim units and extracted wiring), other plates grounded, so
+       the kit's cap corner is in
+   * - idc, conv_gain, conv_curv, conv_g
+     - conveyor and bias_gen with the output held at the core input's level,
+       i_in over plus and minus I_DC/2, and the output held 20 mV either side
+       at zero input
+   * - f1_*, f2_*
+     - the extracted core with bias_gen, its input and output held at their
+       levels and the E-cell references fed their DAC currents, v1c and v2c
+       swept together over plus and minus 30 mV, v1 and v2 read
+   * - ispec, vp, slope, rs
      - source voltage of the x1 expander as drawn, with its cascode, from 30 nA
        to 4.5 uA, gate and cascode gate at their operating levels
    * - ispec_e1, slope_e1, ispec_e2, slope_e2
      - the same sweep of each E-cell output device with its cascode, 0.8 to
        80 nA and 8 to 800 nA
+   * - ispec_sh, vp_sh, slope_sh
+     - the shunt XMF, its gate follower and the follower's bias as drawn, vu
+       held, the core input's level swept, fitted from 1 to 8 uA
+   * - mirror_offset, mirror_gain, mirror_curv
+     - output_mirror into the bench load, y drawn from ey over I_DC plus and
+       minus I_DC/2
    * - temperature
      - the corner's, checked in the model deck against ``SIGNOFF_TEMP``
 
-The fits of the law miss the simulated currents by at most 0.25 % rms. The
-bench then runs the model and the whole circuit (shelf_ip, fixture, mid code,
-mux off, the ac bench's sweep) and prints the 6 kHz gains. Two 0 V probes in its
-copy of shelf_filter split the transistors' DC gain into conveyor, core and
-output mirror. At tt it also runs the thd bench's stimulus on both. Figures from
-``signoff sim signoff/shelf.toml model --corner tt,slow,fast`` (model against
-the extracted core, the other blocks as schematic):
+The law fits miss the simulated currents by at most 0.17 % rms, and a quadratic
+misses each follower by under 0.1 mV. Below 1 uA the shunt's law bends away at
+fast, where its bias device leaves saturation, so the fit stops there. The bench
+then runs the model and the whole circuit (shelf_ip, fixture, mid code, mux off,
+the ac bench's sweep) and prints the 6 kHz gains. Two 0 V probes in its copy of
+shelf_filter split the transistors' DC gain into conveyor, core and output
+mirror. At tt it also runs the thd bench's stimulus on both. Figures from
+``signoff sim signoff/shelf.toml model --corner tt``, then ``slow`` and ``fast``
+(model against the extracted core, the other blocks as schematic):
 
 .. list-table::
    :header-rows: 1
@@ -702,83 +728,134 @@ the extracted core, the other blocks as schematic):
      - slow
      - fast
    * - gain6k_delta_db (row: at most 0.5)
-     - 0.188
-     - 0.404
-     - 0.083
+     - 0.110
+     - 0.195
+     - 0.013
    * - model_gain6k_db
-     - -6.023
-     - -6.129
-     - -5.853
+     - -6.102
+     - -6.338
+     - -5.922
    * - circuit_gain6k_db
      - -6.211
      - -6.533
-     - -5.936
-   * - core_dc_gain_db, input to output
-     - -0.175
-     - -0.397
-     - -0.064
-   * - of which conveyor, core, mirror (dB)
+     - -5.935
+   * - DC gain, model and transistors (dB)
+     - -0.052, -0.175
+     - -0.184, -0.397
+     - -0.027, -0.064
+   * - transistors' conveyor, core, mirror (dB)
      - -0.040, -0.127, -0.007
      - -0.167, -0.223, -0.007
      - +0.004, -0.051, -0.017
    * - f1 fitted, model and transistors (Hz)
-     - 922, 894
-     - 837, 815
-     - 1081, 1027
+     - 895, 894
+     - 814, 815
+     - 1022, 1027
    * - f2 fitted, model and transistors (kHz)
-     - 22.8, 23.1
-     - 20.8, 21.1
-     - 26.8, 27.0
-   * - itun1c, itun1e (nA)
-     - 16.12, 16.12
-     - 14.69, 14.68
-     - 19.31, 19.28
-   * - itun2c, itun2e (nA)
-     - 161.3, 161.3
-     - 146.9, 146.9
-     - 193.1, 193.0
-   * - c1, c2 (pF)
-     - 100.6, 40.4
-     - 110.6, 44.4
-     - 90.6, 36.4
+     - 22.2, 23.1
+     - 20.3, 21.1
+     - 25.6, 27.0
+   * - follower gain, v1 and v2
+     - 0.970, 0.973
+     - 0.973, 0.975
+     - 0.945, 0.957
+   * - conveyor ratio, output conductance (nS)
+     - 0.9967, 72
+     - 0.9850, 268
+     - 1.0013, 40
+   * - mirror gain
+     - 0.9991
+     - 0.9989
+     - 0.9981
+   * - itun1c, itun2c (nA)
+     - 16.12, 161.3
+     - 14.68, 146.9
+     - 19.31, 193.1
+   * - c1, c2, cin (pF)
+     - 100.6, 40.4, 20.3
+     - 110.6, 44.4, 22.3
+     - 90.6, 36.4, 18.3
    * - idc (uA)
      - 3.105
      - 3.132
      - 3.075
-   * - law ispec (uA), slope, inversion coefficient at I_DC/2
-     - 131.4, 1.049, 0.012
-     - 110.5, 1.047, 0.014
-     - 142.4, 1.043, 0.011
-   * - E-cell 1 and 2 inversion coefficient
-     - 0.0018, 0.0023
-     - 0.0014, 0.0018
-     - 0.0043, 0.0056
+   * - array law slope, rs (ohm)
+     - 1.063, 629
+     - 1.060, 555
+     - 1.056, 687
+   * - shunt law slope
+     - 1.270
+     - 1.258
+     - 1.359
 
-The row is met at every corner. Most of the difference is the transistors' own
-DC gain, which the model does not follow, and at slow that leaves 0.1 dB of
-room. The core accounts for 0.22 dB of it there and the conveyor for 0.17 dB.
-The conveyor's ratio could enter the model from its block simulation without
-touching the core's drawn gain, but it has not been needed. The model's f1 lies
-3 to 5 % above the transistors' at every corner, which moves the 6 kHz gain by
-under 0.04 dB. Most of it is the state followers, which the model takes as ideal.
-In a trial run of the whole circuit at tt they passed 0.971 and 0.973 of their
-input at 100 Hz, which lowers w1 and w2 by about 3 %.
+The row is met at every corner, with 0.3 dB of room at slow. The model now
+follows the conveyor's and the mirror's DC gain, and what is left is the core's
+own (-0.13 dB at tt, -0.22 dB at slow). Part of it is the expanders' drains,
+which follow ``ey`` through about 130 nS at tt (a trial DC sweep of ``ey`` with
+the states held) and so lose 0.5 % of y to the mirror's input swing. The
+followers brought the model's f1 from 3 to 5 % above the transistors' to within
+0.5 % at every corner. The fitted f2 now lies 4 to 5 % below the transistors',
+which lowers the model's 6 kHz gain by about 0.02 dB. Holding ``vg`` in a
+trial run raised the transistors' f2 further, so ``vg`` is not the cause, and we
+have not found it.
 
-At tt the THD at 1 kHz and 1 uA peak is -64.4 dB on the model and -61.2 dB on
-the transistors. The first model kept the E-cells exponential, as the plan
-wrote them, and gave -57.5 dB. The E-cells run at a lower inversion coefficient
-than the log array, but their departure from the exponential law works against
-that of the array, so both are in the model. Sweeping the laws with the drains
-held at fixed levels read a slope below 1 at low currents, where the drain nears
-the source, so each device is swept with its cascode. The second harmonic of the
-model lags the transistors' by about 60 degrees. The probes put the core alone at
--62.7 dB, and the output mirror lifts it to -61.1 dB. Holding ``vg`` with 1 uF in
-a trial run made the transistors worse (-59.0 dB), so ``vg`` is not the missing
-term. We take the model's THD as agreeing within a factor of 2 (6 dB) of the
-transistors'.
+At tt the THD at 1 kHz and 1 uA peak is -61.74 dB on the model and -61.14 dB on
+the transistors, 0.61 dB apart, so the 3 dB gate of the model sweeps is met. The
+model before these changes gave -64.4 dB, 3.3 dB from the transistors. Each term
+below was added in turn in a trial run of the model bench, except the last line,
+which is the bench as committed:
 
-A run of the model bench takes 53 s of wall time at tt (73 s of CPU, most of
-it the transistor THD) and 19 s at slow and fast.
+.. list-table::
+   :header-rows: 1
+
+   * - Model at tt
+     - THD (dB)
+     - From the transistors (dB)
+     - f1 (Hz)
+   * - array law without rs, followers ideal
+     - -64.4
+     - 3.3
+     - 922
+   * - with the state followers
+     - -64.7
+     - 3.5
+     - 895
+   * - and rs in the array law
+     - -63.3
+     - 2.2
+     - 895
+   * - and the compressor input (C_in, shunt, conveyor output conductance)
+     - -61.2
+     - 0.0
+     - 895
+   * - and the conveyor's and mirror's ratio and curvature
+     - -61.7
+     - 0.6
+     - 895
+
+The followers pass 0.970 and 0.973 of their input at tt. A gain common to both
+only scales w, so they moved f1 and not the THD. The array's source voltage
+departs from the ln^2 law as the current rises. Its local slope grows about
+linearly with the current, from 1.09 U_T for each e-fold of current at 1 uA to
+1.17 U_T at 4 uA, where the ln^2 law grows with the root of the current. The fit without rs therefore
+put too little curvature where the array works. A trial sweep with the drain
+held at 0.64 V in place of the cascode read 490 ohm, so most of rs is the
+device's own. The compressor's 20 pF, which sets the dominant pole of its
+loop, takes C_in dV_in/dt out of u. V_in follows the log of the shunt current,
+so at 1 kHz and 1 uA peak this loss is 2.3 nA with a second harmonic at -71 dB
+of u, and the conveyor's output conductance adds to it. The conveyor's and
+mirror's own curvature lowers the THD slightly. Taken without the compressor
+input they leave the model at -64.3 dB, 3.2 dB away.
+
+The second harmonic of the model now lags the transistors' by about 40 degrees
+(60 before). Two terms that the model leaves out were seen in trial runs. ``vg``
+carries the integrators' capacitor currents into bias_gen and moves by 0.6 mV
+at 1 kHz. Holding it with 1 uF took the transistors from -61.1 to -59.0 dB, so
+its share is about -72 dB, against the rest. The other is the expanders' drain
+conductance above.
+
+A run of the model bench takes 53 s of wall time at tt (81 s of CPU, most of it
+the transistor THD), 30 s at slow and 24 s at fast.
 
 Model sweeps
 ~~~~~~~~~~~~
@@ -788,45 +865,49 @@ Model sweeps
 ``doc/model_codes.csv`` and ``doc/model_thd.csv``. Each first repeats the model
 bench's block simulations, and records a table only where the model meets the
 transistors at its checked point: the 6 kHz gain at mid code within the row's
-0.5 dB, and the THD at 1 kHz, 1 uA peak within 6 dB. The first lines of each
-table give the figures at that point.
+0.5 dB, and the THD at 1 kHz, 1 uA peak within 3 dB. The first lines of each
+table give the figures at that point. The runs took 53 s and 67 s of wall time.
 
 Over the codes the DAC units step by 0.95 nA and 9.5 nA, and the fitted f1
-follows the code everywhere, from 55 Hz at code 0 to 1722 Hz at code 31. The
-shelf runs from 12.7 dB at code 0 through 5.21 dB at code 16 to 4.95 dB at
+follows the code everywhere, from 53 Hz at code 0 to 1671 Hz at code 31. The
+shelf runs from 12.86 dB at code 0 through 5.19 dB at code 16 to 4.98 dB at
 code 31, near the transistors' figures in the codes section above (12.61, 5.12
 and 4.90 dB). Neither transition frequency is monotonic at the lowest codes,
-because f2 comes down into the band there. f_U is least at code 2 (505 Hz) and
-f_L at code 7 (707 Hz), and f_L at code 1 (1140 Hz) lies above its value at
-code 16 (841 Hz). A trim that searches on f_L must therefore stay above code 7,
+because f2 comes down into the band there. f_U is least at code 2 (503 Hz) and
+f_L at code 7 (706 Hz), and f_L at code 1 (1136 Hz) lies above its value at
+code 16 (830 Hz). A trim that searches on f_L must therefore stay above code 7,
 or search on I_tun1.
 
-THD on the model rises by 20 dB a decade of amplitude, from -84.5 dB at 0.1 uA
-to -64.4 dB at 1 uA, and reaches -54.4 dB at 3 uA peak. The transistors reach 1 %
-near 3 uA peak (dynamic range section), so the model does not follow the
-approach to clipping, where the conveyor and the core's other stages add their
-own distortion. Over frequency at 1 uA it is -93 dB at 100 Hz, where compressor
-and expanders cancel, peaks at -63.9 dB near 1.5 kHz and falls to -75 dB at
-6 kHz.
+THD on the model rises by 20 dB a decade of amplitude, from -81.8 dB at 0.1 uA
+to -61.7 dB at 1 uA, and reaches -50.1 dB at 3 uA peak. The transistors reach
+1 % near 3 uA peak (dynamic range section), so the model still does not follow
+the approach to clipping. Over frequency at 1 uA it is -79.3 dB at 100 Hz, peaks
+at -61.7 dB at 1 kHz, dips to -67.3 dB at 3 kHz and rises again to -58.6 dB at
+6 kHz and -54.7 dB at 8 kHz, as the compressor input's loss grows with
+frequency. Trial runs of the transistors with the thd bench's stimulus moved to
+3 and 6 kHz gave -77.5 and -62.1 dB. The model thus finds the dip but not its
+depth, and lies 3.5 dB high at 6 kHz, where the model before these changes lay
+13 dB low (-75.5 dB). Only the point at 1 kHz is checked by the gate.
 
 Planted fault in the conveyor
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``tests/faults/conveyor_sink_long.patch`` gives the three class-A bias units of
-the conveyor sink 50 um of length in place of 10 um. On a patched copy
-(``signoff sim signoff/shelf.toml model --corner tt,fast`` and ``thd --corner
-slow,tt,fast``) the model's idc_ua fell from 3.105 to 0.978 at tt (0.806 at
-fast), and model_thd_db rose from -64.4 to -48.9 dB, next to -46.9 dB on the
-transistors. The thd row went from met to missed, at -52.3, -46.9 and -24.7 dB
-(slow, tt, fast), and the fault entry expects it there. The model agreement stays
-met (0.08 and 0.09 dB at tt and fast), because the model takes I_DC from the same
-conveyor.
+the conveyor sink 50 um of length in place of 10 um. On a patched copy, the
+model bench (``signoff sim signoff/shelf.toml model --corner tt``, then
+``fast``) read idc_ua 0.978 at tt and 0.806 at fast, and model_thd_db rose from
+-61.7 to -43.4 dB, next to -46.8 dB on the transistors. The model agreement
+stays met (0.04 and 0.05 dB at tt and fast), because the model takes I_DC from
+the same conveyor. The conveyor's and mirror's sweeps span half of I_DC either
+side, so they follow the lower bias. An earlier run of the thd bench on the
+patched copy (``signoff sim signoff/shelf.toml thd --corner slow,tt,fast``)
+took the thd row from met to missed, at -52.3, -46.9 and -24.7 dB, and the
+fault entry expects it there.
 
 Two other lengths were tried. With 30 um (1.42 uA at tt) the thd row stayed met,
 at -43.9 dB at fast. With 100 um (0.59 uA) it failed at tt and fast (-18.3 and
--15.0 dB, the model giving -18.3 dB at tt), but the thd run at slow stopped with
-a time step too small in the pad's ESD diode once the core had clipped, and a
-run that stops is no catch.
+-15.0 dB), but the thd run at slow stopped with a time step too small in the
+pad's ESD diode once the core had clipped, and a run that stops is no catch.
 
 Deviations from the plan
 ------------------------

@@ -189,8 +189,8 @@ corner. Figures are from the schematic unless a row says the extracted core.
        compressor and both expanders, and nothing from the core's response. The
        bench prints the transistors' DC gain beside the agreement, split into
        conveyor, core and mirror.
-     - model bench at every corner on the extracted core: 0.19, 0.40 and
-       0.08 dB at tt, slow and fast. Planted fault conveyor_sink_long moves the
+     - model bench at every corner on the extracted core: 0.11, 0.20 and
+       0.01 dB at tt, slow and fast. Planted fault conveyor_sink_long moves the
        model's I_DC and THD.
    * - P3
      - Followers in one n-well each would short the input pair's bulk to the
@@ -214,7 +214,9 @@ corner. Figures are from the schematic unless a row says the extracted core.
      - A model with exact exponentials has only clipping for distortion.
      - medium
      - The model takes the law of the log array and of both E-cells from DC
-       runs of the drawn devices with their cascodes, at the corner.
-     - model bench at tt: THD at 1 kHz, 1 uA peak of -64.4 dB on the model and
-       -61.2 dB on the extracted core. ``make model-thd`` records its sweeps
-       only within 6 dB of the transistors there.
+       runs of the drawn devices with their cascodes, at the corner, and the
+       state followers, the compressor input, the conveyor and the output
+       mirror from block runs.
+     - model bench at tt: THD at 1 kHz, 1 uA peak of -61.7 dB on the model and
+       -61.1 dB on the extracted core. ``make model-thd`` records its sweeps
+       only within 3 dB of the transistors there.

@@ -40,6 +40,27 @@ LAW_DEVICES = {
 }
 LAW_FIT_LIMIT = 0.01
 
+# The array's source voltage falls faster than the ln^2 law as the current rises, as if
+# about 600 ohm sat in series with the source, so its law also carries that resistance.
+SERIES_LAWS = ("array",)
+
+# State followers, capacitor net and output net. Both capacitor nets move together in the
+# sweep, so E-cell 1 keeps its output current and each follower carries its own load.
+FOLLOWERS = {"f1": ("v1c", "v1"), "f2": ("v2c", "v2")}
+FOLLOWER_SWING = np.linspace(-0.03, 0.03, 13)
+FOLLOWER_FIT_LIMIT_V = 1e-4
+
+# Compressor shunt, its gate follower and the follower's bias. The law is fitted from 1 uA up,
+# because below that the bias device leaves saturation at fast and the law bends away.
+SHUNT_DEVICES = ("xmf", "xmfs", "xmfb")
+SHUNT_SWEEP = np.arange(-0.2, 0.1501, 0.01)
+SHUNT_CURRENTS = (1e-6, 8e-6)
+
+# conveyor input and output mirror swing about their operating points, as shares of I_DC
+TRANSFER_SWING = np.linspace(-0.5, 0.5, 7)
+CONVEYOR_STEP_V = 0.02
+TRANSFER_FIT_LIMIT = 1e-4
+
 # DAC outputs as the model card names them, and the core ports they feed
 DAC_OUTPUTS = {"itun1c": "v1c", "itun1e": "g1d", "itun2c": "v2c", "itun2e": "g2d"}
 CORE_INPUT = "in"
@@ -52,9 +73,9 @@ MIRROR_INSTANCE = "xout"
 FILTER_PATH = "xdut.xfilt"
 
 # A sweep is recorded only where the model meets the transistors at its checked point: the
-# 6 kHz gain within the specification's model-agreement limit, and THD within a factor of 2.
+# 6 kHz gain within the specification's model-agreement limit, and THD within 3 dB.
 GAIN_AGREEMENT_DB = 0.5
-THD_AGREEMENT_DB = 6.0
+THD_AGREEMENT_DB = 3.0
 
 # model sweeps
 SWEEP_AMPLITUDES = (0.1e-6, 0.2e-6, 0.3e-6, 0.5e-6, 0.7e-6, 1.0e-6, 1.5e-6, 2.0e-6, 2.5e-6, 2.8e-6, 3.0e-6)
@@ -142,14 +163,19 @@ def subcircuit(text, name):
     raise MeasurementError(f"the netlist has no complete .subckt {name}")
 
 
-def probe_paths(netlist, filter_text, nets):
-    """{core net: its name in the benches}; a port takes shelf_filter's net, an inner net the core's path."""
+def core_nets(netlist, filter_text):
+    """{core port: the net of shelf_filter on it}."""
     ports, _ = subcircuit(netlist, "logcore")
     _, lines = subcircuit(filter_text, "shelf_filter")
     instance = [line.split() for line in lines if line.split()[0].lower() == CORE_INSTANCE]
     if len(instance) != 1 or instance[0][-1].lower() != "logcore" or len(instance[0]) != len(ports) + 2:
         raise MeasurementError(f"shelf_filter has no instance {CORE_INSTANCE} of logcore with {len(ports)} nets")
-    outside = dict(zip(ports, (word.lower() for word in instance[0][1:-1])))
+    return dict(zip(ports, (word.lower() for word in instance[0][1:-1])))
+
+
+def probe_paths(netlist, filter_text, nets):
+    """{core net: its name in the benches}; a port takes shelf_filter's net, an inner net the core's path."""
+    outside = core_nets(netlist, filter_text)
     return {net: f"{FILTER_PATH}.{outside[net]}" if net in outside
             else f"{FILTER_PATH}.{CORE_INSTANCE}.{net}" for net in nets}
 
@@ -351,6 +377,83 @@ def block_deck(header, netlist, root, vdd, levels, codes):
     return "\n".join(lines + [".endc", ".end", ""])
 
 
+def follower_deck(header, netlist, root, vdd, outside, levels, feeds):
+    """The core as the netlist holds it, with bias_gen, its input and output held at their levels,
+    the E-cell references fed their DAC currents ({port: amperes}), and both capacitor nets swept
+    together about their levels. `outside` names shelf_filter's net on each core port."""
+    swept = [net for net, _ in FOLLOWERS.values()]
+    outputs = [net for _, net in FOLLOWERS.values()]
+    lines = [
+        "* model: state followers in the core, both capacitor nets swept together",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {root / 'benches' / 'fixture.inc'}",
+        f"vdd vdd 0 {vdd}",
+        "xbias vdd 0 ibias vbp vcp vg vbc bias_gen",
+        "xcore " + " ".join("0" if net == "vss" else net for net in outside.values()) + " logcore",
+        *(f"vhold_{port} {outside[port]} 0 {levels[port]:.6g}" for port in (CORE_INPUT, CORE_OUTPUT)),
+        *(f"ifeed_{port} 0 {outside[port]} {current:.6g}" for port, current in feeds.items()),
+        *(f"vsweep_{port} {outside[port]} 0 {levels[port]:.6g}" for port in swept),
+        ".control",
+    ]
+    for index, offset in enumerate(FOLLOWER_SWING):
+        lines += [f"alter vsweep_{port} dc = {levels[port] + offset:.6g}" for port in swept]
+        lines += ["op", f"echo point {index}"]
+        lines += [f"let out_{port} = v({outside[port]})" for port in outputs]
+        lines.append("print " + " ".join(f"out_{port}" for port in outputs))
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
+def shunt_deck(header, netlist, root, vdd, devices, drain, drain_level, gate, gate_levels):
+    """Shunt current into `drain`, held at its level, against the voltage on `gate`, with bias_gen."""
+    lines = [
+        "* model: compressor shunt as drawn, its current against the core input's level",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {root / 'benches' / 'fixture.inc'}",
+        f"vdd vdd 0 {vdd}",
+        "xbias vdd 0 ibias vbp vcp vg vbc bias_gen",
+        *devices,
+        f"vhold_drain {drain} 0 {drain_level:.6g}",
+        f"vsweep_gate {gate} 0 {gate_levels[0]:.6g}",
+        ".control",
+    ]
+    for index, level in enumerate(gate_levels):
+        lines += [f"alter vsweep_gate dc = {level:.6g}", "op", f"echo point {index}",
+                  "let ishunt = -i(vhold_drain)", "print ishunt"]
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
+def transfer_deck(header, netlist, root, vdd, level, points):
+    """Conveyor with its output held and output mirror into the bench load, as blocks.
+
+    Each point is (i_in, conveyor output level, current drawn from the mirror input); both
+    blocks run at every point, and u and iout are printed.
+    """
+    lines = [
+        "* model: conveyor and output mirror as blocks",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {root / 'benches' / 'fixture.inc'}",
+        f"vdd vdd 0 {vdd}",
+        "xbias vdd 0 ibias vbp vcp vg vbc bias_gen",
+        "xconv vdd 0 iin comp ibias vbp conveyor",
+        f"vhold_comp comp 0 {level:.6g}",
+        "isweep_in 0 iin dc 0",
+        "xout vdd 0 ey iout tleg vcp leg_on leg_off output_mirror",
+        "vleg_on leg_on 0 0",
+        f"vleg_off leg_off 0 {vdd}",
+        f"vhold_tleg tleg 0 {vdd / 2:.6g}",
+        "isweep_y ey 0 dc 0",
+        ".control",
+    ]
+    for index, (i_in, output, drawn) in enumerate(points):
+        lines += [f"alter isweep_in dc = {i_in:.6e}", f"alter vhold_comp dc = {output:.6g}",
+                  f"alter isweep_y dc = {drawn:.6e}", "op", f"echo point {index}",
+                  "let u = i(vhold_comp)", "let iout = i(vload)", "print u iout"]
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
 def capacitance_deck(header, capacitors, nets=STATE_NETS):
     """Each net driven in turn, the others held, so a capacitor between two of them counts for both."""
     lines = [
@@ -510,12 +613,8 @@ def law_voltage(current, ispec, vp, slope, thermal):
     return vp - 2 * slope * thermal * np.log(np.expm1(np.sqrt(np.asarray(current, dtype=float) / ispec)))
 
 
-def fit_law(current, voltage, thermal):
-    """(ispec, vp, slope, rms error as a share of the current) of law() through the points.
-
-    The fit runs on the log of the current, so every point counts alike. It starts from
-    several values of ispec, because in weak inversion ispec and vp trade off along a valley.
-    """
+def law_points(current, voltage, thermal):
+    """The points of a law sweep, checked and in rising current."""
     current, voltage = np.asarray(current, dtype=float), np.asarray(voltage, dtype=float)
     if current.ndim != 1 or current.shape != voltage.shape or current.size < 8:
         raise MeasurementError("the log law needs at least 8 points of current and voltage")
@@ -527,6 +626,16 @@ def fit_law(current, voltage, thermal):
     current, voltage = current[order], voltage[order]
     if np.any(np.diff(current) == 0) or np.any(np.diff(voltage) >= 0):
         raise MeasurementError("the source voltage must fall as the current rises")
+    return current, voltage
+
+
+def fit_law(current, voltage, thermal):
+    """(ispec, vp, slope, rms error as a share of the current) of law() through the points.
+
+    The fit runs on the log of the current, so every point counts alike. It starts from
+    several values of ispec, because in weak inversion ispec and vp trade off along a valley.
+    """
+    current, voltage = law_points(current, voltage, thermal)
 
     def residual(parameters):
         log_ispec, vp, log_slope = parameters
@@ -545,20 +654,127 @@ def fit_law(current, voltage, thermal):
     return math.exp(log_ispec), float(vp), math.exp(log_slope), rms
 
 
+def series_law_voltage(current, ispec, vp, slope, rs, thermal):
+    """Source voltage of a log device with rs in series, which carries `current`."""
+    return law_voltage(current, ispec, vp, slope, thermal) - rs * np.asarray(current, dtype=float)
+
+
+def series_law_step(current, ispec, slope, rs, thermal):
+    """-dV/d ln(I) of series_law_voltage(), the volts that move the current by 1 neper."""
+    root = np.sqrt(np.asarray(current, dtype=float) / ispec)
+    return slope * thermal * root / -np.expm1(-root) + rs * np.asarray(current, dtype=float)
+
+
+def fit_series_law(current, voltage, thermal):
+    """(ispec, vp, slope, rs, rms error as a share of the current) of law() behind rs through the points.
+
+    The fit runs on the voltage over U_T, which is the log of the current to first order, and
+    starts from several ispec and rs, since a large ispec and a large rs both bend the law.
+    """
+    current, voltage = law_points(current, voltage, thermal)
+
+    def residual(parameters):
+        log_ispec, vp, log_slope, log_rs = parameters
+        return (series_law_voltage(current, math.exp(log_ispec), vp, math.exp(log_slope), math.exp(log_rs),
+                                   thermal) - voltage) / thermal
+
+    best = None
+    for share in (1, 10, 100, 1000, 10000):
+        for rs in (10.0, 300.0, 3000.0):
+            ispec = share * current[-1]
+            vp = float(np.mean(voltage - series_law_voltage(current, ispec, 0.0, 1.0, rs, thermal)))
+            # a step far out along the valley overflows; the start that took it is no candidate
+            with np.errstate(over="ignore", invalid="ignore"):
+                result = least_squares(residual, [math.log(ispec), vp, 0.0, math.log(rs)], method="lm",
+                                       xtol=1e-14, ftol=1e-14)
+            cost = float(np.sum(result.fun ** 2))
+            if math.isfinite(cost) and (best is None or cost < best[0]):
+                best = (cost, result)
+    if best is None:
+        raise MeasurementError("no fit of the law behind a series resistance converged")
+    log_ispec, vp, log_slope, log_rs = best[1].x
+    ispec, slope, rs = math.exp(log_ispec), math.exp(log_slope), math.exp(log_rs)
+    share = best[1].fun * thermal / series_law_step(current, ispec, slope, rs, thermal)
+    return ispec, float(vp), slope, rs, float(np.sqrt(np.mean(share ** 2)))
+
+
+def quadratic(x, y):
+    """(value, slope, curvature, rms error) of y = value + slope*x + curvature*x^2 through the points."""
+    x, y = np.asarray(x, dtype=float), np.asarray(y, dtype=float)
+    if x.ndim != 1 or x.shape != y.shape or x.size < 5:
+        raise MeasurementError("a quadratic needs at least 5 points, one value each")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise MeasurementError("a quadratic's points must be finite")
+    if np.unique(x).size != x.size:
+        raise MeasurementError("a quadratic's points must lie at distinct places")
+    curvature, slope, value = np.polyfit(x, y, 2)
+    rms = float(np.sqrt(np.mean((y - np.polyval([curvature, slope, value], x)) ** 2)))
+    return float(value), float(slope), float(curvature), rms
+
+
+def follower_transfer(swing, output):
+    """(output at the level, gain, curvature) of a follower swept `swing` about its input level.
+
+    The gain must stay positive over the whole swing, since the model carries the transfer on
+    along its tangent beyond it.
+    """
+    value, gain, curvature, rms = quadratic(swing, output)
+    span = float(np.max(np.abs(swing)))
+    low, high = gain - 2 * curvature * span, gain + 2 * curvature * span
+    if not (low > 0 and high > 0):
+        raise MeasurementError(f"the follower's output falls as its input rises (gain {low:.4g} to {high:.4g})")
+    if rms > FOLLOWER_FIT_LIMIT_V:
+        raise MeasurementError(f"a quadratic misses the follower by {rms * 1e6:.3g} uV rms, "
+                               f"more than {FOLLOWER_FIT_LIMIT_V * 1e6:.3g} uV")
+    return value, gain, curvature
+
+
+def conveyor_transfer(inputs, outputs, held_low, held_high, step):
+    """(ratio, curvature, output conductance) of u = I_DC - ratio*i_in - curvature*i_in^2 - g*dV.
+
+    held_low and held_high are u at zero input with the output `step` below and above its level.
+    """
+    value, slope, curvature, rms = quadratic(inputs, outputs)
+    if not value > 0 or not slope < 0:
+        raise MeasurementError(f"the conveyor gives u = {value:.4g} A at zero input with slope {slope:.4g}, "
+                               "not a current that falls as i_in rises")
+    if rms > TRANSFER_FIT_LIMIT * value:
+        raise MeasurementError(f"a quadratic misses the conveyor by {rms / value:.2%} rms")
+    if not (math.isfinite(held_low) and math.isfinite(held_high) and step > 0):
+        raise MeasurementError("the conveyor's output steps must be finite, step above zero")
+    conductance = (held_low - held_high) / (2 * step)
+    if conductance < 0:
+        raise MeasurementError(f"the conveyor's output current rises with its level ({conductance:.4g} S)")
+    return -slope, -curvature, conductance
+
+
+def mirror_transfer(idc, swing, outputs):
+    """(offset, gain, curvature) of iout = offset + gain*y + curvature*(y - idc)^2, y swept about idc."""
+    value, gain, curvature, rms = quadratic(swing, outputs)
+    if not gain > 0 or not value > 0:
+        raise MeasurementError(f"the mirror gives {value:.4g} A at I_DC with gain {gain:.4g}")
+    if rms > TRANSFER_FIT_LIMIT * value:
+        raise MeasurementError(f"a quadratic misses the mirror by {rms / value:.2%} rms")
+    return value - gain * idc, gain, curvature
+
+
 def thd_of(t, y, f0, window):
     thd_db, _ = spectrum.thd(t, y, f0, window, post.THD_HARMONICS)
     return thd_db
 
 
-def model_parameters(block, c1, c2, laws):
-    """Model card of shelf_core from the block figures, the capacitances and the fitted laws.
+def model_parameters(block, common):
+    """Model card of shelf_core at one code: the DAC currents and I_DC of its block run, and the rest."""
+    return {**{name: block[name] for name in DAC_OUTPUTS}, "idc": block["idc"], **common}
 
-    The E-cells take their ispec and slope only, since each reference sets its own vp.
-    """
-    return {**{name: block[name] for name in DAC_OUTPUTS}, "c1": c1, "c2": c2, "idc": block["idc"],
-            "ispec": laws["array"][0], "vp": laws["array"][1], "slope": laws["array"][2],
+
+def law_parameters(laws):
+    """Card parameters of the fitted laws {tag: (ispec, vp, slope, rs, error)}; the E-cells take their ispec
+    and slope only, since each reference sets its own vp, and the shunt's law rises with its gate."""
+    return {"ispec": laws["array"][0], "vp": laws["array"][1], "slope": laws["array"][2], "rs": laws["array"][3],
             "ispec_e1": laws["e1"][0], "slope_e1": laws["e1"][2],
-            "ispec_e2": laws["e2"][0], "slope_e2": laws["e2"][2]}
+            "ispec_e2": laws["e2"][0], "slope_e2": laws["e2"][2],
+            "ispec_sh": laws["shunt"][0], "vp_sh": -laws["shunt"][1], "slope_sh": laws["shunt"][2]}
 
 
 # block simulations at one corner
@@ -574,11 +790,13 @@ class Corner:
         self.core_ports, self.core = subcircuit(netlist, "logcore")
         schematic = self.read(root / "circuits" / "logcore.sp")
         names = [name for device, cascode, _ in LAW_DEVICES.values() for name in (device, cascode)]
-        self.devices = {name: schematic_device(schematic, "logcore", name) for name in names}
-        levels = {CORE_INPUT, *DAC_OUTPUTS.values()}
+        self.devices = {name: schematic_device(schematic, "logcore", name) for name in [*names, *SHUNT_DEVICES]}
+        levels = {CORE_INPUT, CORE_OUTPUT, *DAC_OUTPUTS.values(), self.devices["xmf"][0]}
         for instance, cascode, _ in LAW_DEVICES.values():
             levels |= {self.devices[instance][1], *self.devices[cascode][:2]}
-        self.paths = probe_paths(netlist, self.read(root / "circuits" / "shelf_filter.sp"), sorted(levels))
+        filter_text = self.read(root / "circuits" / "shelf_filter.sp")
+        self.outside = core_nets(netlist, filter_text)
+        self.paths = probe_paths(netlist, filter_text, sorted(levels))
         self.sweep, self.source, self.tran = self.stimuli()
 
     @staticmethod
@@ -626,14 +844,87 @@ class Corner:
         return {int(key): values for key, values in points}
 
     def capacitance(self):
-        """(C1, C2) in farads."""
-        output = ngspice(self.folder, "capacitance",
-                         capacitance_deck(self.header, capacitors_on(self.core, STATE_NETS)))
-        found = printed(output, [f"cap_{net}" for net in STATE_NETS])
+        """(C1, C2, C of the compressor input) in farads."""
+        nets = (*STATE_NETS, CORE_INPUT)
+        output = ngspice(self.folder, "capacitance", capacitance_deck(self.header, capacitors_on(self.core, nets), nets))
+        found = printed(output, [f"cap_{net}" for net in nets])
         for name, value in found.items():
             if not value > 0:
                 raise MeasurementError(f"{name} is {value:.4g} F")
-        return tuple(found[f"cap_{net}"] for net in STATE_NETS)
+        return tuple(found[f"cap_{net}"] for net in nets)
+
+    def followers(self, levels, block):
+        """{card parameter: value} of both state followers, swept in the core as the netlist holds it."""
+        feeds = {DAC_OUTPUTS[name]: block[name] for name in ("itun1e", "itun2e")}
+        for port in (CORE_INPUT, CORE_OUTPUT, *feeds, *(net for pair in FOLLOWERS.values() for net in pair)):
+            if port not in self.outside:
+                raise MeasurementError(f"the core has no port {port}")
+        output = ngspice(self.folder, "followers", follower_deck(
+            self.header, self.netlist_path, self.root, self.vdd, self.outside, levels, feeds))
+        points = printed_points(output, "point", [f"out_{net}" for _, net in FOLLOWERS.values()])
+        if len(points) != FOLLOWER_SWING.size:
+            raise MeasurementError(f"the follower deck printed {len(points)} of {FOLLOWER_SWING.size} points")
+        card = {}
+        for tag, (into, out) in FOLLOWERS.items():
+            swept = np.array([values[f"out_{out}"] for _, values in points])
+            try:
+                level, gain, curvature = follower_transfer(FOLLOWER_SWING, swept)
+            except MeasurementError as error:
+                raise MeasurementError(f"{into} to {out}: {error}") from None
+            card |= {f"{tag}_in": levels[into], f"{tag}_out": level, f"{tag}_gain": gain, f"{tag}_curv": curvature}
+        return {**card, "fspan": float(np.max(np.abs(FOLLOWER_SWING)))}
+
+    def shunt(self, levels):
+        """(ispec, vp, slope, rms error) of the compressor shunt's current against the core input's level,
+        the law's voltage taken with its sign turned, since the current rises with it."""
+        shunt, follower, bias = (self.devices[name] for name in SHUNT_DEVICES)
+        if follower[1] != CORE_INPUT or follower[2] != shunt[1] or bias[0] != shunt[1]:
+            raise MeasurementError("the shunt's gate is not driven by a follower of the core input")
+        rename = {}
+        for net in {*shunt[:3], *follower[:3], *bias[:3]}:
+            if net == "vss":
+                rename[net] = "0"
+            elif net in self.outside and net != CORE_INPUT:
+                rename[net] = self.outside[net]
+            else:
+                rename[net] = f"{net}_shunt"
+        lines = [line for device in (shunt, follower, bias) for line in fingers(self.core, device, rename)]
+        gate_levels = levels[CORE_INPUT] + SHUNT_SWEEP
+        output = ngspice(self.folder, "shunt", shunt_deck(
+            self.header, self.netlist_path, self.root, self.vdd, lines, rename[shunt[0]], levels[shunt[0]],
+            rename[CORE_INPUT], gate_levels))
+        points = printed_points(output, "point", ["ishunt"])
+        if len(points) != gate_levels.size:
+            raise MeasurementError(f"the shunt deck printed {len(points)} of {gate_levels.size} points")
+        current = np.array([values["ishunt"] for _, values in points])
+        kept = (current >= SHUNT_CURRENTS[0]) & (current <= SHUNT_CURRENTS[1])
+        try:
+            found = fit_law(current[kept], -gate_levels[kept], self.thermal)
+        except MeasurementError as error:
+            raise MeasurementError(f"compressor shunt: {error}") from None
+        if found[3] > LAW_FIT_LIMIT:
+            raise MeasurementError(f"the log law misses the compressor shunt by {found[3]:.2%} rms, "
+                                   f"more than {LAW_FIT_LIMIT:.0%}")
+        return found
+
+    def transfers(self, levels, idc):
+        """{card parameter: value} of the conveyor and the output mirror as blocks."""
+        level = levels[CORE_INPUT]
+        swing = TRANSFER_SWING * idc
+        points = [(current, level, idc + current) for current in swing]
+        points += [(0.0, level - CONVEYOR_STEP_V, idc), (0.0, level + CONVEYOR_STEP_V, idc)]
+        output = ngspice(self.folder, "transfers", transfer_deck(
+            self.header, self.netlist_path, self.root, self.vdd, level, points))
+        found = printed_points(output, "point", ["u", "iout"])
+        if len(found) != len(points):
+            raise MeasurementError(f"the transfer deck printed {len(found)} of {len(points)} points")
+        u = np.array([values["u"] for _, values in found])
+        iout = np.array([values["iout"] for _, values in found])
+        count = swing.size
+        ratio, curvature, conductance = conveyor_transfer(swing, u[:count], u[count], u[count + 1], CONVEYOR_STEP_V)
+        offset, gain, bend = mirror_transfer(idc, swing, iout[:count])
+        return {"conv_gain": ratio, "conv_curv": curvature, "conv_g": conductance, "conv_level": level,
+                "mirror_offset": offset, "mirror_gain": gain, "mirror_curv": bend}
 
     def laws(self, levels):
         """{tag: (ispec, vp, slope, rms error)} of every device of LAW_DEVICES."""
@@ -657,26 +948,38 @@ class Corner:
                 raise MeasurementError(f"the law deck printed {len(points)} of {currents.size} points")
             voltage = np.array([values[f"vsource_{tag}"] for _, values in points])
             try:
-                ispec, vp, slope, rms = fit_law(currents, voltage, self.thermal)
+                if tag in SERIES_LAWS:
+                    ispec, vp, slope, rs, rms = fit_series_law(currents, voltage, self.thermal)
+                else:
+                    (ispec, vp, slope, rms), rs = fit_law(currents, voltage, self.thermal), 0.0
             except MeasurementError as error:
                 raise MeasurementError(f"{instance}: {error}") from None
             if rms > LAW_FIT_LIMIT:
                 raise MeasurementError(f"the log law misses {instance} by {rms:.2%} rms, "
                                        f"more than {LAW_FIT_LIMIT:.0%}")
-            found[tag] = (ispec, vp, slope, rms)
+            found[tag] = (ispec, vp, slope, rs, rms)
         return found
 
     def parameters(self, levels, codes):
         """({code: model card parameters}, {tag: law fit error})."""
-        c1, c2 = self.capacitance()
+        if MID_CODE not in codes:
+            raise MeasurementError(f"the block runs must take in code {MID_CODE}")
+        c1, c2, cin = self.capacitance()
         blocks = self.blocks(levels, codes)
         laws = self.laws(levels)
-        cards = {code: model_parameters(values, c1, c2, laws) for code, values in blocks.items()}
-        return cards, {tag: law[3] for tag, law in laws.items()}
+        ispec, vp, slope, rms = self.shunt(levels)
+        laws["shunt"] = (ispec, vp, slope, 0.0, rms)
+        common = {"c1": c1, "c2": c2, "cin": cin, **law_parameters(laws),
+                  **self.followers(levels, blocks[MID_CODE]), **self.transfers(levels, blocks[MID_CODE]["idc"])}
+        cards = {code: model_parameters(values, common) for code, values in blocks.items()}
+        return cards, {tag: law[4] for tag, law in laws.items()}
 
     def model(self, name, cases, analysis):
         """Run the model cases; returns the record's path."""
         output = ngspice(self.folder, name, model_deck(self.header, cases, analysis, f"{name}.txt"))
+        # every node of the model has a DC path, so a fall-back to a transient start means no operating point
+        if "transient op started" in output.lower():
+            raise MeasurementError(f"the model found no operating point in {name}.sp")
         kelvin = printed(output, ["model_tk"])["model_tk"]
         if abs(kelvin - (self.temp + 273.15)) > 0.01:
             raise MeasurementError(f"the model ran at {kelvin - 273.15:.2f} C, the corner is at {self.temp:g} C")
@@ -691,11 +994,22 @@ def parameter_figures(card, errors, temp):
         ("itun2e_na", card["itun2e"] * 1e9),
         ("c1_pf", card["c1"] * 1e12),
         ("c2_pf", card["c2"] * 1e12),
+        ("cin_pf", card["cin"] * 1e12),
         ("idc_ua", card["idc"] * 1e6),
         ("temp_c", temp),
+        ("conveyor_gain", card["conv_gain"]),
+        ("conveyor_curv_per_ua", card["conv_curv"] * 1e-6),
+        ("conveyor_go_ns", card["conv_g"] * 1e9),
+        ("mirror_gain", card["mirror_gain"]),
+        ("mirror_curv_per_ua", card["mirror_curv"] * 1e-6),
+        ("f1_gain", card["f1_gain"]),
+        ("f1_curv_per_v", card["f1_curv"]),
+        ("f2_gain", card["f2_gain"]),
+        ("f2_curv_per_v", card["f2_curv"]),
         ("law_ispec_ua", card["ispec"] * 1e6),
         ("law_vp_v", card["vp"]),
         ("law_slope", card["slope"]),
+        ("law_rs_ohm", card["rs"]),
         ("law_ic", card["idc"] / 2 / card["ispec"]),
         ("law_e1_ispec_ua", card["ispec_e1"] * 1e6),
         ("law_e1_slope", card["slope_e1"]),
@@ -703,6 +1017,8 @@ def parameter_figures(card, errors, temp):
         ("law_e2_ispec_ua", card["ispec_e2"] * 1e6),
         ("law_e2_slope", card["slope_e2"]),
         ("law_e2_ic", card["itun2e"] / card["ispec_e2"]),
+        ("law_shunt_ispec_ua", card["ispec_sh"] * 1e6),
+        ("law_shunt_slope", card["slope_sh"]),
         *((f"law_{tag}_fit_pct", error * 100) for tag, error in errors.items()),
     ]
 

@@ -89,6 +89,13 @@ def test_fingers_wrong_width_or_none_fails(device):
         model.fingers(CORE, device, {"dx1": "d", "dx3": "d", "vg": "g", "v1": "s"})
 
 
+def test_core_nets_as_shelf_filter_names_them():
+    outside = model.core_nets(CASE, FILTER)
+    assert list(outside) == PORTS
+    assert outside["in"] == "comp" and outside["vbn"] == "ibias" and outside["v1c"] == "tun1c"
+    assert outside["g2d"] == "tun2e" and outside["v2"] == "v2" and outside["vss"] == "vss"
+
+
 def test_probe_paths_ports_and_inner_nets():
     paths = model.probe_paths(CASE, FILTER, ["vg", "v1c", "g1d", "in", "dx1"])
     assert paths == {"vg": "xdut.xfilt.vg", "v1c": "xdut.xfilt.tun1c", "g1d": "xdut.xfilt.tun1e",
@@ -146,8 +153,47 @@ def test_sweep_tran_holds_whole_periods():
 def test_va_declares_every_card_parameter():
     declared = set(re.findall(r"parameter\s+real\s+(\w+)", (ROOT / "model" / "shelf_core.va").read_text()))
     block = {"idc": 3e-6, **{name: 1e-8 for name in model.DAC_OUTPUTS}}
-    laws = {tag: (1e-5, 0.1, 1.0, 0.0) for tag in model.LAW_DEVICES}
-    assert set(model.model_parameters(block, 1e-10, 4e-11, laws)) <= declared
+    laws = {tag: (1e-5, 0.1, 1.0, 600.0) for tag in [*model.LAW_DEVICES, "shunt"]}
+    followers = {f"{tag}_{name}": 1.0 for tag in model.FOLLOWERS for name in ("in", "out", "gain", "curv")}
+    followers["fspan"] = 0.03
+    transfers = dict.fromkeys(["conv_gain", "conv_curv", "conv_g", "conv_level",
+                               "mirror_offset", "mirror_gain", "mirror_curv"], 1.0)
+    common = {"c1": 1e-10, "c2": 4e-11, "cin": 2e-11, **model.law_parameters(laws), **followers, **transfers}
+    card = model.model_parameters(block, common)
+    assert set(card) <= declared
+    assert card["vp_sh"] == -0.1 and card["rs"] == 600.0
+
+
+def test_follower_deck_sweeps_both_states_together():
+    outside = model.core_nets(CASE, FILTER)
+    levels = {"in": 0.747, "ey": 0.641, "v1c": 0.510, "v2c": 0.509}
+    deck = model.follower_deck("h.spice", "cells.spice", ROOT, 1.2, outside, levels, {"g1d": 16e-9, "g2d": 161e-9})
+    lines = deck.split("\n")
+    core = [line.split() for line in lines if line.startswith("xcore ")][0]
+    assert core[1:3] == ["vdd", "0"] and core[-1] == "logcore"
+    assert "vhold_in comp 0 0.747" in lines and "vhold_ey ey 0 0.641" in lines
+    assert "ifeed_g1d 0 tun1e 1.6e-08" in lines and "ifeed_g2d 0 tun2e 1.61e-07" in lines
+    first = lines.index("alter vsweep_v1c dc = 0.48")
+    assert lines[first + 1] == "alter vsweep_v2c dc = 0.479"
+    assert deck.count("echo point") == model.FOLLOWER_SWING.size
+    assert "let out_v1 = v(v1)" in lines and "let out_v2 = v(v2)" in lines
+
+
+def test_transfer_deck_runs_every_point():
+    points = [(-1e-6, 0.747, 2e-6), (0.0, 0.727, 3e-6)]
+    lines = model.transfer_deck("h.spice", "cells.spice", ROOT, 1.2, 0.747, points).split("\n")
+    assert "alter isweep_in dc = -1.000000e-06" in lines
+    assert lines[lines.index("echo point 1") - 4:lines.index("echo point 1")] == [
+        "alter isweep_in dc = 0.000000e+00", "alter vhold_comp dc = 0.727", "alter isweep_y dc = 3.000000e-06", "op"]
+    assert "vleg_off leg_off 0 1.2" in lines and "vleg_on leg_on 0 0" in lines
+
+
+def test_shunt_deck_holds_the_drain_and_sweeps_the_gate():
+    lines = model.shunt_deck("h.spice", "cells.spice", ROOT, 1.2, ["X1 vu_shunt mfg_shunt 0 0 sg13_lv_nmos w=1u"],
+                             "vu_shunt", 0.203, "in_shunt", np.array([0.7, 0.71])).split("\n")
+    assert "vhold_drain vu_shunt 0 0.203" in lines
+    assert lines.count("op") == 2 and "alter vsweep_gate dc = 0.71" in lines
+    assert "let ishunt = -i(vhold_drain)" in lines
 
 
 # measurements
@@ -254,6 +300,110 @@ def test_fit_law_rejects_garbled_points(current, voltage):
         model.fit_law(current, voltage, model.thermal_voltage(27))
 
 
+@pytest.mark.parametrize("ispec, vp, slope, rs", [
+    (8e-3, -0.03, 1.06, 600.0),
+    (60e-6, 0.10, 1.04, 300.0),
+    (10e-3, -0.05, 1.05, 1200.0),
+])
+def test_fit_series_law_recovers_known_law(ispec, vp, slope, rs):
+    thermal = model.thermal_voltage(27)
+    current = np.geomspace(30e-9, 4.5e-6, 31)
+    voltage = model.series_law_voltage(current, ispec, vp, slope, rs, thermal)
+    found = model.fit_series_law(current, voltage, thermal)
+    assert found[2] == pytest.approx(slope, rel=2e-3)
+    assert found[3] == pytest.approx(rs, rel=0.02)
+    assert found[4] < 1e-5
+    # the fitted law gives back the voltages, wherever ispec and vp settle in their valley
+    assert model.series_law_voltage(current, *found[:4], thermal) == pytest.approx(voltage, abs=2e-6)
+
+
+def test_series_resistance_bends_the_plain_law():
+    thermal = model.thermal_voltage(27)
+    current = np.geomspace(30e-9, 4.5e-6, 31)
+    voltage = model.series_law_voltage(current, 8e-3, -0.03, 1.06, 600.0, thermal)
+    assert model.fit_law(current, voltage, thermal)[3] > 10 * model.fit_series_law(current, voltage, thermal)[4]
+
+
+def test_series_law_step_in_weak_inversion():
+    thermal = model.thermal_voltage(27)
+    step = model.series_law_step(np.array([1e-6, 2e-6]), 1e3, 1.05, 600.0, thermal)
+    assert step == pytest.approx([1.05 * thermal + 6e-4, 1.05 * thermal + 1.2e-3], rel=1e-4)
+
+
+@pytest.mark.parametrize("current, voltage", [
+    (np.geomspace(30e-9, 4.5e-6, 31), np.linspace(0.1, 0.3, 31)),
+    (np.geomspace(30e-9, 4.5e-6, 5), np.linspace(0.3, 0.1, 5)),
+    (np.full(31, np.nan), np.linspace(0.3, 0.1, 31)),
+])
+def test_fit_series_law_rejects_garbled_points(current, voltage):
+    with pytest.raises(MeasurementError):
+        model.fit_series_law(current, voltage, model.thermal_voltage(27))
+
+
+def test_quadratic_known_coefficients():
+    x = np.linspace(-0.03, 0.03, 13)
+    value, slope, curvature, rms = model.quadratic(x, 0.2 + 0.97 * x + 0.1 * x ** 2)
+    assert (value, slope, curvature) == pytest.approx((0.2, 0.97, 0.1), rel=1e-9)
+    assert rms < 1e-12
+
+
+@pytest.mark.parametrize("x, y", [
+    (np.arange(4.0), np.arange(4.0)),
+    (np.array([0.0, 1.0, 1.0, 2.0, 3.0]), np.arange(5.0)),
+    (np.arange(5.0), np.array([0.0, 1.0, np.inf, 3.0, 4.0])),
+])
+def test_quadratic_garbled_points_fail(x, y):
+    with pytest.raises(MeasurementError):
+        model.quadratic(x, y)
+
+
+def test_follower_transfer_known_answer():
+    swing = model.FOLLOWER_SWING
+    found = model.follower_transfer(swing, 0.203 + 0.971 * swing + 0.067 * swing ** 2)
+    assert found == pytest.approx((0.203, 0.971, 0.067), rel=1e-9)
+
+
+@pytest.mark.parametrize("output", [
+    0.203 - 0.971 * model.FOLLOWER_SWING,
+    0.203 + 0.971 * model.FOLLOWER_SWING - 20.0 * model.FOLLOWER_SWING ** 2,
+    0.203 + 0.971 * model.FOLLOWER_SWING + 0.002 * (model.FOLLOWER_SWING > 0),
+])
+def test_follower_transfer_falling_or_bent_fails(output):
+    with pytest.raises(MeasurementError):
+        model.follower_transfer(model.FOLLOWER_SWING, output)
+
+
+def test_conveyor_transfer_known_answer():
+    inputs = model.TRANSFER_SWING * 3.1e-6
+    u = 3.1e-6 - 0.9967 * inputs - 192.0 * inputs ** 2
+    step = model.CONVEYOR_STEP_V
+    found = model.conveyor_transfer(inputs, u, 3.1e-6 + 72e-9 * step, 3.1e-6 - 72e-9 * step, step)
+    assert found == pytest.approx((0.9967, 192.0, 72e-9), rel=1e-6)
+
+
+@pytest.mark.parametrize("slope, low, high", [
+    (-0.9967, 3.1e-6 + 1.44e-9, 3.1e-6 - 1.44e-9),
+    (0.9967, 3.1e-6 - 1.44e-9, 3.1e-6 + 1.44e-9),
+])
+def test_conveyor_transfer_rising_input_or_output_fails(slope, low, high):
+    inputs = model.TRANSFER_SWING * 3.1e-6
+    with pytest.raises(MeasurementError):
+        model.conveyor_transfer(inputs, 3.1e-6 - slope * inputs, low, high, model.CONVEYOR_STEP_V)
+
+
+def test_mirror_transfer_known_answer():
+    swing = model.TRANSFER_SWING * 3.1e-6
+    idc = 3.1e-6
+    iout = 2e-9 + 0.999 * (idc + swing) - 95.0 * swing ** 2
+    assert model.mirror_transfer(idc, swing, iout) == pytest.approx((2e-9, 0.999, -95.0), rel=1e-6)
+
+
+def test_mirror_transfer_falling_fails():
+    swing = model.TRANSFER_SWING * 3.1e-6
+    with pytest.raises(MeasurementError):
+        model.mirror_transfer(3.1e-6, swing, 3.1e-6 - 0.999 * swing)
+
+
 def test_table_says_where_it_comes_from():
     text = model.table("make model-codes", ["a note"], ["code", "shelf_db"], [[16, 5.2051234]])
     lines = text.split("\n")
@@ -293,10 +443,12 @@ def run_model(folder, parameters, analysis, source="dc 0 ac 1", name="model"):
     return folder / f"{name}.txt"
 
 
-# exponential law everywhere: ispec so far above every current that ln^2(1 + exp(z)) is exp(2 z)
+# Exponential law everywhere: ispec so far above every current that ln^2(1 + exp(z)) is exp(2 z).
+# The compressor input has no capacitance, rs drops nanovolts, and followers, conveyor and mirror
+# take their defaults, which pass the signal unchanged.
 EXPONENTIAL = {"itun1c": 16e-9, "itun1e": 16e-9, "itun2c": 160e-9, "itun2e": 160e-9, "c1": 100e-12, "c2": 40e-12,
-               "idc": 3e-6, "ispec": 1e3, "vp": 0.0, "slope": 1.0, "ispec_e1": 1e3, "slope_e1": 1.0,
-               "ispec_e2": 1e3, "slope_e2": 1.0}
+               "idc": 3e-6, "ispec": 1e3, "vp": 0.0, "slope": 1.0, "rs": 1e-3, "cin": 0.0,
+               "ispec_e1": 1e3, "slope_e1": 1.0, "ispec_e2": 1e3, "slope_e2": 1.0}
 
 
 def test_model_response_is_the_transfer_function(compiled):
@@ -322,3 +474,34 @@ def test_model_is_linear_with_exponentials_and_clips_at_idc(compiled):
     clipped = model.thd_of(data[:, 0], data[:, 1], 1e3, 5e-3)
     assert linear < -80
     assert clipped > -30
+
+
+def test_model_follower_gain_scales_both_corners(compiled):
+    parameters = {**EXPONENTIAL, "f1_gain": 0.5, "f2_gain": 0.5, "f1_out": 0.1, "f2_out": 0.1}
+    f, (response,) = model.responses(run_model(compiled, parameters, "ac dec 40 1 100k", name="followers"), 1)
+    thermal = model.thermal_voltage(27)
+    f1 = 0.5 * 16e-9 / (thermal * 100e-12) / (2 * math.pi)
+    f2 = 0.5 * 160e-9 / (thermal * 40e-12) / (2 * math.pi)
+    assert np.allclose(response, shelf(f, f1, f2), rtol=1e-4, atol=1e-9)
+
+
+def test_model_conveyor_and_mirror_gains_multiply(compiled):
+    parameters = {**EXPONENTIAL, "conv_gain": 0.5, "mirror_gain": 0.8}
+    f, (response,) = model.responses(run_model(compiled, parameters, "ac dec 10 1 10", name="gains"), 1)
+    assert abs(response[0]) == pytest.approx(0.4, rel=1e-4)
+
+
+def test_model_series_resistance_keeps_the_drawn_gain(compiled):
+    # compressor and expanders share the law, rs included, so the DC gain stays 1 though the law bends
+    parameters = {**EXPONENTIAL, "ispec": 100e-6, "vp": 0.1, "slope": 1.05, "rs": 600.0}
+    f, (response,) = model.responses(run_model(compiled, parameters, "ac dec 10 1 10", name="series"), 1)
+    assert abs(response[0]) == pytest.approx(1.0, rel=1e-4)
+
+
+def test_model_compressor_input_capacitance_takes_the_top(compiled):
+    parameters = {**EXPONENTIAL, "cin": 100e-12}
+    f, (loaded,) = model.responses(run_model(compiled, parameters, "ac dec 10 100 100k", name="cin"), 1)
+    _, (bare,) = model.responses(run_model(compiled, EXPONENTIAL, "ac dec 10 100 100k", name="bare"), 1)
+    ratio = np.abs(loaded / bare)
+    assert ratio[0] == pytest.approx(1.0, abs=1e-4)
+    assert ratio[-1] < 0.99
