@@ -78,7 +78,7 @@ def ladder(folder):
 
 
 def thd_amplitude(spec, model_csv, output):
-    figure, axes = new_axes("THD at 1 kHz against input amplitude", "input amplitude (uA peak)", "THD (dB)")
+    figure, axes = new_axes("THD at 1 kHz against amplitude, extracted core and model", "input amplitude (uA peak)", "THD (dB)")
     for corner, label in CORNERS:
         amplitudes, values = ladder(spec / "dr" / corner)
         axes.plot(amplitudes, values, marker="o", label=f"transistors, {label}")
