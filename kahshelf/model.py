@@ -350,15 +350,23 @@ def circuit_thd_deck(header, netlist, root, vdd, source, tran):
     ])
 
 
-def block_deck(header, netlist, root, vdd, levels, codes):
-    """Conveyor with its bias at zero input, and the DAC at each code, outputs held at the core's levels."""
-    lines = [
-        "* model: conveyor and tuning DAC as blocks, outputs held where the core holds them",
+def block_lines(title, header, netlist, root, vdd):
+    """First lines of a block deck: its title, the corner, the cells, the fixture, the supply and bias_gen."""
+    return [
+        f"* model: {title}",
         f".include {header}",
         f".include {netlist}",
         f".include {root / 'benches' / 'fixture.inc'}",
         f"vdd vdd 0 {vdd}",
         "xbias vdd 0 ibias vbp vcp vg vbc bias_gen",
+    ]
+
+
+def block_deck(header, netlist, root, vdd, levels, codes):
+    """Conveyor with its bias at zero input, and the DAC at each code, outputs held at the core's levels."""
+    lines = [
+        *block_lines("conveyor and tuning DAC as blocks, outputs held where the core holds them",
+                     header, netlist, root, vdd),
         "xconv vdd 0 iin comp ibias vbp conveyor",
         f"vhold_idc comp 0 {levels[CORE_INPUT]:.6g}",
         *(f"vhold_{name} {name} 0 {levels[net]:.6g}" for name, net in DAC_OUTPUTS.items()),
@@ -384,12 +392,8 @@ def follower_deck(header, netlist, root, vdd, outside, levels, feeds):
     swept = [net for net, _ in FOLLOWERS.values()]
     outputs = [net for _, net in FOLLOWERS.values()]
     lines = [
-        "* model: state followers in the core, both capacitor nets swept together",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {root / 'benches' / 'fixture.inc'}",
-        f"vdd vdd 0 {vdd}",
-        "xbias vdd 0 ibias vbp vcp vg vbc bias_gen",
+        *block_lines("state followers in the core, both capacitor nets swept together",
+                     header, netlist, root, vdd),
         "xcore " + " ".join("0" if net == "vss" else net for net in outside.values()) + " logcore",
         *(f"vhold_{port} {outside[port]} 0 {levels[port]:.6g}" for port in (CORE_INPUT, CORE_OUTPUT)),
         *(f"ifeed_{port} 0 {outside[port]} {current:.6g}" for port, current in feeds.items()),
@@ -407,12 +411,8 @@ def follower_deck(header, netlist, root, vdd, outside, levels, feeds):
 def shunt_deck(header, netlist, root, vdd, devices, drain, drain_level, gate, gate_levels):
     """Shunt current into `drain`, held at its level, against the voltage on `gate`, with bias_gen."""
     lines = [
-        "* model: compressor shunt as drawn, its current against the core input's level",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {root / 'benches' / 'fixture.inc'}",
-        f"vdd vdd 0 {vdd}",
-        "xbias vdd 0 ibias vbp vcp vg vbc bias_gen",
+        *block_lines("compressor shunt as drawn, its current against the core input's level",
+                     header, netlist, root, vdd),
         *devices,
         f"vhold_drain {drain} 0 {drain_level:.6g}",
         f"vsweep_gate {gate} 0 {gate_levels[0]:.6g}",
@@ -431,12 +431,8 @@ def transfer_deck(header, netlist, root, vdd, level, points):
     blocks run at every point, and u and iout are printed.
     """
     lines = [
-        "* model: conveyor and output mirror as blocks",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {root / 'benches' / 'fixture.inc'}",
-        f"vdd vdd 0 {vdd}",
-        "xbias vdd 0 ibias vbp vcp vg vbc bias_gen",
+        *block_lines("conveyor and output mirror as blocks",
+                     header, netlist, root, vdd),
         "xconv vdd 0 iin comp ibias vbp conveyor",
         f"vhold_comp comp 0 {level:.6g}",
         "isweep_in 0 iin dc 0",
