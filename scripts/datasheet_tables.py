@@ -11,8 +11,8 @@ TUNING_COLUMNS = (("code", "Code", "{:.0f}"), ("itun1c_na", "I_tun1 (nA)", "{:.2
                   ("f_upper_hz", "f_U (Hz)", "{:.0f}"), ("shelf_db", "Shelf (dB)", "{:.2f}"))
 
 
-def tuning(path):
-    """Simple table of the model's sweep over the codes, one line a code."""
+def read_rows(path):
+    """Rows, as dicts, of a CSV table whose comment lines start with '#'."""
     try:
         lines = [line for line in Path(path).read_text().splitlines() if line and not line.startswith("#")]
     except OSError as error:
@@ -20,6 +20,12 @@ def tuning(path):
     rows = list(csv.DictReader(lines))
     if not rows:
         raise ValueError(f"{path}: no rows")
+    return rows
+
+
+def tuning(path):
+    """Simple table of the model's sweep over the codes, one line a code."""
+    rows = read_rows(path)
     cells = [[title for _, title, _ in TUNING_COLUMNS]]
     for row in rows:
         try:

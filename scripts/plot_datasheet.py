@@ -1,7 +1,6 @@
 """Plots of the datasheet, from the bench records of one signoff sim run and the model sweeps."""
 
 import argparse
-import csv
 import sys
 from pathlib import Path
 
@@ -11,6 +10,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from datasheet_tables import read_rows  # noqa: E402
 from kahshelf import MeasurementError, post, spectrum, wave  # noqa: E402
 
 CORNERS = (("tt", "tt, 1.2 V, 27 C"), ("slow", "ss, 1.08 V, 0 C"), ("fast", "ff, 1.32 V, 70 C"))
@@ -35,13 +35,7 @@ def save(figure, axes, path):
 
 def read_table(path, columns):
     """Columns of a CSV file whose comment lines start with '#', as lists of floats."""
-    try:
-        lines = [line for line in Path(path).read_text().splitlines() if line and not line.startswith("#")]
-    except OSError as error:
-        raise MeasurementError(f"{path}: cannot read ({error})") from None
-    rows = list(csv.DictReader(lines))
-    if not rows:
-        raise MeasurementError(f"{path}: no rows")
+    rows = read_rows(path)
     try:
         return [[row[name] if name == "sweep" else float(row[name]) for row in rows] for name in columns]
     except (KeyError, TypeError, ValueError) as error:
@@ -108,7 +102,7 @@ def main():
         noise_spectrum(arguments.spec, arguments.doc / "noise.png")
         thd_amplitude(arguments.spec, arguments.doc / "model_thd.csv", arguments.doc / "thd.png")
         tuning(arguments.doc / "model_codes.csv", arguments.doc / "tuning.png")
-    except MeasurementError as error:
+    except ValueError as error:
         print(f"plot_datasheet: {error}", file=sys.stderr)
         return 1
     return 0
