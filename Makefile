@@ -87,7 +87,7 @@ blocks: build
 	$(SIGNOFF) sim signoff/shelf.toml test_mux_block --corner tt,slow,fast
 
 # Verilog-A model at tt over every code and over THD amplitude and frequency, tables in doc/.
-# Each bench fails, and writes no table, where the model leaves the transistors at its checked point.
+# Each bench fails, and writes no table, where the model leaves the transistors at its checked points.
 model-codes: build
 	rm -rf build/model_sweeps/codes
 	$(SIGNOFF) sim benches/model_sweeps.toml model_codes --corner tt --out build/model_sweeps/codes

@@ -1,20 +1,13 @@
 * bias generator, all from the ibias pin
 
-.subckt bias_gen vdd vss ibias vbp vcp vg vbc
+.subckt bias_gen vdd vss ibias vbp vg vbc
 
 * NMOS reference, 1 uA
 XNR ibias ibias vss vss sg13_lv_nmos w=10u l=10u $ bias unit, 1 uA, area floor of the conveyor sink
 
-* PMOS reference, four 250 nA units
-XNP1 vbp ibias vss vss sg13_lv_nmos w=10u l=10u $ 1 uA copy
-XPR1 vbp vbp vdd vdd sg13_lv_pmos w=4u l=8u $ 250 nA PMOS bias unit
-XPR2 vbp vbp vdd vdd sg13_lv_pmos w=4u l=8u
-XPR3 vbp vbp vdd vdd sg13_lv_pmos w=4u l=8u
-XPR4 vbp vbp vdd vdd sg13_lv_pmos w=4u l=8u
-
-* cascode gate for the output mirror
-XNC vcp ibias vss vss sg13_lv_nmos w=5u l=10u $ 500 nA, wide enough to track the reference over corners
-XPC vcp vcp vdd vdd sg13_lv_pmos w=0.8u l=10u $ dense, V_SG one mirror knee plus 2 U_T above the cascode's
+* PMOS reference, one 250 nA unit
+XNP1 vbp ibias vss vss sg13_lv_nmos w=2.5u l=10u $ quarter copy, 250 nA
+XPR1 vbp vbp vdd vdd sg13_lv_pmos w=4u l=8u $ 250 nA PMOS bias unit, the density every vbp device is sized against
 
 * core gate bias
 * XNS sinks the expander replica's current at the gate voltage of the log devices,

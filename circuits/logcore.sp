@@ -19,19 +19,21 @@ XCC4 in vss cap_cmim w=57.7u l=57.7u
 
 * integrator 1, E-cell I_tun1*x2/x1
 XME1R d1r g1 v1 vss sg13_lv_nmos w=18u l=6u ng=2 $ W/L 3 at 16 nA, weak inversion, 108 um2 for flicker
-XME1RC g1d g1d d1r vss sg13_lv_nmos w=1.5u l=10u $ dense diode, V_GS clear of its own knee at ff, copied to the output cascode
-XME1F vdd g1d g1 vss sg13_lv_nmos w=0.6u l=10u $ follower lifts the diode drain clear of the knee
+XME1RC g1d g1d d1r vss sg13_lv_nmos w=0.2u l=10u $ dense diode, V_GS clear of its own knee at ff, copied to the output cascode
+XME1F vdd g1d g1 vss sg13_lv_nmos w=0.15u l=12u $ follower lifts the diode drain clear of the knee
 XME1FB g1 vbn vss vss sg13_lv_nmos w=3u l=10u $ 300 nA, follower pole well above the loop crossing, and V_GS of XME1F to match the denser diode
 XME1O d1o g1 v2 vss sg13_lv_nmos w=18u l=6u ng=2 $ matched to the reference
-XME1OC v1c g1d d1o vss sg13_lv_nmos w=1.5u l=10u $ holds d1o at d1r, so both see one V_DS
+XME1OC v1c g1d d1o vss sg13_lv_nmos w=0.2u l=10u $ holds d1o at d1r, so both see one V_DS
+XME1K g1d vss cap_cmim w=10u l=10u $ 150 fF, loop crossing below the follower's pole at g1
 
 * integrator 2, E-cell I_tun2*(u/2)/x2
 XME2R d2r g2 v2 vss sg13_lv_nmos w=60u l=2u ng=6 $ W/L 30 at 163 nA, weak inversion, 120 um2
-XME2RC g2d g2d d2r vss sg13_lv_nmos w=15u l=10u ng=3 $ dense diode, V_GS clear of its own knee at ff, copied to the output cascode
-XME2F vdd g2d g2 vss sg13_lv_nmos w=3.5u l=10u $ follower lifts the diode drain clear of the knee
+XME2RC g2d g2d d2r vss sg13_lv_nmos w=3u l=10u $ dense diode, V_GS clear of its own knee at ff, copied to the output cascode
+XME2F vdd g2d g2 vss sg13_lv_nmos w=0.6u l=10u $ follower lifts the diode drain clear of the knee
 XME2FB g2 vbn vss vss sg13_lv_nmos w=8u l=10u $ 800 nA, follower pole well above the loop crossing, and V_GS of XME2F to match the denser diode
 XME2O d2o g2 vu vss sg13_lv_nmos w=60u l=2u ng=6 $ matched to the reference
-XME2OC v2c g2d d2o vss sg13_lv_nmos w=15u l=10u ng=3 $ holds d2o at d2r
+XME2OC v2c g2d d2o vss sg13_lv_nmos w=3u l=10u $ holds d2o at d2r
+XME2K g2d vss cap_cmim w=70u l=70u $ 7.3 pF, loop crossing below the follower's pole at g2
 
 * state capacitors, 5 pF units
 * The capacitors return to vg, not ground. Noise on vg then moves the states with
@@ -66,8 +68,8 @@ XC2_7 v2c vg cap_cmim w=57.7u l=57.7u
 XC2_8 v2c vg cap_cmim w=57.7u l=57.7u
 
 * state followers
-XF1 vdd vss v1c v1 vbp state_follower
-XF2 vdd vss v2c v2 vbp state_follower
+XF1 vdd vss v1c v1 vbp vbn state_follower
+XF2 vdd vss v2c v2 vbp vbn state_follower
 
 * expanders
 XMX1 dx1 vg v1 vss sg13_lv_nmos w=110u l=2u ng=22 $ one unit, x1
@@ -78,16 +80,20 @@ XMXC2 ey vbc dx2 vss sg13_lv_nmos w=20u l=1u ng=2
 .ends logcore
 
 * The follower's output sits one PMOS V_SG below its input. Every reader of a state
-* uses that output, so the shift drops out of the filter, and it gives the E-cell
-* cascodes their drain headroom.
-.subckt state_follower vdd vss inp out vbp
-XPT tail vbp vdd vdd sg13_lv_pmos w=1.6u l=8u $ 0.4 bias unit, 100 nA tail
-XPA na fb tail tail sg13_lv_pmos w=20u l=4u ng=2 $ weak inversion, own well, long for gain
-XPB ob inp tail tail sg13_lv_pmos w=20u l=4u ng=2
-XNA na na vss vss sg13_lv_nmos w=4u l=8u $ mirror load
-XNB ob na vss vss sg13_lv_nmos w=4u l=8u
-XCF ob vss cap_cmim w=10u l=10u $ 150 fF dominant pole
-XMS out ob vss vss sg13_lv_nmos w=10u l=2u $ weak inversion sink, gate kept above the mirror knee
-XPS vss out fb fb sg13_lv_pmos w=20u l=2u ng=2 $ level shift, well tied to source for unity gain
+* uses that output, so the shift drops out, and it gives the E-cell cascodes their
+* drain headroom. The shifter runs near strong inversion, so the shift holds up at ff
+* and 70 C, and the NMOS input pair takes the raised input. A PMOS stage and an NMOS
+* mirror bring the pair's output down to the sink's weak-inversion gate.
+.subckt state_follower vdd vss inp out vbp vbn
+XNT tail vbn vss vss sg13_lv_nmos w=1u l=10u $ 100 nA tail, a tenth of the bias unit
+XNA na inp tail vss sg13_lv_nmos w=3u l=15u $ dense, so the tail sits low under the raised input at ss
+XNB nb fb tail vss sg13_lv_nmos w=3u l=15u
+XPA na na vdd vdd sg13_lv_pmos w=4u l=4u $ mirror load
+XPB nb na vdd vdd sg13_lv_pmos w=4u l=4u
+XCF nb vss cap_cmim w=14u l=14u $ 300 fF dominant pole, margin held where the states carry least
+XP2 ob nb vdd vdd sg13_lv_pmos w=4u l=4u $ as dense as the load, so nb keeps XPB saturated down to a tenth of the sink current
+XND ob ob vss vss sg13_lv_nmos w=0.4u l=2u $ diode of the sink mirror, one tenth
+XMS out ob vss vss sg13_lv_nmos w=4u l=2u $ weak inversion sink, gate kept above the mirror knee
+XPS vss out fb fb sg13_lv_pmos w=1u l=5u $ level shift near strong inversion, well tied to source for unity gain
 XPB2 fb vbp vdd vdd sg13_lv_pmos w=4u l=8u ng=2 $ one bias unit, 250 nA
 .ends state_follower

@@ -153,6 +153,14 @@ LOOPS = [(f"conveyor_{input_label(dc)}", "conveyor", "xmcg", "vreg", dc, (0, 0, 
     ("follower2_tester", "state_follower#xf2", "xms", "ob", 0.0, (1, 1, 0)),
 ]
 
+# The core's own loops again near the top of the class-A range, where the states carry least
+# and the followers' output poles sit lowest. Past I_DC the core clips and its states are off.
+# They print their own worst, core_top_margin_deg, beside phase_margin_deg.
+CORE_TOP_INPUT = 2.7e-6
+CORE_TOP_LABEL = input_label(CORE_TOP_INPUT)
+LOOPS += [(f"{name}_{CORE_TOP_LABEL}", cell, instance, gate, CORE_TOP_INPUT, mode)
+          for name, cell, instance, gate, _, mode in LOOPS if name in ("compressor", "ecell1", "ecell2", "follower1", "follower2")]
+
 # Where each cell sits in shelf_ip
 PATHS = {"conveyor": "xdut.xfilt.xconv", "logcore": "xdut.xfilt.xcore",
          "state_follower#xf1": "xdut.xfilt.xcore.xf1", "state_follower#xf2": "xdut.xfilt.xcore.xf2"}
@@ -664,7 +672,12 @@ def report(found):
         else:
             lines.append(f"pm_{name}_deg = {margin:.4g}")
             lines.append(f"ugf_{name}_khz = {crossing / 1e3:.4g}")
-    lines.append(f"phase_margin_deg = {worst_margin(found):.4g}")
+    core_top = {name: value for name, value in found.items() if name.endswith("_" + CORE_TOP_LABEL)
+                and not name.startswith("conveyor_")}
+    rest = {name: value for name, value in found.items() if name not in core_top}
+    lines.append(f"phase_margin_deg = {worst_margin(rest):.4g}")
+    if core_top:
+        lines.append(f"core_top_margin_deg = {worst_margin(core_top):.4g}")
     return lines
 
 

@@ -50,6 +50,23 @@ FOLLOWERS = {"f1": ("v1c", "v1"), "f2": ("v2c", "v2")}
 FOLLOWER_SWING = np.linspace(-0.03, 0.03, 13)
 FOLLOWER_FIT_LIMIT_V = 1e-4
 
+# The pinch-off of the log devices moves with their gate and with their cascode's drain. Each group,
+# (units, cascodes, units of I_DC/2 at rest), is swept about its levels with its source current held
+# at rest, and the source voltage read. The gate is swept on the x1 expander only, as the law is.
+PINCH_GROUPS = {
+    "x": (("xmx1",), ("xmxc1",), 1),
+    "c": (("xmc1", "xmc2"), ("xmcc1", "xmcc2"), 2),
+}
+PINCH_SWEEPS = (("x", "gate"), ("x", "drain"), ("c", "drain"))
+PINCH_SWING = np.linspace(-0.03, 0.03, 7)
+PINCH_FIT_LIMIT_V = 1e-5
+
+# The state capacitors come out of the core for the gate's admittance run, because the model
+# returns C1 and C2 to vg itself. The run sweeps the band of the THD checks' harmonics.
+GATE_NET = "vg"
+GATE_SWEEP = "ac dec 5 100 100k"
+ADMITTANCE_FIT_LIMIT = 0.02
+
 # Compressor shunt, its gate follower and the follower's bias. The law is fitted from 1 uA up,
 # because below that the bias device leaves saturation at fast and the law bends away.
 SHUNT_DEVICES = ("xmf", "xmfs", "xmfb")
@@ -57,9 +74,17 @@ SHUNT_SWEEP = np.arange(-0.2, 0.1501, 0.01)
 SHUNT_CURRENTS = (1e-6, 8e-6)
 
 # conveyor input and output mirror swing about their operating points, as shares of I_DC
-TRANSFER_SWING = np.linspace(-0.5, 0.5, 7)
+TRANSFER_SWING = np.linspace(-0.5, 0.5, 9)
 CONVEYOR_STEP_V = 0.02
 TRANSFER_FIT_LIMIT = 1e-4
+
+# The conveyor's lag is read at 10 kHz against its response at 10 Hz, below the regulator's doublet
+# near 200 Hz. From 4 to 60 kHz, where the THD checks' harmonics lie, it moves by under 2 % at tt.
+LAG_SWEEP = "ac dec 1 10 10k"
+LAG_AT_HZ = 1e4
+LAG_FIT_LIMIT = 0.02
+CONDUCTANCE_FIT_LIMIT = 0.05
+MIRROR_SWEEP = "ac dec 5 100 100k"
 
 # DAC outputs as the model card names them, and the core ports they feed
 DAC_OUTPUTS = {"itun1c": "v1c", "itun1e": "g1d", "itun2c": "v2c", "itun2e": "g2d"}
@@ -70,12 +95,15 @@ CORE_OUTPUT = "ey"
 CORE_INSTANCE = "xcore"
 CONVEYOR_INSTANCE = "xconv"
 MIRROR_INSTANCE = "xout"
+BIAS_INSTANCE = "xbias"
 FILTER_PATH = "xdut.xfilt"
 
-# A sweep is recorded only where the model meets the transistors at its checked point: the
-# 6 kHz gain within the specification's model-agreement limit, and THD within 3 dB.
+# A sweep is recorded only where the model meets the transistors at its checked points: the
+# 6 kHz gain within the specification's model-agreement limit, and THD within 3 dB at the thd
+# bench's tone and at the same amplitude at 3 kHz.
 GAIN_AGREEMENT_DB = 0.5
 THD_AGREEMENT_DB = 3.0
+SECOND_CHECK_HZ = 3e3
 
 # model sweeps
 SWEEP_AMPLITUDES = (0.1e-6, 0.2e-6, 0.3e-6, 0.5e-6, 0.7e-6, 1.0e-6, 1.5e-6, 2.0e-6, 2.5e-6, 2.8e-6, 3.0e-6)
@@ -247,6 +275,26 @@ def capacitors_on(lines, nets):
     return kept
 
 
+def without_capacitors(lines, nets, other):
+    """The lines less every capacitor between one of `nets` and the net `other`; each of `nets` must lose one."""
+    kept, dropped = [], set()
+    for line in lines:
+        found = element(line)
+        if found is not None and (found[2] is None or found[2] in CAPACITOR_MODELS):
+            nodes = found[1]
+            if len(nodes) != 2:
+                raise MeasurementError(f"capacitor with {len(nodes)} nets: {line!r}")
+            shared = set(nodes) & set(nets)
+            if other in nodes and shared:
+                dropped |= shared
+                continue
+        kept.append(line)
+    missing = [net for net in nets if net not in dropped]
+    if missing:
+        raise MeasurementError(f"no capacitor between {other} and {', '.join(missing)}")
+    return kept
+
+
 def fingers(lines, device, rename):
     """Every MOS with the drain, gate and source of a schematic device, nets renamed by `rename`.
 
@@ -334,20 +382,33 @@ def circuit_ac_deck(header, netlist, root, vdd, sweep, paths, filter_path):
     ])
 
 
-def circuit_thd_deck(header, netlist, root, vdd, source, tran):
+def circuit_thd_deck(header, netlist, root, vdd, source, tran, record):
     return "\n".join([
-        "* model: whole circuit at mid code, the thd bench's stimulus",
+        "* model: whole circuit at mid code, a tone of the THD checks",
         *whole_circuit(header, netlist, root, vdd, source),
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
         tran,
         "let iout = i(vload)",
-        "wrdata circuit_thd.txt iout",
+        f"wrdata {record} iout",
         ".endc",
         ".end",
         "",
     ])
+
+
+def filter_instance(root, name):
+    """An instance line of shelf_filter as it stands, on shelf_filter's nets with vss at ground."""
+    path = root / "circuits" / "shelf_filter.sp"
+    try:
+        _, lines = subcircuit(path.read_text(), "shelf_filter")
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path} ({error})") from None
+    found = [line.split() for line in lines if line.split()[0].lower() == name]
+    if len(found) != 1:
+        raise MeasurementError(f"shelf_filter has no single instance {name}")
+    return " ".join([name, *("0" if word.lower() == "vss" else word for word in found[0][1:])])
 
 
 def block_lines(title, header, netlist, root, vdd):
@@ -358,7 +419,7 @@ def block_lines(title, header, netlist, root, vdd):
         f".include {netlist}",
         f".include {root / 'benches' / 'fixture.inc'}",
         f"vdd vdd 0 {vdd}",
-        "xbias vdd 0 ibias vbp vcp vg vbc bias_gen",
+        filter_instance(root, BIAS_INSTANCE),
     ]
 
 
@@ -367,7 +428,7 @@ def block_deck(header, netlist, root, vdd, levels, codes):
     lines = [
         *block_lines("conveyor and tuning DAC as blocks, outputs held where the core holds them",
                      header, netlist, root, vdd),
-        "xconv vdd 0 iin comp ibias vbp conveyor",
+        filter_instance(root, CONVEYOR_INSTANCE),
         f"vhold_idc comp 0 {levels[CORE_INPUT]:.6g}",
         *(f"vhold_{name} {name} 0 {levels[net]:.6g}" for name, net in DAC_OUTPUTS.items()),
         *(f"vcode{bit} code{bit} 0 0" for bit in range(5)),
@@ -385,19 +446,27 @@ def block_deck(header, netlist, root, vdd, levels, codes):
     return "\n".join(lines + [".endc", ".end", ""])
 
 
+def held_core(outside, levels, feeds, cell="logcore", states="vsweep"):
+    """A core instance, its input and output held at their levels, the E-cell references fed their
+    DAC currents ({port: amperes}) and both capacitor nets held by sources named `states`.
+    `outside` names shelf_filter's net on each core port."""
+    return [
+        "xcore " + " ".join("0" if net == "vss" else net for net in outside.values()) + f" {cell}",
+        *(f"vhold_{port} {outside[port]} 0 {levels[port]:.6g}" for port in (CORE_INPUT, CORE_OUTPUT)),
+        *(f"ifeed_{port} 0 {outside[port]} {current:.6g}" for port, current in feeds.items()),
+        *(f"{states}_{port} {outside[port]} 0 {levels[port]:.6g}" for port in STATE_NETS),
+    ]
+
+
 def follower_deck(header, netlist, root, vdd, outside, levels, feeds):
-    """The core as the netlist holds it, with bias_gen, its input and output held at their levels,
-    the E-cell references fed their DAC currents ({port: amperes}), and both capacitor nets swept
-    together about their levels. `outside` names shelf_filter's net on each core port."""
+    """The core as the netlist holds it, with bias_gen, held as held_core() holds it, and both
+    capacitor nets swept together about their levels."""
     swept = [net for net, _ in FOLLOWERS.values()]
     outputs = [net for _, net in FOLLOWERS.values()]
     lines = [
         *block_lines("state followers in the core, both capacitor nets swept together",
                      header, netlist, root, vdd),
-        "xcore " + " ".join("0" if net == "vss" else net for net in outside.values()) + " logcore",
-        *(f"vhold_{port} {outside[port]} 0 {levels[port]:.6g}" for port in (CORE_INPUT, CORE_OUTPUT)),
-        *(f"ifeed_{port} 0 {outside[port]} {current:.6g}" for port, current in feeds.items()),
-        *(f"vsweep_{port} {outside[port]} 0 {levels[port]:.6g}" for port in swept),
+        *held_core(outside, levels, feeds),
         ".control",
     ]
     for index, offset in enumerate(FOLLOWER_SWING):
@@ -405,6 +474,52 @@ def follower_deck(header, netlist, root, vdd, outside, levels, feeds):
         lines += ["op", f"echo point {index}"]
         lines += [f"let out_{port} = v({outside[port]})" for port in outputs]
         lines.append("print " + " ".join(f"out_{port}" for port in outputs))
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
+def gate_deck(header, netlist, root, vdd, outside, levels, feeds, ports, load):
+    """bias_gen with the core as its load, less its state capacitors (the element lines `load` under the
+    core's `ports`), held as held_core() holds it, and 1 A of AC into vg; its voltage goes to gate_ac.txt."""
+    return "\n".join([
+        *block_lines("bias_gen with the core as its load, the state capacitors left out", header, netlist, root, vdd),
+        ".subckt logcore_load " + " ".join(ports),
+        *load,
+        ".ends logcore_load",
+        *held_core(outside, levels, feeds, "logcore_load", "vhold"),
+        f"iac_{GATE_NET} 0 {outside[GATE_NET]} dc 0 ac 1",
+        ".control",
+        GATE_SWEEP,
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"let zgate = v({outside[GATE_NET]})",
+        "wrdata gate_ac.txt zgate",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def pinch_deck(header, groups, swing):
+    """Source voltage of each log device group against its gate or its cascode's drain.
+
+    A group is (tag, device lines, {held net: volts}, source current, {what: held net}), its source
+    named s_TAG. For each (tag, what) of PINCH_SWEEPS that held net steps through `swing` about its level.
+    """
+    lines = ["* model: pinch-off of the log devices against their gate and cascode drain", f".include {header}"]
+    found = {}
+    for tag, devices, held, current, swept in groups:
+        lines += devices
+        lines += [f"vhold_{net} {net} 0 {volts:.6g}" for net, volts in held.items()]
+        lines.append(f"isource_{tag} s_{tag} 0 dc {current:.6e}")
+        found[tag] = (held, swept)
+    lines.append(".control")
+    for tag, what in PINCH_SWEEPS:
+        held, swept = found[tag]
+        net = swept[what]
+        for index, offset in enumerate(swing):
+            lines += [f"alter vhold_{net} dc = {held[net] + offset:.6g}", "op", f"echo point {tag}_{what}_{index}",
+                      f"let vsource = v(s_{tag})", "print vsource"]
+        lines.append(f"alter vhold_{net} dc = {held[net]:.6g}")
     return "\n".join(lines + [".endc", ".end", ""])
 
 
@@ -424,29 +539,36 @@ def shunt_deck(header, netlist, root, vdd, devices, drain, drain_level, gate, ga
     return "\n".join(lines + [".endc", ".end", ""])
 
 
-def transfer_deck(header, netlist, root, vdd, level, points):
+def transfer_deck(header, netlist, root, vdd, level, points, idc):
     """Conveyor with its output held and output mirror into the bench load, as blocks.
 
     Each point is (i_in, conveyor output level, current drawn from the mirror input); both
-    blocks run at every point, and u and iout are printed.
+    blocks run at every point, and u, iout, the mirror input's level ey and the conveyor's lag
+    behind its response at 10 Hz are printed. Last, with I_DC drawn, 1 A of AC is drawn from
+    the mirror input and its voltage goes to mirror_ac.txt.
     """
     lines = [
         *block_lines("conveyor and output mirror as blocks",
                      header, netlist, root, vdd),
-        "xconv vdd 0 iin comp ibias vbp conveyor",
+        filter_instance(root, CONVEYOR_INSTANCE),
         f"vhold_comp comp 0 {level:.6g}",
-        "isweep_in 0 iin dc 0",
-        "xout vdd 0 ey iout tleg vcp leg_on leg_off output_mirror",
+        "isweep_in 0 iin dc 0 ac 1",
+        filter_instance(root, MIRROR_INSTANCE),
         "vleg_on leg_on 0 0",
         f"vleg_off leg_off 0 {vdd}",
         f"vhold_tleg tleg 0 {vdd / 2:.6g}",
-        "isweep_y ey 0 dc 0",
+        "isweep_y ey 0 dc 0 ac 0",
         ".control",
     ]
     for index, (i_in, output, drawn) in enumerate(points):
         lines += [f"alter isweep_in dc = {i_in:.6e}", f"alter vhold_comp dc = {output:.6g}",
                   f"alter isweep_y dc = {drawn:.6e}", "op", f"echo point {index}",
-                  "let u = i(vhold_comp)", "let iout = i(vload)", "print u iout"]
+                  "let u = i(vhold_comp)", "let iout = i(vload)", "let ey = v(ey)", "print u iout ey",
+                  LAG_SWEEP, "let gconv = i(vhold_comp)",
+                  f"let lag = imag(gconv[0]/gconv[length(gconv)-1])/(2*pi*{LAG_AT_HZ:g})", "print lag"]
+    lines += ["alter isweep_in dc = 0", f"alter vhold_comp dc = {level:.6g}", f"alter isweep_y dc = {idc:.6e}",
+              "alter @isweep_in[acmag] = 0", "alter @isweep_y[acmag] = 1", MIRROR_SWEEP,
+              "set wr_singlescale", "set wr_vecnames", "let zey = v(ey)", "wrdata mirror_ac.txt zey"]
     return "\n".join(lines + [".endc", ".end", ""])
 
 
@@ -595,6 +717,14 @@ def agreement(model_db, circuit_db):
     return abs(model_db - circuit_db)
 
 
+def worst_agreement(pairs):
+    """The largest agreement() of (model, transistor) figure pairs."""
+    pairs = list(pairs)
+    if not pairs:
+        raise MeasurementError("no figures to compare")
+    return max(agreement(model_db, circuit_db) for model_db, circuit_db in pairs)
+
+
 def thermal_voltage(temp_c):
     return BOLTZMANN_OVER_Q * (temp_c + 273.15)
 
@@ -725,23 +855,104 @@ def follower_transfer(swing, output):
     return value, gain, curvature
 
 
-def conveyor_transfer(inputs, outputs, held_low, held_high, step):
-    """(ratio, curvature, output conductance) of u = I_DC - ratio*i_in - curvature*i_in^2 - g*dV.
-
-    held_low and held_high are u at zero input with the output `step` below and above its level.
-    """
+def conveyor_transfer(inputs, outputs):
+    """(ratio, curvature) of u = I_DC - ratio*i_in - curvature*i_in^2 through the points."""
     value, slope, curvature, rms = quadratic(inputs, outputs)
     if not value > 0 or not slope < 0:
         raise MeasurementError(f"the conveyor gives u = {value:.4g} A at zero input with slope {slope:.4g}, "
                                "not a current that falls as i_in rises")
     if rms > TRANSFER_FIT_LIMIT * value:
         raise MeasurementError(f"a quadratic misses the conveyor by {rms / value:.2%} rms")
-    if not (math.isfinite(held_low) and math.isfinite(held_high) and step > 0):
-        raise MeasurementError("the conveyor's output steps must be finite, step above zero")
-    conductance = (held_low - held_high) / (2 * step)
-    if conductance < 0:
-        raise MeasurementError(f"the conveyor's output current rises with its level ({conductance:.4g} S)")
-    return -slope, -curvature, conductance
+    return -slope, -curvature
+
+
+def conveyor_conductance(current, conductance, idc):
+    """(g, slope, curvature) of the conveyor's output conductance g + slope*(u - idc) + curvature*(u - idc)^2."""
+    value, slope, curvature, rms = quadratic(np.asarray(current, dtype=float) - idc, conductance)
+    if not value > 0:
+        raise MeasurementError(f"the conveyor's output current rises with its level ({value:.4g} S at I_DC)")
+    if rms > CONDUCTANCE_FIT_LIMIT * value:
+        raise MeasurementError(f"a quadratic misses the conveyor's output conductance by {rms / value:.1%} rms, "
+                               f"more than {CONDUCTANCE_FIT_LIMIT:.0%}")
+    return value, slope, curvature
+
+
+def conveyor_lag(current, lag, idc):
+    """(tau, exponent) of lag = tau*(idc/u)^exponent through the points, fitted on the logs."""
+    current, lag = np.asarray(current, dtype=float), np.asarray(lag, dtype=float)
+    if current.ndim != 1 or current.shape != lag.shape or current.size < 3:
+        raise MeasurementError("the conveyor's lag needs at least 3 currents, one lag each")
+    values = np.append(np.append(current, lag), idc)
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise MeasurementError("the conveyor's currents, lags and I_DC must be finite and above zero")
+    if np.unique(current).size != current.size:
+        raise MeasurementError("the conveyor's lag needs distinct currents")
+    exponent, log_tau = np.polyfit(np.log(idc / current), np.log(lag), 1)
+    rms = float(np.sqrt(np.mean(np.expm1(np.log(lag) - log_tau - exponent * np.log(idc / current)) ** 2)))
+    if rms > LAG_FIT_LIMIT:
+        raise MeasurementError(f"a power of the current misses the conveyor's lag by {rms:.2%} rms, "
+                               f"more than {LAG_FIT_LIMIT:.0%}")
+    return math.exp(log_tau), float(exponent)
+
+
+def fit_admittance(f, admittance):
+    """(conductance, capacitance, rms error as a share of |Y|) of Y = g + j*2*pi*f*C through the points."""
+    f = np.asarray(f, dtype=float)
+    admittance = np.asarray(admittance, dtype=complex)
+    if f.ndim != 1 or f.shape != admittance.shape or f.size < 3:
+        raise MeasurementError("an admittance needs at least 3 frequencies, one value each")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(admittance))) or np.any(f <= 0):
+        raise MeasurementError("an admittance needs finite values at positive frequencies")
+    omega = 2 * math.pi * f
+    weight = 1 / np.abs(admittance) ** 2
+    conductance = float(np.sum(weight * admittance.real) / np.sum(weight))
+    capacitance = float(np.sum(weight * omega * admittance.imag) / np.sum(weight * omega ** 2))
+    if not (conductance > 0 and capacitance > 0):
+        raise MeasurementError(f"the admittance gives {conductance:.4g} S and {capacitance:.4g} F, "
+                               "not a conductance and a capacitance")
+    share = np.abs(admittance - conductance - 1j * omega * capacitance) / np.abs(admittance)
+    return conductance, capacitance, float(np.sqrt(np.mean(share ** 2)))
+
+
+def pinch_slope(swing, voltage):
+    """Source volts per volt of gate or cascode drain, from a pinch-off sweep about the level."""
+    _, slope, _, rms = quadratic(swing, voltage)
+    if rms > PINCH_FIT_LIMIT_V:
+        raise MeasurementError(f"a quadratic misses the source voltage by {rms * 1e6:.3g} uV rms")
+    if not 0 <= slope < 1:
+        raise MeasurementError(f"the source moves {slope:.4g} V per volt, outside 0 to 1")
+    return slope
+
+
+def joint_device(devices):
+    """(drain, gate, source, total width) of schematic devices that share their nets."""
+    nets = {device[:3] for device in devices}
+    if len(nets) != 1:
+        raise MeasurementError(f"devices on different nets: {sorted(nets)}")
+    return (*nets.pop(), sum(device[3] for device in devices))
+
+
+def sine(value):
+    """(offset, amplitude, frequency) of a source value 'sin(0 1u 1k)'."""
+    match = re.fullmatch(r"\s*sin\s*\(\s*(\S+)\s+(\S+)\s+(\S+)\s*\)\s*", value, re.IGNORECASE)
+    if not match:
+        raise MeasurementError(f"not a sine of offset, amplitude and frequency: {value!r}")
+    offset, amplitude, frequency = (spice_number(word) for word in match.groups())
+    if not (amplitude > 0 and frequency > 0):
+        raise MeasurementError(f"a sine needs its amplitude and frequency above zero: {value!r}")
+    return offset, amplitude, frequency
+
+
+def check_tones(source, tran):
+    """[(tag, source value, tran line, f0, window)] of the THD checks: the thd bench's stimulus, then
+    its amplitude at SECOND_CHECK_HZ with a sweep point's settling and window."""
+    value = source_value(source)
+    offset, amplitude, frequency = sine(value)
+    if frequency != post.THD_F0_HZ:
+        raise MeasurementError(f"the thd bench runs at {frequency:g} Hz, its figures at {post.THD_F0_HZ:g} Hz")
+    return [("", value, tran, frequency, post.THD_WINDOW_S),
+            (f"{SECOND_CHECK_HZ / 1e3:g}k", f"sin({offset:g} {amplitude:g} {SECOND_CHECK_HZ:g})",
+             sweep_tran(SECOND_CHECK_HZ), SECOND_CHECK_HZ, SWEEP_PERIODS / SECOND_CHECK_HZ)]
 
 
 def mirror_transfer(idc, swing, outputs):
@@ -786,14 +997,18 @@ class Corner:
         self.core_ports, self.core = subcircuit(netlist, "logcore")
         schematic = self.read(root / "circuits" / "logcore.sp")
         names = [name for device, cascode, _ in LAW_DEVICES.values() for name in (device, cascode)]
+        names += [name for units, cascodes, _ in PINCH_GROUPS.values() for name in (*units, *cascodes)]
         self.devices = {name: schematic_device(schematic, "logcore", name) for name in [*names, *SHUNT_DEVICES]}
-        levels = {CORE_INPUT, CORE_OUTPUT, *DAC_OUTPUTS.values(), self.devices["xmf"][0]}
+        levels = {CORE_INPUT, CORE_OUTPUT, GATE_NET, *DAC_OUTPUTS.values(), self.devices["xmf"][0]}
         for instance, cascode, _ in LAW_DEVICES.values():
             levels |= {self.devices[instance][1], *self.devices[cascode][:2]}
+        for units, cascodes, _ in PINCH_GROUPS.values():
+            levels |= {self.devices[units[0]][1], *self.devices[cascodes[0]][:2]}
         filter_text = self.read(root / "circuits" / "shelf_filter.sp")
         self.outside = core_nets(netlist, filter_text)
         self.paths = probe_paths(netlist, filter_text, sorted(levels))
-        self.sweep, self.source, self.tran = self.stimuli()
+        self.sweep, source, tran = self.stimuli()
+        self.tones = check_tones(source, tran)
 
     @staticmethod
     def read(path):
@@ -820,11 +1035,24 @@ class Corner:
         f, found = responses(self.folder / "circuit_ac.txt", 3)
         return levels, f, found
 
-    def circuit_thd(self):
-        ngspice(self.folder, "circuit_thd", circuit_thd_deck(
-            self.header, self.netlist_path, self.root, self.vdd, self.source, self.tran))
-        t, y = wave.trace(self.folder / "circuit_thd.txt")
-        return thd_of(t, y, post.THD_F0_HZ, post.THD_WINDOW_S)
+    def circuit_thds(self):
+        """{tag: THD of the whole circuit} at each tone of the THD checks, one after the other."""
+        found = {}
+        for tag, value, tran, f0, window in self.tones:
+            name = f"circuit_thd{tag}"
+            ngspice(self.folder, name, circuit_thd_deck(
+                self.header, self.netlist_path, self.root, self.vdd, f"iin_src 0 iin {value}", tran, f"{name}.txt"))
+            t, y = wave.trace(self.folder / f"{name}.txt")
+            found[tag] = thd_of(t, y, f0, window)
+        return found
+
+    def model_thds(self, card):
+        """{tag: THD of the model} at each tone of the THD checks."""
+        found = {}
+        for tag, value, tran, f0, window in self.tones:
+            _, data = wave.read(self.model(f"model_thd{tag}", [(card, value)], tran))
+            found[tag] = thd_of(data[:, 0], data[:, 1], f0, window)
+        return found
 
     def blocks(self, levels, codes):
         """{code: {idc, itun1c, itun1e, itun2c, itun2e}} in amperes."""
@@ -849,14 +1077,59 @@ class Corner:
                 raise MeasurementError(f"{name} is {value:.4g} F")
         return tuple(found[f"cap_{net}"] for net in nets)
 
-    def followers(self, levels, block):
-        """{card parameter: value} of both state followers, swept in the core as the netlist holds it."""
+    def feeds(self, block):
+        """{core port: amperes} of the E-cell references, checked with the other ports the held core needs."""
         feeds = {DAC_OUTPUTS[name]: block[name] for name in ("itun1e", "itun2e")}
-        for port in (CORE_INPUT, CORE_OUTPUT, *feeds, *(net for pair in FOLLOWERS.values() for net in pair)):
+        for port in (CORE_INPUT, CORE_OUTPUT, GATE_NET, *feeds, *(net for pair in FOLLOWERS.values() for net in pair)):
             if port not in self.outside:
                 raise MeasurementError(f"the core has no port {port}")
+        return feeds
+
+    def gate(self, levels, block):
+        """(conductance, capacitance) that hold vg, from bias_gen with the core as its load."""
+        load = without_capacitors(self.core, STATE_NETS, GATE_NET)
+        ngspice(self.folder, "gate", gate_deck(self.header, self.netlist_path, self.root, self.vdd, self.outside,
+                                               levels, self.feeds(block), self.core_ports, load))
+        f, (impedance,) = responses(self.folder / "gate_ac.txt", 1)
+        conductance, capacitance, rms = fit_admittance(f, 1 / impedance)
+        if rms > ADMITTANCE_FIT_LIMIT:
+            raise MeasurementError(f"a conductance and a capacitance miss the admittance of vg by {rms:.2%} rms, "
+                                   f"more than {ADMITTANCE_FIT_LIMIT:.0%}")
+        return conductance, capacitance
+
+    def pinch(self, levels, idc):
+        """{card parameter: value} of the gate and cascode-drain terms of the log devices' pinch-off."""
+        groups = []
+        for tag, (units, cascodes, share) in PINCH_GROUPS.items():
+            device = joint_device([self.devices[name] for name in units])
+            cascode = joint_device([self.devices[name] for name in cascodes])
+            drain, gate, source, _ = device
+            outer, cascode_gate, inner, _ = cascode
+            if inner != drain:
+                raise MeasurementError(f"{cascodes[0]} does not sit on the drain of {units[0]}")
+            lines = fingers(self.core, device, {drain: f"d_{tag}", gate: f"g_{tag}", source: f"s_{tag}"})
+            lines += fingers(self.core, cascode, {outer: f"cd_{tag}", cascode_gate: f"cg_{tag}", inner: f"d_{tag}"})
+            held = {f"g_{tag}": levels[gate], f"cg_{tag}": levels[cascode_gate], f"cd_{tag}": levels[outer]}
+            groups.append((tag, lines, held, share * idc / 2, {"gate": f"g_{tag}", "drain": f"cd_{tag}"}))
+        output = ngspice(self.folder, "pinch", pinch_deck(self.header, groups, PINCH_SWING))
+        points = dict(printed_points(output, "point", ["vsource"]))
+        slopes = {}
+        for tag, what in PINCH_SWEEPS:
+            keys = [f"{tag}_{what}_{index}" for index in range(PINCH_SWING.size)]
+            if any(key not in points for key in keys):
+                raise MeasurementError(f"the pinch-off deck printed no full sweep of {tag} {what}")
+            try:
+                slopes[tag, what] = pinch_slope(PINCH_SWING, [points[key]["vsource"] for key in keys])
+            except MeasurementError as error:
+                raise MeasurementError(f"{PINCH_GROUPS[tag][0][0]} against its {what}: {error}") from None
+        if not slopes["x", "gate"] > 0:
+            raise MeasurementError(f"the source of {PINCH_GROUPS['x'][0][0]} does not follow its gate")
+        return {"gate_n": 1 / slopes["x", "gate"], "drain_x": slopes["x", "drain"], "drain_c": slopes["c", "drain"]}
+
+    def followers(self, levels, block):
+        """{card parameter: value} of both state followers, swept in the core as the netlist holds it."""
         output = ngspice(self.folder, "followers", follower_deck(
-            self.header, self.netlist_path, self.root, self.vdd, self.outside, levels, feeds))
+            self.header, self.netlist_path, self.root, self.vdd, self.outside, levels, self.feeds(block)))
         points = printed_points(output, "point", [f"out_{net}" for _, net in FOLLOWERS.values()])
         if len(points) != FOLLOWER_SWING.size:
             raise MeasurementError(f"the follower deck printed {len(points)} of {FOLLOWER_SWING.size} points")
@@ -904,23 +1177,42 @@ class Corner:
         return found
 
     def transfers(self, levels, idc):
-        """{card parameter: value} of the conveyor and the output mirror as blocks."""
+        """({card parameter: value}, law fit error of the mirror input) of the conveyor and the output mirror
+        as blocks. The conveyor's output is held at its level and a step either side at every input."""
         level = levels[CORE_INPUT]
         swing = TRANSFER_SWING * idc
-        points = [(current, level, idc + current) for current in swing]
-        points += [(0.0, level - CONVEYOR_STEP_V, idc), (0.0, level + CONVEYOR_STEP_V, idc)]
+        steps = (0.0, -CONVEYOR_STEP_V, CONVEYOR_STEP_V)
+        points = [(current, level + step, idc + current) for current in swing for step in steps]
         output = ngspice(self.folder, "transfers", transfer_deck(
-            self.header, self.netlist_path, self.root, self.vdd, level, points))
-        found = printed_points(output, "point", ["u", "iout"])
+            self.header, self.netlist_path, self.root, self.vdd, level, points, idc))
+        names = ["u", "iout", "ey", "lag"]
+        found = printed_points(output, "point", names)
         if len(found) != len(points):
             raise MeasurementError(f"the transfer deck printed {len(found)} of {len(points)} points")
-        u = np.array([values["u"] for _, values in found])
-        iout = np.array([values["iout"] for _, values in found])
-        count = swing.size
-        ratio, curvature, conductance = conveyor_transfer(swing, u[:count], u[count], u[count + 1], CONVEYOR_STEP_V)
-        offset, gain, bend = mirror_transfer(idc, swing, iout[:count])
-        return {"conv_gain": ratio, "conv_curv": curvature, "conv_g": conductance, "conv_level": level,
+        table = np.array([[values[name] for name in names] for _, values in found]).reshape(swing.size, len(steps), 4)
+        u, iout, ey, lag = table[:, 0, :].T
+        conductance = (table[:, 1, 0] - table[:, 2, 0]) / (2 * CONVEYOR_STEP_V)
+        ratio, curvature = conveyor_transfer(swing, u)
+        tau, exponent = conveyor_lag(u, lag, idc)
+        offset, gain, bend = mirror_transfer(idc, swing, iout)
+        try:
+            ispec, vp, slope, rms = fit_law(idc + swing, ey, self.thermal)
+        except MeasurementError as error:
+            raise MeasurementError(f"output mirror input: {error}") from None
+        if rms > LAW_FIT_LIMIT:
+            raise MeasurementError(f"the log law misses the output mirror's input by {rms:.2%} rms, "
+                                   f"more than {LAW_FIT_LIMIT:.0%}")
+        f, (impedance,) = responses(self.folder / "mirror_ac.txt", 1)
+        _, capacitance, miss = fit_admittance(f, -1 / impedance)
+        if miss > ADMITTANCE_FIT_LIMIT:
+            raise MeasurementError(f"a conductance and a capacitance miss the mirror input by {miss:.2%} rms, "
+                                   f"more than {ADMITTANCE_FIT_LIMIT:.0%}")
+        go, go_slope, go_curv = conveyor_conductance(u, conductance, idc)
+        card = {"conv_gain": ratio, "conv_curv": curvature, "conv_level": level,
+                "conv_g": go, "conv_g_slope": go_slope, "conv_g_curv": go_curv, "conv_tau": tau, "conv_tau_exp": exponent,
+                "ispec_m": ispec, "vp_m": vp, "slope_m": slope, "c_ey": capacitance, "ey_level": levels[CORE_OUTPUT],
                 "mirror_offset": offset, "mirror_gain": gain, "mirror_curv": bend}
+        return card, rms
 
     def laws(self, levels):
         """{tag: (ispec, vp, slope, rms error)} of every device of LAW_DEVICES."""
@@ -962,13 +1254,17 @@ class Corner:
             raise MeasurementError(f"the block runs must take in code {MID_CODE}")
         c1, c2, cin = self.capacitance()
         blocks = self.blocks(levels, codes)
+        idc = blocks[MID_CODE]["idc"]
         laws = self.laws(levels)
         ispec, vp, slope, rms = self.shunt(levels)
         laws["shunt"] = (ispec, vp, slope, 0.0, rms)
-        common = {"c1": c1, "c2": c2, "cin": cin, **law_parameters(laws),
-                  **self.followers(levels, blocks[MID_CODE]), **self.transfers(levels, blocks[MID_CODE]["idc"])}
+        conductance, capacitance = self.gate(levels, blocks[MID_CODE])
+        transfers, mirror_error = self.transfers(levels, idc)
+        common = {"c1": c1, "c2": c2, "cin": cin, **law_parameters(laws), **self.pinch(levels, idc),
+                  "vg_level": levels[GATE_NET], "g_vg": conductance, "c_vg": capacitance,
+                  **self.followers(levels, blocks[MID_CODE]), **transfers}
         cards = {code: model_parameters(values, common) for code, values in blocks.items()}
-        return cards, {tag: law[4] for tag, law in laws.items()}
+        return cards, {**{tag: law[4] for tag, law in laws.items()}, "mirror": mirror_error}
 
     def model(self, name, cases, analysis):
         """Run the model cases; returns the record's path."""
@@ -996,8 +1292,17 @@ def parameter_figures(card, errors, temp):
         ("conveyor_gain", card["conv_gain"]),
         ("conveyor_curv_per_ua", card["conv_curv"] * 1e-6),
         ("conveyor_go_ns", card["conv_g"] * 1e9),
+        ("conveyor_go_slope_per_v", card["conv_g_slope"]),
+        ("conveyor_tau_ns", card["conv_tau"] * 1e9),
+        ("conveyor_tau_exp", card["conv_tau_exp"]),
         ("mirror_gain", card["mirror_gain"]),
         ("mirror_curv_per_ua", card["mirror_curv"] * 1e-6),
+        ("mirror_ispec_ua", card["ispec_m"] * 1e6),
+        ("mirror_slope", card["slope_m"]),
+        ("mirror_c_pf", card["c_ey"] * 1e12),
+        ("vg_v", card["vg_level"]),
+        ("vg_g_us", card["g_vg"] * 1e6),
+        ("vg_c_pf", card["c_vg"] * 1e12),
         ("f1_gain", card["f1_gain"]),
         ("f1_curv_per_v", card["f1_curv"]),
         ("f2_gain", card["f2_gain"]),
@@ -1007,6 +1312,9 @@ def parameter_figures(card, errors, temp):
         ("law_slope", card["slope"]),
         ("law_rs_ohm", card["rs"]),
         ("law_ic", card["idc"] / 2 / card["ispec"]),
+        ("law_gate_n", card["gate_n"]),
+        ("law_drain_c_mv_per_v", card["drain_c"] * 1e3),
+        ("law_drain_x_mv_per_v", card["drain_x"] * 1e3),
         ("law_e1_ispec_ua", card["ispec_e1"] * 1e6),
         ("law_e1_slope", card["slope_e1"]),
         ("law_e1_ic", card["itun1e"] / card["ispec_e1"]),
@@ -1029,16 +1337,23 @@ def split_gains(f, response, through_u, through_y):
             for name, output, into in stages]
 
 
+def thd_figures(model_thd, circuit_thd):
+    """Figures of the THD checks, model and transistors at each tone, then the worse agreement."""
+    figures = []
+    for tag in model_thd:
+        figures += [(f"model_thd{tag}_db", model_thd[tag]), (f"circuit_thd{tag}_db", circuit_thd[tag])]
+    return figures + [("thd_delta_db", worst_agreement((model_thd[tag], circuit_thd[tag]) for tag in model_thd))]
+
+
 def run_agreement(corner, typical):
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        circuit_thd = pool.submit(corner.circuit_thd) if typical else None
+        circuit_thd = pool.submit(corner.circuit_thds) if typical else None
         levels, f, (response, through_u, through_y) = corner.circuit_ac()
         cards, errors = corner.parameters(levels, [MID_CODE])
         card = cards[MID_CODE]
         model_f, (model_response,) = responses(corner.model("model_h", [(card, "dc 0 ac 1")], corner.sweep), 1)
         if typical:
-            _, data = wave.read(corner.model("model_thd", [(card, source_value(corner.source))], corner.tran))
-            model_thd = thd_of(data[:, 0], data[:, 1], post.THD_F0_HZ, post.THD_WINDOW_S)
+            model_thd = corner.model_thds(card)
             circuit_thd = circuit_thd.result()
 
     model = response_figures(model_f, model_response)
@@ -1066,7 +1381,7 @@ def run_agreement(corner, typical):
         *parameter_figures(card, errors, corner.temp),
     ]
     if typical:
-        figures += [("model_thd_db", model_thd), ("circuit_thd_db", circuit_thd)]
+        figures += thd_figures(model_thd, circuit_thd)
     return figures
 
 
@@ -1096,18 +1411,20 @@ def run_codes(corner):
 
 def run_thd(corner):
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        circuit_thd = pool.submit(corner.circuit_thd)
+        circuit_thd = pool.submit(corner.circuit_thds)
         levels, _, _ = corner.circuit_ac()
         cards, _ = corner.parameters(levels, [MID_CODE])
         card = cards[MID_CODE]
-        _, data = wave.read(corner.model("model_thd", [(card, source_value(corner.source))], corner.tran))
-        model_check = thd_of(data[:, 0], data[:, 1], post.THD_F0_HZ, post.THD_WINDOW_S)
-        circuit_check = circuit_thd.result()
-    delta = agreement(model_check, circuit_check)
-    if delta > THD_AGREEMENT_DB:
-        raise MeasurementError(f"THD at 1 kHz, 1 uA peak is {model_check:.2f} dB on the model and "
-                               f"{circuit_check:.2f} dB on the transistors, more than {THD_AGREEMENT_DB:g} dB "
-                               "apart, so the sweep is not recorded")
+        model_thd = corner.model_thds(card)
+        circuit_thd = circuit_thd.result()
+    notes = []
+    for tag, value, _, f0, _ in corner.tones:
+        notes.append(f"THD at {f0 / 1e3:g} kHz, {sine(value)[1] * 1e6:g} uA peak: model {model_thd[tag]:.2f} dB, "
+                     f"transistors {circuit_thd[tag]:.2f} dB, {agreement(model_thd[tag], circuit_thd[tag]):.2f} dB apart")
+    figures = thd_figures(model_thd, circuit_thd)
+    if dict(figures)["thd_delta_db"] > THD_AGREEMENT_DB:
+        raise MeasurementError("; ".join(notes) + f"; more than {THD_AGREEMENT_DB:g} dB apart, "
+                               "so the sweep is not recorded")
 
     rows = []
     f0 = post.THD_F0_HZ
@@ -1121,11 +1438,9 @@ def run_thd(corner):
         _, data = wave.read(corner.model(f"model_frequency{index}", cases, sweep_tran(frequency)))
         thd_db = thd_of(data[:, 0], data[:, 1], frequency, SWEEP_PERIODS / frequency)
         rows.append(["frequency", SWEEP_AMPLITUDE * 1e6, frequency, thd_db])
-    notes = [f"THD at 1 kHz, 1 uA peak: model {model_check:.2f} dB, transistors {circuit_check:.2f} dB, "
-             f"{delta:.2f} dB apart (a sweep is recorded within {THD_AGREEMENT_DB:g} dB)"]
+    notes.append(f"a sweep is recorded where both lie within {THD_AGREEMENT_DB:g} dB")
     header = ["sweep", "amplitude_ua_peak", "frequency_hz", "thd_db"]
-    return notes, header, rows, [("model_thd_db", model_check), ("circuit_thd_db", circuit_check),
-                                 ("thd_delta_db", delta)]
+    return notes, header, rows, figures
 
 
 def table(command, notes, header, rows):

@@ -17,35 +17,40 @@ SIZES = {
     "MFS": ("nmos", 0.3, 20, 1),
     "MFB": ("nmos", 3, 10, 1),
     "ME1R": ("nmos", 18, 6, 2),
-    "ME1RC": ("nmos", 1.5, 10, 1),
-    "ME1F": ("nmos", 0.6, 10, 1),
+    "ME1RC": ("nmos", 0.2, 10, 1),
+    "ME1F": ("nmos", 0.15, 12, 1),
     "ME1FB": ("nmos", 3, 10, 1),
     "ME1O": ("nmos", 18, 6, 2),
-    "ME1OC": ("nmos", 1.5, 10, 1),
+    "ME1OC": ("nmos", 0.2, 10, 1),
+    "ME1K": ("cmim", 10, 10, 1),
     "ME2R": ("nmos", 60, 2, 6),
-    "ME2RC": ("nmos", 15, 10, 3),
-    "ME2F": ("nmos", 3.5, 10, 1),
+    "ME2RC": ("nmos", 3, 10, 1),
+    "ME2F": ("nmos", 0.6, 10, 1),
     "ME2FB": ("nmos", 8, 10, 1),
     "ME2O": ("nmos", 60, 2, 6),
-    "ME2OC": ("nmos", 15, 10, 3),
+    "ME2OC": ("nmos", 3, 10, 1),
+    "ME2K": ("cmim", 70, 70, 1),
     "MX": ("nmos", 110, 2, 22),
     "MXC": ("nmos", 20, 1, 2),
-    "PT": ("pmos", 1.6, 8, 1),
-    "PA": ("pmos", 20, 4, 2),
-    "PB": ("pmos", 20, 4, 2),
-    "NA": ("nmos", 4, 8, 1),
-    "NB": ("nmos", 4, 8, 1),
-    "CF": ("cmim", 10, 10, 1),
-    "MS": ("nmos", 10, 2, 1),
-    "PS": ("pmos", 20, 2, 2),
+    "NT": ("nmos", 1, 10, 1),
+    "NA": ("nmos", 3, 15, 1),
+    "NB": ("nmos", 3, 15, 1),
+    "PA": ("pmos", 4, 4, 1),
+    "PB": ("pmos", 4, 4, 1),
+    "CF": ("cmim", 14, 14, 1),
+    "P2": ("pmos", 4, 4, 1),
+    "ND": ("nmos", 0.4, 2, 1),
+    "MS": ("nmos", 4, 2, 1),
+    "PS": ("pmos", 1, 5, 1),
     "PB2": ("pmos", 4, 8, 2),
     "CU": ("cmim", 57.7, 57.7, 1),
 }
 
 # MIM budget of rule MIM.gR, 174,800 um2 on a chip. This cell holds 32 units of
-# 3,329 um2 and the followers' two 100 um2 capacitors, 106,737 um2. bias_gen and
-# conveyor add two units each and tuning_dac one 100 um2 capacitor, so the whole
-# IP holds 120,154 um2. The array is therefore edged by metal strips, not units.
+# 3,329 um2, the followers' two 196 um2 capacitors and the E-cells' 100 and
+# 4,900 um2, 111,929 um2. bias_gen and conveyor add two units each and tuning_dac
+# one 100 um2 capacitor, so the whole IP holds 125,346 um2. The array is
+# therefore edged by metal strips, not units.
 
 DEVICE_GAP = 2.0
 WELL_GAP = 3.5
@@ -56,9 +61,19 @@ TAP = 0.78
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0),
     "Metal3": (30, 0), "NWell": (31, 0), "Metal4": (50, 0), "Metal4.text": (50, 25),
-    "Metal5": (67, 0), "TopMetal1": (126, 0), "TopMetal2": (134, 0),
+    "Metal5": (67, 0), "TopMetal1": (126, 0), "TopMetal2": (134, 0), "TopMetal2.text": (134, 25),
 }
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+
+# The log devices' source nets carry up to 4.5 uA each. They are drawn wide: via
+# arrays up to a Metal5 plate over each device, a TopMetal1 bus along each row and
+# a TopMetal2 trunk over the devices.
+WIDE = ["v1", "vu", "v2"]
+BUS = 2.2
+BUS_GAP = 1.7
+BUS_MARGIN = 0.9
+TRUNK = 12.0
+TRUNK_GAP = 5.0
 
 layout = pya.Layout()
 layout.dbu = 0.001
@@ -92,10 +107,25 @@ def via(bottom, upper, x, y, **counts):
         box(name, x - 0.3, y - 0.3, x + 0.3, y + 0.3)
 
 
+def fill(bottom, upper, x1, y1, x2, y2):
+    """As many vias in parallel as fit in the box, centred."""
+    if upper == "TopMetal2":
+        pitch, extra, key = 1.96, -0.06, "vt2"
+    elif upper == "TopMetal1":
+        pitch, extra, key = 0.84, 0.42, "vt1"
+    else:
+        pitch, extra, key = 0.41, -0.12, "vn"
+    columns = max(1, int((abs(x2 - x1) - extra) / pitch))
+    rows = max(1, int((abs(y2 - y1) - extra) / pitch))
+    place("via_stack", (x1 + x2) / 2, (y1 + y2) / 2, b_layer=bottom, t_layer=upper,
+          **{key + "_columns": columns, key + "_rows": rows})
+
+
 # wiring: every terminal drops on Metal2 to its net's Metal3 track in the
 # channel above or below its row, and every track ends on the net's Metal4 spine
 drops = []
 nets_seen = []
+plates = []
 
 
 def drop(channel, net, x, y):
@@ -104,46 +134,72 @@ def drop(channel, net, x, y):
     drops.append((channel, net, x, y))
 
 
-def transistor(kind, w, l, ng, x, y, d, g, s, up, down):
+def transistor(kind, w, l, ng, x, y, d, g, s, row):
     """One PCell with its Activ corner at (x, y); returns its right edge and top."""
     place(kind, x, y, w=um(w), l=um(l), ng=str(ng))
     finger = w / ng
-    pitch = l + 0.38
+
+    # Fingers under 0.3 um get a dogbone Activ, which moves the gate and drain.
+    narrow = finger < 0.3
+    pitch = l + (0.44 if narrow else 0.38)
+    offset = 0.37 if narrow else 0.34
+    activ = max(finger, 0.3)
     columns = [x + k * pitch + 0.15 for k in range(ng + 1)]
-    top_y = y + finger
+    top_y = y + activ
+    right = x + ng * pitch + 0.3
 
     # gate bar over the poly ends, one contact a finger
-    last_gate = x + (ng - 1) * pitch + 0.34 + l
-    box("GatPoly", x + 0.34, top_y + 0.18, last_gate, top_y + 0.52)
+    last_gate = x + (ng - 1) * pitch + offset + l
+    box("GatPoly", x + offset, y + (activ + finger) / 2 + 0.15, last_gate, top_y + 0.52)
     for k in range(ng):
-        centre = x + k * pitch + 0.34 + l / 2
+        centre = x + k * pitch + offset + l / 2
         box("Cont", centre - 0.08, top_y + 0.27, centre + 0.08, top_y + 0.43)
     box("Metal1", x - 0.6, top_y + 0.22, last_gate, top_y + 0.48)
-    via("Metal1", "Metal2", x - 0.4, top_y + 0.35)
-    drop(up, g, x - 0.4, top_y + 0.35)
+    if g in WIDE:
+        via("Metal1", "Metal5", x - 0.4, top_y + 0.35)
+        plates.append((g, row, x - 0.7, right))
+    else:
+        via("Metal1", "Metal2", x - 0.4, top_y + 0.35)
+        drop(row + ".up", g, x - 0.4, top_y + 0.35)
 
-    # drains joined on Metal2
-    middle = y + finger / 2
+    # drains joined on Metal2, or each stacked up to a plate
+    middle = y + activ / 2
     drains = columns[1::2]
-    for column in drains:
-        box("Metal1", column - 0.15, middle - 0.16, column + 0.15, middle + 0.16)
-        via("Metal1", "Metal2", column, middle)
-    box("Metal2", drains[0] - WIRE / 2, middle - WIRE / 2, drains[-1] + WIRE / 2, middle + WIRE / 2)
-    drop(up, d, drains[-1], middle)
+    if d in WIDE:
+        for column in drains:
+            box("Metal1", column - 0.15, y, column + 0.15, top_y)
+            fill("Metal1", "Metal5", column - 0.15, y, column + 0.15, top_y)
+        plates.append((d, row, x, right))
+    else:
+        for column in drains:
+            box("Metal1", column - 0.15, middle - 0.16, column + 0.15, middle + 0.16)
+            via("Metal1", "Metal2", column, middle)
+        box("Metal2", drains[0] - WIRE / 2, middle - WIRE / 2, drains[-1] + WIRE / 2, middle + WIRE / 2)
+        drop(row + ".up", d, drains[-1], middle)
 
-    # sources joined on Metal1 below
+    # sources joined on Metal1 below, wide ones on a strap under a via array
     sources = columns[0::2]
-    for column in sources:
-        box("Metal1", column - 0.08, y - 0.45, column + 0.08, y)
-    box("Metal1", sources[0] - 0.15, y - 0.75, sources[-1] + 0.15, y - 0.45)
-    via("Metal1", "Metal2", sources[0], y - 0.6)
-    drop(down, s, sources[0], y - 0.6)
-    return x + ng * pitch + 0.3, top_y
+    if s in WIDE:
+        half = min(0.7, pitch / 2 - 0.5)
+        for column in sources:
+            box("Metal1", column - half, y - 0.45, column + half, top_y - 0.05)
+        strap = (sources[0] - half, y - 1.45, max(sources[-1] + half, right), y - 0.45)
+        box("Metal1", *strap)
+        fill("Metal1", "Metal5", *strap)
+        plates.append((s, row, strap[0], strap[2]))
+    else:
+        for column in sources:
+            box("Metal1", column - 0.08, y - 0.45, column + 0.08, y + 0.1)
+        box("Metal1", sources[0] - 0.15, y - 0.75, sources[-1] + 0.15, y - 0.45)
+        via("Metal1", "Metal2", sources[0], y - 0.6)
+        drop(row + ".down", s, sources[0], y - 0.6)
+    return right, top_y
 
 
 def piece(name, fingers):
+    """A share of a device: whole fingers, or one finger of part of its width."""
     kind, w, l, ng = SIZES[name]
-    return kind, w / ng * fingers, l, fingers
+    return kind, w / ng * fingers, l, max(1, int(fingers))
 
 
 def fingers(name):
@@ -163,20 +219,23 @@ def ptap_ring(x1, y1, x2, y2):
         box("Metal1", x_low + 0.09, y_low + 0.09, x_high - 0.09, y_high - 0.09)
 
 
-def channel_nets(items, side):
+def terminals(items, side):
     nets = []
     for item in items:
         if item[0] == "well":
             wanted = (item[1],) if side == "down" else ()
+        elif side == "wide":
+            wanted = item[2:]
         else:
             wanted = (item[4],) if side == "down" else (item[3], item[2])
-        nets += [net for net in wanted if net not in nets]
+        nets += [net for net in wanted if net not in nets and (net in WIDE) == (side == "wide")]
     return nets
 
 
 channels = {}
 row_bands = []
 row_base = {}
+bus_bands = {}
 groups = []
 wells = []
 
@@ -203,7 +262,7 @@ def draw_row(name, items, x0, y0):
             x += 1.5
             continue
         device, count, d, g, s = item
-        right, device_top = transistor(*piece(device, count), x, y0, d, g, s, name + ".up", name + ".down")
+        right, device_top = transistor(*piece(device, count), x, y0, d, g, s, name)
         top_y = max(top_y, device_top)
         x = right + DEVICE_GAP
     if well:
@@ -221,19 +280,28 @@ def stack_group(rows, y0):
         if number:
             seams.append(y)
             y += TAP + 0.6
-        nets = channel_nets(items, "down")
+        band_low = y
+        wide = terminals(items, "wide")
+        nets = terminals(items, "down")
         channels[name + ".down"] = (y + 0.5, nets)
         y += len(nets) * TRACK_PITCH + 1.6
+        if any(item[0] != "well" and item[4] in WIDE for item in items):
+            y += 1.0
         if any(item[0] == "well" for item in items):
             y += 2.8
         row_right, row_top = draw_row(name, items, TAP + margin + 1.0, y)
         right = max(right, row_right)
         row_bands.append((y, row_top))
         row_base[name] = y
-        nets = channel_nets(items, "up")
+        nets = terminals(items, "up")
         y = row_top + 1.4
         channels[name + ".up"] = (y + 0.5, nets)
         y += len(nets) * TRACK_PITCH + 0.6
+
+        # room for one TopMetal1 bus a wide net across the row
+        if wide:
+            y = max(y, band_low + len(wide) * (BUS + BUS_GAP) - BUS_GAP + 2 * BUS_MARGIN)
+            bus_bands[name] = (band_low, y, wide)
     ring_top = y + margin + TAP
     groups.append((right + margin + TAP + 1.0, y0, ring_top, row_base[rows[0][0]], seams))
     return ring_top
@@ -269,40 +337,47 @@ ecell2_order = "ABBAABBAABBA"
 finger_of = {"A": ("ME2R", 1, "d2r", "g2", "v2"), "B": ("ME2O", 1, "d2o", "g2", "vu")}
 ecell2_group = [
     ("e2", [("ME2R", 1, D, D, D)] + [finger_of[c] for c in ecell2_order] + [("ME2R", 1, D, D, D)]),
-    ("e2c", [("ME2RC", 1, D, D, D), ("ME2RC", fingers("ME2RC"), "g2d", "g2d", "d2r"),
-             ("ME2OC", fingers("ME2OC"), "v2c", "g2d", "d2o"), ("ME2RC", 1, D, D, D),
-             ("ME2F", 1, "vdd", "g2d", "g2"), ("ME2FB", 1, "g2", "vbn", "vss")]),
+    ("e2c", [("ME2RC", 1, D, D, D), ("ME2RC", 1, "g2d", "g2d", "d2r"), ("ME2OC", 1, "v2c", "g2d", "d2o"),
+             ("ME2RC", 1, D, D, D), ("ME2F", 1, "vdd", "g2d", "g2"), ("ME2FB", 1, "g2", "vbn", "vss")]),
 ]
 
-# follower NMOS: both mirrors side by side, then the sinks
+
+# followers: every matched device in two halves, "A1" is a half of XNA of follower 1
+def halves(kinds, order):
+    return [kinds[code[0]](code[1]) for code in order.split()]
+
+
+pair = {"A": lambda i: ("NA", 0.5, f"xf{i}_na", f"v{i}c", f"xf{i}_tail"),
+        "B": lambda i: ("NB", 0.5, f"xf{i}_nb", f"xf{i}_fb", f"xf{i}_tail")}
+load = {"A": lambda i: ("PA", 0.5, f"xf{i}_na", f"xf{i}_na", "vdd"),
+        "B": lambda i: ("PB", 0.5, f"xf{i}_nb", f"xf{i}_na", "vdd")}
+sink = {"S": lambda i: ("MS", 0.5, f"v{i}", f"xf{i}_ob", "vss"),
+        "D": lambda i: ("ND", 0.5, f"xf{i}_ob", f"xf{i}_ob", "vss")}
+shift = {"S": lambda i: ("PS", 0.5, "vss", f"v{i}", f"xf{i}_fb"),
+         "B": lambda i: ("PB2", 1, f"xf{i}_fb", "vbp", "vdd")}
+
+# pairs and sinks: A1 B1 B2 A2 over A2 B2 B1 A1, sinks mirrored about the row's middle
+pair_dummy = ("NA", 0.5, D, D, D)
+sink_dummy = ("MS", 0.5, D, D, D)
 follower_n_group = [
-    ("fn", [("NA", 1, D, D, D), ("NA", 1, "xf1_na", "xf1_na", "vss"), ("NB", 1, "xf1_ob", "xf1_na", "vss"),
-            ("NB", 1, "xf2_ob", "xf2_na", "vss"), ("NA", 1, "xf2_na", "xf2_na", "vss"), ("NA", 1, D, D, D),
-            ("MS", 1, "v1", "xf1_ob", "vss"), ("MS", 1, "v2", "xf2_ob", "vss"), ("MS", 1, D, D, D)]),
+    ("fin1", [pair_dummy] + halves(pair, "A1 B1 B2 A2") + [pair_dummy]),
+    ("fin2", [pair_dummy] + halves(pair, "A2 B2 B1 A1") + [pair_dummy]),
+    ("fsink", [sink_dummy] + halves(sink, "S1 S2 D1 D2 D2 D1 S2 S1") + [sink_dummy]
+     + [("NT", 1, f"xf{i}_tail", "vbn", "vss") for i in (1, 2)]),
 ]
 
-
-# follower PMOS: one well per bulk net
-def input_pair(index):
-    tail = f"xf{index}_tail"
-    a = ("PA", 1, f"xf{index}_na", f"xf{index}_fb", tail)
-    b = ("PB", 1, f"xf{index}_ob", f"v{index}c", tail)
-    dummy = ("PA", 1, tail, tail, tail)
-    return [("well", tail), dummy, a, b, b, a, dummy]
-
-
-shift1 = ("PS", 1, "vss", "v1", "xf1_fb")
-shift2 = ("PS", 1, "vss", "v2", "xf2_fb")
-bias1 = ("PB2", 1, "xf1_fb", "vbp", "vdd")
-bias2 = ("PB2", 1, "xf2_fb", "vbp", "vdd")
+# loads as the pairs, shifters each in a well of its own source, one well per bulk net
+load_dummy = ("PA", 0.5, "vdd", "vdd", "vdd")
+shift_dummy = ("PS", 0.5, "xf1_fb", "xf1_fb", "xf1_fb")
+bias_dummy = ("PB2", 1, "vdd", "vdd", "vdd")
 follower_p_group = [
-    ("fpair", input_pair(1) + input_pair(2)),
-    ("fshift", [("well", "xf1_fb"), ("PS", 1, "xf1_fb", "xf1_fb", "xf1_fb"), shift1,
-                ("well", "xf2_fb"), shift2, shift2,
-                ("well", "xf1_fb"), shift1, ("PS", 1, "xf1_fb", "xf1_fb", "xf1_fb")]),
-    ("fbias", [("well", "vdd"), ("PB2", 1, "vdd", "vdd", "vdd"), bias1, bias2, bias2, bias1,
-               ("PT", 1, "xf1_tail", "vbp", "vdd"), ("PT", 1, "xf2_tail", "vbp", "vdd"),
-               ("PB2", 1, "vdd", "vdd", "vdd")]),
+    ("fload1", [("well", "vdd"), load_dummy] + halves(load, "A1 B1 B2 A2")
+     + [load_dummy, ("P2", 1, "xf1_ob", "xf1_nb", "vdd")]),
+    ("fload2", [("well", "vdd"), load_dummy] + halves(load, "A2 B2 B1 A1")
+     + [load_dummy, ("P2", 1, "xf2_ob", "xf2_nb", "vdd")]),
+    ("fshift", [("well", "xf1_fb"), shift_dummy] + halves(shift, "S1") + [("well", "xf2_fb")]
+     + halves(shift, "S2 S2") + [("well", "xf1_fb")] + halves(shift, "S1") + [shift_dummy]),
+    ("fbias", [("well", "vdd"), bias_dummy] + halves(shift, "B1 B2 B2 B1") + [bias_dummy]),
 ]
 
 y = 0.0
@@ -320,9 +395,33 @@ for right, bottom, ring_top, _, seams in groups:
 for x1, y1, x2, y2, net in wells:
     box("NWell", x1 - 0.6, y1 - 0.6, x2 + 0.6, y2 + 0.6)
 
+# wide nets: plates, row buses and trunks over the middle of the log array
+log_middle = groups[0][0] / 2
+trunk_x = {net: log_middle + (index - 1) * (TRUNK + TRUNK_GAP) for index, net in enumerate(WIDE)}
+trunk_span = {net: [] for net in WIDE}
+for row, (low, high, nets) in bus_bands.items():
+    levels = (low + high) / 2 + (BUS + BUS_GAP) * (len(nets) - 1) / 2
+    for index, net in enumerate(nets):
+        level = levels - index * (BUS + BUS_GAP)
+        ends = [trunk_x[net] - TRUNK / 2, trunk_x[net] + TRUNK / 2]
+        for name, plate_row, x1, x2 in plates:
+            if plate_row != row:
+                continue
+            if index == 0:
+                box("Metal5", x1, low + 0.3, x2, high - 0.3)
+            if name == net:
+                fill("Metal5", "TopMetal1", x1, level - BUS / 2, x2, level + BUS / 2)
+                ends += [x1, x2]
+        box("TopMetal1", min(ends), level - BUS / 2, max(ends), level + BUS / 2)
+        fill("TopMetal1", "TopMetal2", ends[0], level - BUS / 2, ends[1], level + BUS / 2)
+        trunk_span[net].append(level)
+for net, x in trunk_x.items():
+    box("TopMetal2", x - TRUNK / 2, min(trunk_span[net]) - BUS / 2, x + TRUNK / 2, max(trunk_span[net]) + BUS / 2)
+
 # spines, ports first in the subcircuit's order
 PORTS = "vdd vss in ey vg vbc vbn vbp v1c g1d v2c g2d v1 v2".split()
-spine_nets = PORTS + [net for net in nets_seen if net not in PORTS]
+spine_nets = [net for net in PORTS + nets_seen if net not in WIDE]
+spine_nets = [net for index, net in enumerate(spine_nets) if net not in spine_nets[:index]]
 spine_x = {net: device_right + 3.0 + index * SPINE_PITCH for index, net in enumerate(spine_nets)}
 spine_right = max(spine_x.values())
 spine_span = {net: [] for net in spine_nets}
@@ -353,8 +452,9 @@ for row_bottom, row_top in row_bands:
         level += 1.6
 
 
-def stub(net, x_end, near):
-    level = min(stub_heights, key=lambda height: abs(height - near))
+def stub(net, x_end, near, floor=None):
+    level = min((height for height in stub_heights if floor is None or height >= floor),
+                key=lambda height: abs(height - near))
     stub_heights.remove(level)
     box("Metal3", min(spine_x[net], x_end) - 0.2, level - WIRE / 2, max(spine_x[net], x_end) + 0.2, level + WIRE / 2)
     via("Metal3", "Metal4", spine_x[net], level)
@@ -366,17 +466,19 @@ for right, _, _, first_row, _ in groups:
     level = stub("vss", right - TAP / 2, first_row + 1.0)
     via("Metal1", "Metal3", right - TAP / 2, level)
 
-# followers' capacitors, reached beside their plates
-_, side, _, _ = SIZES["CF"]
-x_follower = spine_right + 6.0
-for index, near in ((1, row_base["fn"] + 2.0), (2, row_base["fpair"] + 2.0)):
-    level = stub(f"xf{index}_ob", x_follower + side + 4.0, near)
-    place("cmim", x_follower, level - 3.0, w=um(side), l=um(side))
-    box("TopMetal1", x_follower + side / 2, level - 1.0, x_follower + side + 4.0, level + 1.0)
-    via("Metal3", "TopMetal1", x_follower + side + 3.0, level)
-    low = stub("vss", x_follower - 3.0, level - 1.6)
-    box("Metal5", x_follower - 4.0, low - 1.0, x_follower + 1.0, low + 1.0)
-    via("Metal3", "Metal5", x_follower - 3.0, low)
+# small capacitors to vss in a column upward from E-cell 1, each reached beside its plates
+x_caps = spine_right + 6.0
+floor = row_base["e1"]
+for name, net in (("ME1K", "g1d"), ("ME2K", "g2d"), ("CF", "xf1_nb"), ("CF", "xf2_nb")):
+    _, side, _, _ = SIZES[name]
+    level = stub(net, x_caps + side + 4.0, floor, floor)
+    floor = level + side + 4.0
+    place("cmim", x_caps, level - 3.0, w=um(side), l=um(side))
+    box("TopMetal1", x_caps + side / 2, level - 1.0, x_caps + side + 4.0, level + 1.0)
+    via("Metal3", "TopMetal1", x_caps + side + 3.0, level)
+    low = stub("vss", x_caps - 3.0, level - 1.6)
+    box("Metal5", x_caps - 4.0, min(low, level) - 1.0, x_caps + 1.0, max(low, level) + 1.0)
+    via("Metal3", "Metal5", x_caps - 3.0, low)
 
 # capacitor array, point-symmetric, row 0 at the bottom: A is C1, B is C2, C the compressor's
 PATTERN = ["CABAABAC", "ABAAAABA", "ABAAAABA", "CABAABAC"]
@@ -385,7 +487,7 @@ BOTTOM_NET = {"A": "vg", "B": "vg", "C": "vss"}
 LINE_OFFSET = {"in": 14.0, "v1c": 29.0, "v2c": 44.0}
 _, unit, _, _ = SIZES["CU"]
 PITCH = unit + 4.3
-x_array = spine_right + 52.0
+x_array = x_caps + SIZES["ME2K"][1] + 35.0
 y_array = 10.0
 array_right = x_array + 7 * PITCH + unit
 x_plate_spine = {"v2c": x_array - 10.0, "v1c": x_array - 17.0, "in": x_array - 24.0}
@@ -459,11 +561,14 @@ for level in (below, above):
 box("TopMetal1", x_vg - 1.5, below, x_vg + 1.5, above)
 box("TopMetal1", array_right + 3.0, below - 1.5, array_right + 6.0, above + 1.5)
 
-# spines and their labels
-for net in spine_nets:
-    span = spine_span[net]
-    x = spine_x[net]
-    box("Metal4", x - WIRE / 2, min(span) - 0.3, x + WIRE / 2, max(span) + 0.3)
-    top.shapes(layout.layer(*LAYERS["Metal4.text"])).insert(pya.DText(net, pya.DTrans(x, max(span))))
+# spines and labels, ports first; the wide nets are labelled on their trunks
+for net in PORTS + [net for net in spine_nets + WIDE if net not in PORTS]:
+    if net in WIDE:
+        x, level, text = trunk_x[net], max(trunk_span[net]), "TopMetal2.text"
+    else:
+        span = spine_span[net]
+        x, level, text = spine_x[net], max(span), "Metal4.text"
+        box("Metal4", x - WIRE / 2, min(span) - 0.3, x + WIRE / 2, level + 0.3)
+    top.shapes(layout.layer(*LAYERS[text])).insert(pya.DText(net, pya.DTrans(x, level)))
 
 layout.write(sys.argv[1])

@@ -193,6 +193,16 @@ def test_worst_margin_in_both_orders():
     assert loop.worst_margin({"a": high, "b": low}) == low[0]
 
 
+def test_core_loops_at_the_top_of_the_swing_have_their_own_worst():
+    low = loop.judge(F, two_pole(F, 1000, 1e3, 3e5))
+    high = loop.judge(F, two_pole(F, 1000, 1e3, 2e6))
+    for core, rest in ((low, high), (high, low)):
+        lines = loop.report({"follower2_i2p7u": core, "conveyor_i2p7u": rest, "follower2": rest})
+        assert f"phase_margin_deg = {rest[0]:.4g}" in lines
+        assert f"core_top_margin_deg = {core[0]:.4g}" in lines
+    assert "follower1_i2p7u" in [name for name, *_ in loop.LOOPS]
+
+
 def test_no_loop_fails():
     with pytest.raises(MeasurementError):
         loop.worst_margin({})

@@ -156,9 +156,11 @@ def test_va_declares_every_card_parameter():
     laws = {tag: (1e-5, 0.1, 1.0, 600.0) for tag in [*model.LAW_DEVICES, "shunt"]}
     followers = {f"{tag}_{name}": 1.0 for tag in model.FOLLOWERS for name in ("in", "out", "gain", "curv")}
     followers["fspan"] = 0.03
-    transfers = dict.fromkeys(["conv_gain", "conv_curv", "conv_g", "conv_level",
+    transfers = dict.fromkeys(["conv_gain", "conv_curv", "conv_level", "conv_g", "conv_g_slope", "conv_g_curv",
+                               "conv_tau", "conv_tau_exp", "ispec_m", "vp_m", "slope_m", "c_ey", "ey_level",
                                "mirror_offset", "mirror_gain", "mirror_curv"], 1.0)
-    common = {"c1": 1e-10, "c2": 4e-11, "cin": 2e-11, **model.law_parameters(laws), **followers, **transfers}
+    gate = dict.fromkeys(["gate_n", "drain_c", "drain_x", "vg_level", "g_vg", "c_vg"], 1.0)
+    common = {"c1": 1e-10, "c2": 4e-11, "cin": 2e-11, **model.law_parameters(laws), **followers, **transfers, **gate}
     card = model.model_parameters(block, common)
     assert set(card) <= declared
     assert card["vp_sh"] == -0.1 and card["rs"] == 600.0
@@ -181,11 +183,31 @@ def test_follower_deck_sweeps_both_states_together():
 
 def test_transfer_deck_runs_every_point():
     points = [(-1e-6, 0.747, 2e-6), (0.0, 0.727, 3e-6)]
-    lines = model.transfer_deck("h.spice", "cells.spice", ROOT, 1.2, 0.747, points).split("\n")
+    lines = model.transfer_deck("h.spice", "cells.spice", ROOT, 1.2, 0.747, points, 3.1e-6).split("\n")
     assert "alter isweep_in dc = -1.000000e-06" in lines
     assert lines[lines.index("echo point 1") - 4:lines.index("echo point 1")] == [
         "alter isweep_in dc = 0.000000e+00", "alter vhold_comp dc = 0.727", "alter isweep_y dc = 3.000000e-06", "op"]
     assert "vleg_off leg_off 0 1.2" in lines and "vleg_on leg_on 0 0" in lines
+    assert lines.count("print lag") == 2 and lines.count(model.LAG_SWEEP) == 2
+    # the mirror's admittance is taken at I_DC, with only the mirror's source driven
+    tail = lines[lines.index("alter isweep_y dc = 3.100000e-06"):]
+    assert tail[:4] == ["alter isweep_y dc = 3.100000e-06", "alter @isweep_in[acmag] = 0",
+                        "alter @isweep_y[acmag] = 1", model.MIRROR_SWEEP]
+    assert "wrdata mirror_ac.txt zey" in tail
+
+
+def test_block_decks_take_bias_gen_and_mirror_as_shelf_filter_places_them():
+    lines = model.transfer_deck("h.spice", "cells.spice", ROOT, 1.2, 0.747, [(0.0, 0.747, 3e-6)], 3e-6).split("\n")
+    filter_lines = {line.split()[0].lower(): line.split() for line in FILTER.split("\n") if line.startswith("X")}
+    for name in ("xbias", "xconv", "xout"):
+        placed = [line.split() for line in lines if line.startswith(name + " ")]
+        assert len(placed) == 1
+        assert placed[0][1:] == ["0" if word == "vss" else word for word in filter_lines[name][1:]]
+
+
+def test_filter_instance_missing_fails():
+    with pytest.raises(MeasurementError):
+        model.filter_instance(ROOT, "xnone")
 
 
 def test_shunt_deck_holds_the_drain_and_sweeps_the_gate():
@@ -194,6 +216,49 @@ def test_shunt_deck_holds_the_drain_and_sweeps_the_gate():
     assert "vhold_drain vu_shunt 0 0.203" in lines
     assert lines.count("op") == 2 and "alter vsweep_gate dc = 0.71" in lines
     assert "let ishunt = -i(vhold_drain)" in lines
+
+
+def test_without_capacitors_drops_the_state_capacitors_only():
+    kept = model.without_capacitors(CORE, ("v1c", "v2c"), "vg")
+    names = {line.split()[0] for line in kept}
+    assert not names & {"X0", "X1", "X2", "Cw0"}
+    # the capacitor between the states, those to ground and the devices on vg stay
+    assert {"Cw1", "Cw2", "Cw4", "X3", "X4", "X7"} <= names
+    assert len(kept) == len(CORE) - 4
+
+
+def test_without_capacitors_missing_fails():
+    lines = [line for line in CORE if not line.startswith("X0 ")]
+    with pytest.raises(MeasurementError):
+        model.without_capacitors(lines, ("v1c", "v2c"), "vg")
+
+
+def test_gate_deck_drives_vg_with_the_states_held():
+    outside = model.core_nets(CASE, FILTER)
+    levels = {"in": 0.747, "ey": 0.641, "v1c": 0.510, "v2c": 0.509}
+    load = model.without_capacitors(CORE, ("v1c", "v2c"), "vg")
+    lines = model.gate_deck("h.spice", "cells.spice", ROOT, 1.2, outside, levels, {"g1d": 16e-9, "g2d": 161e-9},
+                            PORTS, load).split("\n")
+    assert lines[lines.index(".subckt logcore_load " + " ".join(PORTS)) + 1:lines.index(".ends logcore_load")] == load
+    core = [line.split() for line in lines if line.startswith("xcore ")][0]
+    assert core[-1] == "logcore_load" and core[5] == "vg"
+    assert "vhold_v1c tun1c 0 0.51" in lines and "vhold_v2c tun2c 0 0.509" in lines
+    assert "iac_vg 0 vg dc 0 ac 1" in lines and "let zgate = v(vg)" in lines
+
+
+def test_pinch_deck_sweeps_each_net_and_restores_it():
+    groups = [("x", ["X4 d_x g_x s_x 0 sg13_lv_nmos w=5u"], {"g_x": 0.36, "cd_x": 0.64}, 1.5e-6,
+               {"gate": "g_x", "drain": "cd_x"}),
+              ("c", ["X9 d_c g_c s_c 0 sg13_lv_nmos w=5u"], {"g_c": 0.36, "cd_c": 0.75}, 3e-6,
+               {"gate": "g_c", "drain": "cd_c"})]
+    lines = model.pinch_deck("h.spice", groups, np.array([-0.01, 0.0, 0.01])).split("\n")
+    assert "isource_x s_x 0 dc 1.500000e-06" in lines and "isource_c s_c 0 dc 3.000000e-06" in lines
+    assert [line for line in lines if line.startswith("echo point")] == [
+        f"echo point {tag}_{what}_{index}" for tag, what in model.PINCH_SWEEPS for index in range(3)]
+    first = lines.index("echo point x_drain_0")
+    assert lines[first - 2] == "alter vhold_cd_x dc = 0.63"
+    assert lines[first - 3] == "alter vhold_g_x dc = 0.36"
+    assert lines[lines.index("echo point c_drain_0") - 2] == "alter vhold_cd_c dc = 0.74"
 
 
 # measurements
@@ -256,9 +321,93 @@ def test_agreement_either_order(first, second):
     assert model.agreement(first, second) == pytest.approx(0.3)
 
 
+@pytest.mark.parametrize("pairs", [[(-61.7, -61.1), (-75.9, -77.5)], [(-75.9, -77.5), (-61.7, -61.1)]])
+def test_worst_agreement_either_order(pairs):
+    assert model.worst_agreement(pairs) == pytest.approx(1.6)
+
+
+@pytest.mark.parametrize("pairs", [[], [(-61.7, -61.1), (float("nan"), -77.5)]])
+def test_worst_agreement_empty_or_not_finite_fails(pairs):
+    with pytest.raises(MeasurementError):
+        model.worst_agreement(pairs)
+
+
+def test_thd_figures_name_each_tone():
+    figures = model.thd_figures({"": -61.7, "3k": -75.9}, {"": -61.1, "3k": -77.5})
+    assert [name for name, _ in figures] == ["model_thd_db", "circuit_thd_db", "model_thd3k_db", "circuit_thd3k_db",
+                                             "thd_delta_db"]
+    assert dict(figures)["thd_delta_db"] == pytest.approx(1.6)
+
+
 def test_agreement_not_finite_fails():
     with pytest.raises(MeasurementError):
         model.agreement(float("nan"), -6.0)
+
+
+def test_fit_admittance_known_answer():
+    f = np.geomspace(100, 1e5, 16)
+    found = model.fit_admittance(f, 9.63e-6 + 2j * np.pi * f * 12.9e-12)
+    assert found[:2] == pytest.approx((9.63e-6, 12.9e-12), rel=1e-9)
+    assert found[2] < 1e-12
+
+
+def test_fit_admittance_of_a_series_resistance_misses():
+    f = np.geomspace(100, 1e5, 16)
+    bent = 1 / (1 / (9.63e-6 + 2j * np.pi * f * 12.9e-12) + 50e3)
+    assert model.fit_admittance(f, bent)[2] > model.ADMITTANCE_FIT_LIMIT
+
+
+@pytest.mark.parametrize("f, admittance", [
+    (np.geomspace(100, 1e5, 16), -9.63e-6 + 2j * np.pi * np.geomspace(100, 1e5, 16) * 12.9e-12),
+    (np.geomspace(100, 1e5, 16), 9.63e-6 - 2j * np.pi * np.geomspace(100, 1e5, 16) * 12.9e-12),
+    (np.array([100.0, 1e3]), np.array([1e-5 + 1e-8j, 1e-5 + 1e-7j])),
+    (np.geomspace(100, 1e5, 4), np.array([1e-5, np.nan, 1e-5, 1e-5]) + 1e-7j),
+])
+def test_fit_admittance_negative_short_or_garbled_fails(f, admittance):
+    with pytest.raises(MeasurementError):
+        model.fit_admittance(f, admittance)
+
+
+def test_pinch_slope_known_answer():
+    assert model.pinch_slope(model.PINCH_SWING, 0.215 + model.PINCH_SWING / 1.16) == pytest.approx(1 / 1.16, rel=1e-9)
+    assert model.pinch_slope(model.PINCH_SWING, 0.215 + 0.0012 * model.PINCH_SWING) == pytest.approx(0.0012, rel=1e-6)
+
+
+@pytest.mark.parametrize("voltage", [
+    0.215 - 0.0012 * model.PINCH_SWING,
+    0.215 + 1.2 * model.PINCH_SWING,
+    0.215 + 0.0012 * model.PINCH_SWING + 1e-4 * (model.PINCH_SWING > 0),
+])
+def test_pinch_slope_falling_steep_or_bent_fails(voltage):
+    with pytest.raises(MeasurementError):
+        model.pinch_slope(model.PINCH_SWING, voltage)
+
+
+def test_joint_device_adds_the_units():
+    units = [("dc", "vg", "vu", 110e-6), ("dc", "vg", "vu", 110e-6)]
+    assert model.joint_device(units) == ("dc", "vg", "vu", pytest.approx(220e-6))
+    with pytest.raises(MeasurementError):
+        model.joint_device([units[0], ("dx1", "vg", "v1", 110e-6)])
+
+
+def test_sine_and_check_tones():
+    assert model.sine("sin(0 1u 1k)") == pytest.approx((0.0, 1e-6, 1e3))
+    tones = model.check_tones("iin_src 0 iin sin(0 1u 1k)", "tran 1u 7m 0 2u")
+    assert tones[0] == ("", "sin(0 1u 1k)", "tran 1u 7m 0 2u", 1e3, 5e-3)
+    tag, value, tran, f0, window = tones[1]
+    assert (tag, value, f0) == ("3k", "sin(0 1e-06 3000)", 3e3)
+    assert tran == model.sweep_tran(3e3) and window * f0 == pytest.approx(model.SWEEP_PERIODS)
+
+
+@pytest.mark.parametrize("value", ["pulse(0 1u 1k)", "sin(0 1u)", "sin(0 0 1k)", "sin(0 1u k)"])
+def test_sine_garbled_fails(value):
+    with pytest.raises(MeasurementError):
+        model.sine(value)
+
+
+def test_check_tones_off_the_thd_frequency_fails():
+    with pytest.raises(MeasurementError):
+        model.check_tones("iin_src 0 iin sin(0 1u 2k)", "tran 1u 7m 0 2u")
 
 
 def test_thermal_voltage_at_27c():
@@ -376,19 +525,45 @@ def test_follower_transfer_falling_or_bent_fails(output):
 def test_conveyor_transfer_known_answer():
     inputs = model.TRANSFER_SWING * 3.1e-6
     u = 3.1e-6 - 0.9967 * inputs - 192.0 * inputs ** 2
-    step = model.CONVEYOR_STEP_V
-    found = model.conveyor_transfer(inputs, u, 3.1e-6 + 72e-9 * step, 3.1e-6 - 72e-9 * step, step)
-    assert found == pytest.approx((0.9967, 192.0, 72e-9), rel=1e-6)
+    assert model.conveyor_transfer(inputs, u) == pytest.approx((0.9967, 192.0), rel=1e-6)
 
 
-@pytest.mark.parametrize("slope, low, high", [
-    (-0.9967, 3.1e-6 + 1.44e-9, 3.1e-6 - 1.44e-9),
-    (0.9967, 3.1e-6 - 1.44e-9, 3.1e-6 + 1.44e-9),
-])
-def test_conveyor_transfer_rising_input_or_output_fails(slope, low, high):
+def test_conveyor_transfer_rising_output_fails():
     inputs = model.TRANSFER_SWING * 3.1e-6
     with pytest.raises(MeasurementError):
-        model.conveyor_transfer(inputs, 3.1e-6 - slope * inputs, low, high, model.CONVEYOR_STEP_V)
+        model.conveyor_transfer(inputs, 3.1e-6 + 0.9967 * inputs)
+
+
+def test_conveyor_conductance_known_answer():
+    u = 3.1e-6 * (1 - model.TRANSFER_SWING)
+    conductance = 72e-9 + 0.023 * (u - 3.1e-6) - 280.0 * (u - 3.1e-6) ** 2
+    assert model.conveyor_conductance(u, conductance, 3.1e-6) == pytest.approx((72e-9, 0.023, -280.0), rel=1e-6)
+
+
+@pytest.mark.parametrize("conductance", [
+    -72e-9 + 0.0 * model.TRANSFER_SWING,
+    72e-9 * (1 + 0.2 * (-1.0) ** np.arange(model.TRANSFER_SWING.size)),
+    np.where(model.TRANSFER_SWING > 0, np.nan, 72e-9),
+])
+def test_conveyor_conductance_rising_bent_or_garbled_fails(conductance):
+    with pytest.raises(MeasurementError):
+        model.conveyor_conductance(3.1e-6 * (1 - model.TRANSFER_SWING), conductance, 3.1e-6)
+
+
+def test_conveyor_lag_known_answer():
+    u = 3.1e-6 * (1 - model.TRANSFER_SWING)
+    found = model.conveyor_lag(u, 170e-9 * (3.1e-6 / u) ** 0.5, 3.1e-6)
+    assert found == pytest.approx((170e-9, 0.5), rel=1e-9)
+
+
+@pytest.mark.parametrize("lag", [
+    170e-9 * (1 + 0.1 * (-1.0) ** np.arange(model.TRANSFER_SWING.size)),
+    np.where(model.TRANSFER_SWING > 0, -170e-9, 170e-9),
+    np.full(model.TRANSFER_SWING.size, np.inf),
+])
+def test_conveyor_lag_bent_or_garbled_fails(lag):
+    with pytest.raises(MeasurementError):
+        model.conveyor_lag(3.1e-6 * (1 - model.TRANSFER_SWING), lag, 3.1e-6)
 
 
 def test_mirror_transfer_known_answer():
@@ -444,11 +619,11 @@ def run_model(folder, parameters, analysis, source="dc 0 ac 1", name="model"):
 
 
 # Exponential law everywhere: ispec so far above every current that ln^2(1 + exp(z)) is exp(2 z).
-# The compressor input has no capacitance, rs drops nanovolts, and followers, conveyor and mirror
-# take their defaults, which pass the signal unchanged.
+# The compressor input has no capacitance, rs drops nanovolts, vg is held by 1 S, and followers,
+# conveyor and mirror take their defaults, which pass the signal unchanged.
 EXPONENTIAL = {"itun1c": 16e-9, "itun1e": 16e-9, "itun2c": 160e-9, "itun2e": 160e-9, "c1": 100e-12, "c2": 40e-12,
                "idc": 3e-6, "ispec": 1e3, "vp": 0.0, "slope": 1.0, "rs": 1e-3, "cin": 0.0,
-               "ispec_e1": 1e3, "slope_e1": 1.0, "ispec_e2": 1e3, "slope_e2": 1.0}
+               "ispec_e1": 1e3, "slope_e1": 1.0, "ispec_e2": 1e3, "slope_e2": 1.0, "g_vg": 1.0}
 
 
 def test_model_response_is_the_transfer_function(compiled):
@@ -505,3 +680,60 @@ def test_model_compressor_input_capacitance_takes_the_top(compiled):
     ratio = np.abs(loaded / bare)
     assert ratio[0] == pytest.approx(1.0, abs=1e-4)
     assert ratio[-1] < 0.99
+
+
+def test_model_gate_at_unit_slope_leaves_the_transfer_function(compiled):
+    # with n = 1 the pinch-off moves with vg exactly as the states do, so a soft vg drops out
+    parameters = {**EXPONENTIAL, "g_vg": 1e-6, "c_vg": 1e-12, "gate_n": 1.0}
+    f, (response,) = model.responses(run_model(compiled, parameters, "ac dec 40 1 100k", name="gate_unit"), 1)
+    thermal = model.thermal_voltage(27)
+    f1 = 16e-9 / (thermal * 100e-12) / (2 * math.pi)
+    f2 = 160e-9 / (thermal * 40e-12) / (2 * math.pi)
+    assert np.allclose(response, shelf(f, f1, f2), rtol=1e-4, atol=1e-9)
+
+
+def test_model_gate_term_distorts_on_a_soft_gate(compiled):
+    tran = "tran 1u 7m 0 2u"
+    found = {}
+    for n in (1.0, 1.2):
+        parameters = {**EXPONENTIAL, "g_vg": 1e-6, "c_vg": 1e-12, "gate_n": n}
+        _, data = model.wave.read(run_model(compiled, parameters, tran, "sin(0 1u 1k)", f"gate_{n:g}"))
+        found[n] = model.thd_of(data[:, 0], data[:, 1], 1e3, 5e-3)
+    assert found[1.0] < -80
+    assert found[1.2] > -60
+
+
+def mirror_conductance(idc, parameters):
+    """dI/dV of the model's mirror law at idc."""
+    thermal = model.thermal_voltage(27)
+    return idc / model.series_law_step(idc, parameters["ispec_m"], parameters["slope_m"], 0.0, thermal)
+
+
+MIRROR = {"ispec_m": 0.2e-6, "vp_m": 0.9, "slope_m": 1.1}
+
+
+def test_model_expander_drain_term_known_gain(compiled):
+    # x1 + x2 carries exp(drain_x*dV_ey/U_T) and V_ey falls by dy/g_m, so dy = du/(1 + idc*drain_x/(U_T*g_m))
+    thermal = model.thermal_voltage(27)
+    level = float(model.law_voltage(3e-6, MIRROR["ispec_m"], MIRROR["vp_m"], MIRROR["slope_m"], thermal))
+    expected = 1 / (1 + 3e-6 * 0.01 / (thermal * mirror_conductance(3e-6, MIRROR)))
+    for drain, gain in ((0.01, expected), (-0.01, 1 / (2 - 1 / expected))):
+        parameters = {**EXPONENTIAL, **MIRROR, "ey_level": level, "drain_x": drain}
+        f, (response,) = model.responses(run_model(compiled, parameters, "ac dec 10 1 10", name="drain"), 1)
+        assert abs(response[0]) == pytest.approx(gain, rel=1e-4)
+
+
+def test_model_mirror_capacitance_known_pole(compiled):
+    parameters = {**EXPONENTIAL, **MIRROR, "c_ey": 100e-12}
+    f, (loaded,) = model.responses(run_model(compiled, parameters, "ac dec 10 100 100k", name="mirror_c"), 1)
+    _, (bare,) = model.responses(run_model(compiled, {**EXPONENTIAL, **MIRROR}, "ac dec 10 100 100k",
+                                           name="mirror_bare"), 1)
+    expected = 1 / (1 + 2j * np.pi * f * 100e-12 / mirror_conductance(3e-6, MIRROR))
+    assert np.allclose(loaded / bare, expected, rtol=1e-4)
+
+
+def test_model_conveyor_lag_known_answer(compiled):
+    parameters = {**EXPONENTIAL, "conv_tau": 1e-6, "conv_tau_exp": 0.5}
+    f, (lagged,) = model.responses(run_model(compiled, parameters, "ac dec 10 100 100k", name="lag"), 1)
+    _, (bare,) = model.responses(run_model(compiled, EXPONENTIAL, "ac dec 10 100 100k", name="lag_bare"), 1)
+    assert np.allclose(lagged / bare, 1 - 2j * np.pi * f * 1e-6, rtol=1e-4)
