@@ -18,16 +18,18 @@ XTP vcp leg_off vcl vdd sg13_lv_pmos w=1u l=0.13u
 XPU vcl leg_on vdd vdd sg13_lv_pmos w=1u l=0.13u $ pulls the cascode off
 
 * cascode gate, ey less a PTAT shift
-* The gate sits about 4.4 U_T below ey (115 mV at tt), the V_SG difference of a PMOS
-* follower and a denser PMOS diode that share a well, so the knees of XPM1 and XPC1
-* move with ey as the current swings. An NMOS follower from ey was no use here: its
-* V_GS falls by about 150 mV from ss at 0 C to ff at 70 C, where the shift may move
-* by no more than about 40 mV. XPT must source more than XNT sinks, or XPF turns off
-* and the gate drops by the whole V_SD of XPT; the difference, about 12 nA, runs in XPF.
-XPT track vbp vdd vdd sg13_lv_pmos w=2u l=16u $ 62.5 nA, an eighth of a PMOS bias unit's W/L
-XPF vss ey track track sg13_lv_pmos w=80u l=2u ng=8 $ deep weak inversion, its low V_SG leaves XPT room at ff and +2.7 uA
-XPD vcp vcp track track sg13_lv_pmos w=6u l=2u $ about 30 times XPF's density, so the shift is PTAT like the knees
-XNT vcp vbn vss vss sg13_lv_nmos w=1u l=20u $ 50 nA, a twentieth of the bias unit
+* The gate sits about 4.3 U_T below ey (112 mV at tt), the V_SG difference of a PMOS
+* follower and a denser PMOS diode, so the knees of XPM1 and XPC1 move with ey as the
+* current swings. An NMOS follower would not do: its V_GS falls by about 150 mV from
+* ss at 0 C to ff at 70 C, and the shift may move by no more than about 40 mV.
+* XPT must source more than XNT sinks, or XPF turns off and the gate drops by the whole
+* V_SD of XPT. Both are sized where their copies hold within 4% over the corners, so
+* the 16 nA left for XPF does not move the shift. The wells stay on vdd because, tied
+* to track, the junctions of XPF and XPD stalled the operating point at +2.7 uA.
+XPT track vbp vdd vdd sg13_lv_pmos w=2u l=20u $ 63 nA, flat over the corners
+XPF vss ey track vdd sg13_lv_pmos w=160u l=2u ng=16 $ 16 nA, deep weak inversion, its low V_SG leaves XPT room at +2.7 uA
+XPD vcp vcp track vdd sg13_lv_pmos w=12u l=2u $ 46 nA, about 38 times XPF's density
+XNT vcp vbn vss vss sg13_lv_nmos w=2u l=40u $ 46 nA, its narrow and long effects cancel over the corners
 
 * wire loads
 XCW1 iout vss cparasitic c=50f

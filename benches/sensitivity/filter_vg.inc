@@ -2,11 +2,11 @@
 * bias_gen and vg into the core, driven at mid code with the test leg off
 
 .subckt shelf_filter_vg vdd vss iin iout ibias iref vgb vg
-XBIAS vdd vss ibias vbp vcp vgb vbc bias_gen
+XBIAS vdd vss ibias vbp vgb vbc bias_gen
 XCONV vdd vss iin comp ibias vbp conveyor
 XDAC vdd vss iref tun1c tun1e tun2c tun2e vdd vss vss vss vss vss vdd vdd vdd vdd tuning_dac
 XCORE vdd vss comp ey vg vbc ibias vbp tun1c tun1e tun2c tun2e v1 v2 logcore
-XOUT vdd vss ey iout tleg vcp vss vdd output_mirror
+XOUT vdd vss ey iout tleg ibias vbp vss vdd output_mirror
 .ends shelf_filter_vg
 
 * bench sources and loads as benches/fixture.inc

@@ -6,7 +6,7 @@ xdut vdd 0 iin iout ibias iref vg vg shelf_filter_vg
 * second bias generator, its own 1 uA, only its vg joined
 ibias2_src 0 ibias2 1u
 rbias2 ibias2 0 1g
-xbias2 vdd 0 ibias2 vbp2 vcp2 vg vbc2 bias_gen
+xbias2 vdd 0 ibias2 vbp2 vg vbc2 bias_gen
 
 .control
 set wr_singlescale
