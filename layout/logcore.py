@@ -228,8 +228,22 @@ def terminals(items, side):
             wanted = item[2:]
         else:
             wanted = (item[4],) if side == "down" else (item[3], item[2])
-        nets += [net for net in wanted if net not in nets and (net in WIDE) == (side == "wide")]
+        for net in wanted:
+            if net not in nets and (net in WIDE) == (side == "wide"):
+                nets.append(net)
     return nets
+
+
+# The followers' inner nets get an empty track or spine slot beside them, because
+# coupling between them takes loop phase margin.
+def slots(nets):
+    """Offset of each net in its channel or spine group, in pitches, and the count used."""
+    offsets = {}
+    used = 0
+    for net in nets:
+        used += 2 if net.startswith("xf") else 1
+        offsets[net] = used - 1
+    return offsets, used
 
 
 channels = {}
@@ -284,7 +298,7 @@ def stack_group(rows, y0):
         wide = terminals(items, "wide")
         nets = terminals(items, "down")
         channels[name + ".down"] = (y + 0.5, nets)
-        y += len(nets) * TRACK_PITCH + 1.6
+        y += slots(nets)[1] * TRACK_PITCH + 1.6
         if any(item[0] != "well" and item[4] in WIDE for item in items):
             y += 1.0
         if any(item[0] == "well" for item in items):
@@ -296,7 +310,7 @@ def stack_group(rows, y0):
         nets = terminals(items, "up")
         y = row_top + 1.4
         channels[name + ".up"] = (y + 0.5, nets)
-        y += len(nets) * TRACK_PITCH + 0.6
+        y += slots(nets)[1] * TRACK_PITCH + 0.6
 
         # room for one TopMetal1 bus a wide net across the row
         if wide:
@@ -422,15 +436,23 @@ for net, x in trunk_x.items():
 PORTS = "vdd vss in ey vg vbc vbn vbp v1c g1d v2c g2d v1 v2".split()
 spine_nets = [net for net in PORTS + nets_seen if net not in WIDE]
 spine_nets = [net for index, net in enumerate(spine_nets) if net not in spine_nets[:index]]
-spine_x = {net: device_right + 3.0 + index * SPINE_PITCH for index, net in enumerate(spine_nets)}
+
+# The followers' inner nets have their own spines just beside the follower groups.
+inner = [net for net in spine_nets if net.startswith("xf")]
+offsets, used = slots(inner)
+inner_left = max(group[0] for group in groups[3:]) + 3.0
+spine_x = {net: inner_left + offset * SPINE_PITCH for net, offset in offsets.items()}
+main_left = max(device_right + 3.0, inner_left + used * SPINE_PITCH + 1.0)
+offsets, _ = slots([net for net in spine_nets if net not in inner])
+spine_x.update({net: main_left + offset * SPINE_PITCH for net, offset in offsets.items()})
 spine_right = max(spine_x.values())
 spine_span = {net: [] for net in spine_nets}
 
 # drops and tracks
 track_y = {}
 for name, (base, nets) in channels.items():
-    for index, net in enumerate(nets):
-        track_y[(name, net)] = base + index * TRACK_PITCH
+    for net, offset in slots(nets)[0].items():
+        track_y[(name, net)] = base + offset * TRACK_PITCH
 track_left = {}
 for channel, net, x, start in drops:
     level = track_y[(channel, net)]
