@@ -5,3 +5,8 @@
 * bond-pad model lacks.
 rtester_idle tpad 0 10k
 cpad tpad 0 1p
+* At ff and 0 C the cold operating point of the extracted core loses its way at the
+* pad (ESD diodes, rsil and this tester) and ends in NaN, though a supply sweep
+* reaches the one operating point. A nodeset at the tester's own level steers it,
+* and is released before the solution.
+.nodeset v(tpad)=0

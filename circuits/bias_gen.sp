@@ -6,11 +6,13 @@
 XNR ibias ibias vss vss sg13_lv_nmos w=10u l=10u $ bias unit, 1 uA, area floor of the conveyor sink
 
 * PMOS reference, one bias unit
-* A quarter-width copy of XNR runs 40% low from its narrow width, and the copy that fed
-* four units ran 18% above XNR from its V_DS. XNP1 is fitted to give the unit the current
-* it had then, so vbp holds within 6 mV at every corner.
-XNP1 vbp ibias vss vss sg13_lv_nmos w=5.5u l=20u $ 300 nA, one unit's share of the old reference
-XPR1 vbp vbp vdd vdd sg13_lv_pmos w=4u l=8u $ PMOS bias unit, nominally 250 nA, the density every vbp device is sized against
+* XNP1 is four copies of XNR in series, so the unit takes a quarter of ibias at the
+* same finger width and the ratio holds at every corner.
+XNP1A vbp ibias np1 vss sg13_lv_nmos w=10u l=10u $ quarter of XNR, 250 nA
+XNP1B np1 ibias np2 vss sg13_lv_nmos w=10u l=10u
+XNP1C np2 ibias np3 vss sg13_lv_nmos w=10u l=10u
+XNP1D np3 ibias vss vss sg13_lv_nmos w=10u l=10u
+XPR1 vbp vbp vdd vdd sg13_lv_pmos w=4u l=8u $ PMOS bias unit, 250 nA, the density every vbp device is sized against
 
 * core gate bias
 * XNS sinks the expander replica's current at the gate voltage of the log devices,

@@ -13,13 +13,12 @@ XND3 iin vbn vss vss sg13_lv_nmos w=10u l=10u
 * give it back at the drain node, so XPD still carries I_DC - i_in while the common
 * gate keeps 0.8 uA at the top of the THD ladder.
 XND4 iin vbn vss vss sg13_lv_nmos w=10u l=10u $ one more bias unit
-XPS1 dcg vbp vdd vdd sg13_lv_pmos w=7u l=8u $ 3.5 PMOS bias units in all, returns the 1 uA of XND4
-XPS2 dcg vbp vdd vdd sg13_lv_pmos w=7u l=8u
+XPS1 dcg vbp vdd vdd sg13_lv_pmos w=8u l=8u ng=2 $ four bias units in all, returns the 1 uA of XND4
+XPS2 dcg vbp vdd vdd sg13_lv_pmos w=8u l=8u ng=2
 
 * regulating amplifier
-XMA vreg iin vss vss sg13_lv_nmos w=2u l=4u $ sets the input at 0.27 V at tt, 0.22 V at ff and 0.32 V at ss, with 0.5 uA
-XPL1 vreg vbp vdd vdd sg13_lv_pmos w=4u l=8u $ two bias units, 0.5 uA
-XPL2 vreg vbp vdd vdd sg13_lv_pmos w=4u l=8u
+XMA vreg iin vss vss sg13_lv_nmos w=1u l=5u $ one bias unit, dense so the input sits near 0.3 V
+XPL1 vreg vbp vdd vdd sg13_lv_pmos w=4u l=8u $ one bias unit, 250 nA
 XCR1 vreg vss cap_cmim w=57.7u l=57.7u $ 10 pF dominant pole, margin at the top of the input swing
 XCR2 vreg vss cap_cmim w=57.7u l=57.7u
 

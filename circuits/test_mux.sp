@@ -19,7 +19,7 @@ XN0C m0 ch_on0 tbus vss sg13_lv_nmos w=0.3u l=0.13u $ small, it leaks off tbus w
 XP0C m0 ch_off0 tbus vdd sg13_lv_pmos w=2u l=0.3u
 
 * channel 1, follower of state 1
-XR1 v1 a1 vss rhigh w=0.5u l=31u $ 100 kohm, isolates the follower from the tester's 100 pF
+XR1 v1 a1 vss rhigh w=0.5u l=62u $ 200 kohm, isolates the follower from the tester's 100 pF
 XN1A a1 ch_on1 b1 vss sg13_lv_nmos w=0.15u l=0.13u
 XN1B b1 ch_on1 m1 vss sg13_lv_nmos w=0.15u l=0.13u
 XP1A a1 ch_off1 m1 vdd sg13_lv_pmos w=2u l=0.3u
@@ -28,7 +28,7 @@ XN1C m1 ch_on1 tbus vss sg13_lv_nmos w=0.3u l=0.13u
 XP1C m1 ch_off1 tbus vdd sg13_lv_pmos w=2u l=0.3u
 
 * channel 2, follower of state 2
-XR2 v2 a2 vss rhigh w=0.5u l=31u $ 100 kohm
+XR2 v2 a2 vss rhigh w=0.5u l=62u $ 200 kohm
 XN2A a2 ch_on2 b2 vss sg13_lv_nmos w=0.15u l=0.13u
 XN2B b2 ch_on2 m2 vss sg13_lv_nmos w=0.15u l=0.13u
 XP2A a2 ch_off2 m2 vdd sg13_lv_pmos w=2u l=0.3u

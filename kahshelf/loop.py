@@ -151,19 +151,25 @@ LOOPS = [(f"conveyor_{input_label(dc)}", "conveyor", "xmcg", "vreg", dc, (0, 0, 
     ("follower2", "state_follower#xf2", "xms", "ob", 0.0, (0, 0, 0)),
     ("follower1_tester", "state_follower#xf1", "xms", "ob", 0.0, (1, 0, 1)),
     ("follower2_tester", "state_follower#xf2", "xms", "ob", 0.0, (1, 1, 0)),
+    ("mirror", "output_mirror", "xpm1", "vgm", 0.0, (0, 0, 0)),
 ]
 
-# The core's own loops again near the top of the class-A range, where the states carry least
-# and the followers' output poles sit lowest. Past I_DC the core clips and its states are off.
-# They print their own worst, core_top_margin_deg, beside phase_margin_deg.
+# The core's loops and the output mirror's again near the top of the class-A range, where the
+# states carry least, the followers' output poles sit lowest and ey carries 0.3 uA. Past I_DC
+# the core clips and its states are off. They print their own worst, core_top_margin_deg,
+# beside phase_margin_deg.
 CORE_TOP_INPUT = 2.7e-6
 CORE_TOP_LABEL = input_label(CORE_TOP_INPUT)
+CORE_TOP_LOOPS = ("compressor", "ecell1", "ecell2", "follower1", "follower2", "mirror")
 LOOPS += [(f"{name}_{CORE_TOP_LABEL}", cell, instance, gate, CORE_TOP_INPUT, mode)
-          for name, cell, instance, gate, _, mode in LOOPS if name in ("compressor", "ecell1", "ecell2", "follower1", "follower2")]
+          for name, cell, instance, gate, _, mode in LOOPS if name in CORE_TOP_LOOPS]
 
 # Where each cell sits in shelf_ip
-PATHS = {"conveyor": "xdut.xfilt.xconv", "logcore": "xdut.xfilt.xcore",
+PATHS = {"conveyor": "xdut.xfilt.xconv", "logcore": "xdut.xfilt.xcore", "output_mirror": "xdut.xfilt.xout",
          "state_follower#xf1": "xdut.xfilt.xcore.xf1", "state_follower#xf2": "xdut.xfilt.xcore.xf2"}
+
+# Cells that an extracted logcore holds flat; the others stay schematic
+FLAT_CELLS = ("logcore", "state_follower")
 
 
 def spice_number(word):
@@ -328,7 +334,7 @@ def probed_netlist(text, schematic=None):
         tag = name.split("_")[0]
         if tag in sites:
             continue
-        if flat and cell != "conveyor":
+        if flat and cell.split("#")[0] in FLAT_CELLS:
             if "#" in cell:
                 base, owner = cell.split("#")
                 drain, cut, source, width = schematic_device(
@@ -380,13 +386,13 @@ TRANSIENT_OP = "Transient op"
 NEWTON_ONLY = "optran 1 0 0 0 0 0"
 
 
-def circuit(vdd, root, header, dc, mode):
-    """The netlist lines of shelf_ip in its bench, at one DC input and test mode."""
+def circuit(vdd, root, header, dc, mode, cells="probed_cells.spice"):
+    """The netlist lines of shelf_ip in its bench, at one DC input and test mode, with the cells from cells."""
     enable, high, low = mode
     bench = root / "benches"
     return [
         f".include {header}",
-        ".include probed_cells.spice",
+        f".include {cells}",
         f".include {bench / '..' / 'circuits' / 'shelf_filter.sp'}",
         f".include {bench / '..' / 'circuits' / 'shelf_ip.sp'}",
         f".include {bench / 'fixture.inc'}",

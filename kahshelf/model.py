@@ -34,9 +34,9 @@ STATE_NETS = ("v1c", "v2c")
 # Log devices whose law the model takes: (device, its cascode, source currents swept).
 # Each is swept at its source with its cascode in place, so the drain moves as in the core.
 LAW_DEVICES = {
-    "array": ("xmx1", "xmxc1", np.geomspace(30e-9, 4.5e-6, 31)),
-    "e1": ("xme1o", "xme1oc", np.geomspace(0.8e-9, 80e-9, 31)),
-    "e2": ("xme2o", "xme2oc", np.geomspace(8e-9, 800e-9, 31)),
+    "array": ("xmx1", ("xmxc1",), np.geomspace(30e-9, 4.5e-6, 31)),
+    "e1": ("xme1o", ("xme1oca", "xme1ocb"), np.geomspace(0.8e-9, 80e-9, 31)),
+    "e2": ("xme2o", ("xme2oc",), np.geomspace(8e-9, 800e-9, 31)),
 }
 LAW_FIT_LIMIT = 0.01
 
@@ -67,9 +67,10 @@ GATE_NET = "vg"
 GATE_SWEEP = "ac dec 5 100 100k"
 ADMITTANCE_FIT_LIMIT = 0.02
 
-# Compressor shunt, its gate follower and the follower's bias. The law is fitted from 1 uA up,
-# because below that the bias device leaves saturation at fast and the law bends away.
-SHUNT_DEVICES = ("xmf", "xmfs", "xmfb")
+# Compressor shunt, its gate follower and the follower's bias, each a series stack from its top
+# device down. The law is fitted from 1 uA up, because below that the bias leaves saturation
+# at fast and the law bends away.
+SHUNT_DEVICES = (("xmf",), ("xmfsa", "xmfsb"), ("xmfba", "xmfbb", "xmfbc", "xmfbd", "xmfbe"))
 SHUNT_SWEEP = np.arange(-0.2, 0.1501, 0.01)
 SHUNT_CURRENTS = (1e-6, 8e-6)
 
@@ -545,7 +546,7 @@ def transfer_deck(header, netlist, root, vdd, level, points, idc):
     Each point is (i_in, conveyor output level, current drawn from the mirror input); both
     blocks run at every point, and u, iout, the mirror input's level ey and the conveyor's lag
     behind its response at 10 Hz are printed. Last, with I_DC drawn, 1 A of AC is drawn from
-    the mirror input and its voltage goes to mirror_ac.txt.
+    the mirror input and the output current goes to mirror_ac.txt.
     """
     lines = [
         *block_lines("conveyor and output mirror as blocks",
@@ -568,7 +569,7 @@ def transfer_deck(header, netlist, root, vdd, level, points, idc):
                   f"let lag = imag(gconv[0]/gconv[length(gconv)-1])/(2*pi*{LAG_AT_HZ:g})", "print lag"]
     lines += ["alter isweep_in dc = 0", f"alter vhold_comp dc = {level:.6g}", f"alter isweep_y dc = {idc:.6e}",
               "alter @isweep_in[acmag] = 0", "alter @isweep_y[acmag] = 1", MIRROR_SWEEP,
-              "set wr_singlescale", "set wr_vecnames", "let zey = v(ey)", "wrdata mirror_ac.txt zey"]
+              "set wr_singlescale", "set wr_vecnames", "let hmirror = i(vload)", "wrdata mirror_ac.txt hmirror"]
     return "\n".join(lines + [".endc", ".end", ""])
 
 
@@ -914,6 +915,32 @@ def fit_admittance(f, admittance):
     return conductance, capacitance, float(np.sqrt(np.mean(share ** 2)))
 
 
+def fit_pole(f, transfer):
+    """(time constant, rms error as a share of |H|) of H = H0/(1 + j*2*pi*f*tau) through the points."""
+    f = np.asarray(f, dtype=float)
+    transfer = np.asarray(transfer, dtype=complex)
+    if f.ndim != 1 or f.shape != transfer.shape or f.size < 3:
+        raise MeasurementError("a pole needs at least 3 frequencies, one value each")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(transfer))) or np.any(f <= 0) or np.any(transfer == 0):
+        raise MeasurementError("a pole needs finite, non-zero values at positive frequencies")
+    omega = 2 * math.pi * f
+
+    # 1/H = (1 + j*omega*tau)/H0 is linear in 1/H0 and tau/H0
+    columns = np.stack([np.ones_like(omega), 1j * omega], axis=1) * np.abs(transfer)[:, None]
+    (a, b), *_ = np.linalg.lstsq(columns, np.abs(transfer) / transfer, rcond=None)
+    tau = float((b / a).real)
+    if not tau >= 0:
+        raise MeasurementError(f"the transfer gives a time constant of {tau:.4g} s, not a pole")
+    share = np.abs(transfer - (1 / a) / (1 + 1j * omega * tau)) / np.abs(transfer)
+    return tau, float(np.sqrt(np.mean(share ** 2)))
+
+
+def law_slope(voltage, ispec, vp, slope, thermal):
+    """Magnitude of d law / dV at `voltage`, in siemens."""
+    x = (vp - voltage) / (2 * slope * thermal)
+    return float(ispec * 2 * np.logaddexp(0.0, x) * 0.5 * (1 + np.tanh(x / 2)) / (2 * slope * thermal))
+
+
 def pinch_slope(swing, voltage):
     """Source volts per volt of gate or cascode drain, from a pinch-off sweep about the level."""
     _, slope, _, rms = quadratic(swing, voltage)
@@ -996,12 +1023,13 @@ class Corner:
         self.thermal = thermal_voltage(temp)
         self.core_ports, self.core = subcircuit(netlist, "logcore")
         schematic = self.read(root / "circuits" / "logcore.sp")
-        names = [name for device, cascode, _ in LAW_DEVICES.values() for name in (device, cascode)]
+        names = [name for device, cascode, _ in LAW_DEVICES.values() for name in (device, *cascode)]
         names += [name for units, cascodes, _ in PINCH_GROUPS.values() for name in (*units, *cascodes)]
-        self.devices = {name: schematic_device(schematic, "logcore", name) for name in [*names, *SHUNT_DEVICES]}
-        levels = {CORE_INPUT, CORE_OUTPUT, GATE_NET, *DAC_OUTPUTS.values(), self.devices["xmf"][0]}
+        names += [name for stack in SHUNT_DEVICES for name in stack]
+        self.devices = {name: schematic_device(schematic, "logcore", name) for name in names}
+        levels = {CORE_INPUT, CORE_OUTPUT, GATE_NET, *DAC_OUTPUTS.values(), self.devices[SHUNT_DEVICES[0][0]][0]}
         for instance, cascode, _ in LAW_DEVICES.values():
-            levels |= {self.devices[instance][1], *self.devices[cascode][:2]}
+            levels |= {self.devices[instance][1], *self.devices[cascode[0]][:2]}
         for units, cascodes, _ in PINCH_GROUPS.values():
             levels |= {self.devices[units[0]][1], *self.devices[cascodes[0]][:2]}
         filter_text = self.read(root / "circuits" / "shelf_filter.sp")
@@ -1146,18 +1174,20 @@ class Corner:
     def shunt(self, levels):
         """(ispec, vp, slope, rms error) of the compressor shunt's current against the core input's level,
         the law's voltage taken with its sign turned, since the current rises with it."""
-        shunt, follower, bias = (self.devices[name] for name in SHUNT_DEVICES)
-        if follower[1] != CORE_INPUT or follower[2] != shunt[1] or bias[0] != shunt[1]:
+        shunt, follower, bias = ([self.devices[name] for name in stack] for stack in SHUNT_DEVICES)
+        stacked = [*shunt, *follower, *bias]
+        shunt = shunt[0]
+        if follower[0][1] != CORE_INPUT or follower[-1][2] != shunt[1] or bias[0][0] != shunt[1]:
             raise MeasurementError("the shunt's gate is not driven by a follower of the core input")
         rename = {}
-        for net in {*shunt[:3], *follower[:3], *bias[:3]}:
+        for net in {net for device in stacked for net in device[:3]}:
             if net == "vss":
                 rename[net] = "0"
             elif net in self.outside and net != CORE_INPUT:
                 rename[net] = self.outside[net]
             else:
                 rename[net] = f"{net}_shunt"
-        lines = [line for device in (shunt, follower, bias) for line in fingers(self.core, device, rename)]
+        lines = [line for device in stacked for line in fingers(self.core, device, rename)]
         gate_levels = levels[CORE_INPUT] + SHUNT_SWEEP
         output = ngspice(self.folder, "shunt", shunt_deck(
             self.header, self.netlist_path, self.root, self.vdd, lines, rename[shunt[0]], levels[shunt[0]],
@@ -1202,11 +1232,14 @@ class Corner:
         if rms > LAW_FIT_LIMIT:
             raise MeasurementError(f"the log law misses the output mirror's input by {rms:.2%} rms, "
                                    f"more than {LAW_FIT_LIMIT:.0%}")
-        f, (impedance,) = responses(self.folder / "mirror_ac.txt", 1)
-        _, capacitance, miss = fit_admittance(f, -1 / impedance)
+        # The mirror's input is held by a loop, so it is no diode and capacitance. Its current
+        # pole is measured, and c_ey gives the model that pole on the fitted law's slope.
+        f, (transfer,) = responses(self.folder / "mirror_ac.txt", 1)
+        tau, miss = fit_pole(f, transfer)
         if miss > ADMITTANCE_FIT_LIMIT:
-            raise MeasurementError(f"a conductance and a capacitance miss the mirror input by {miss:.2%} rms, "
+            raise MeasurementError(f"a single pole misses the output mirror's current transfer by {miss:.2%} rms, "
                                    f"more than {ADMITTANCE_FIT_LIMIT:.0%}")
+        capacitance = tau * law_slope(levels[CORE_OUTPUT], ispec, vp, slope, self.thermal)
         go, go_slope, go_curv = conveyor_conductance(u, conductance, idc)
         card = {"conv_gain": ratio, "conv_curv": curvature, "conv_level": level,
                 "conv_g": go, "conv_g_slope": go_slope, "conv_g_curv": go_curv, "conv_tau": tau, "conv_tau_exp": exponent,
@@ -1219,13 +1252,16 @@ class Corner:
         groups = []
         for tag, (instance, cascode, currents) in LAW_DEVICES.items():
             drain, gate, source, _ = self.devices[instance]
-            outer, cascode_gate, inner, _ = self.devices[cascode]
+            stack = [self.devices[name] for name in cascode]
+            outer, cascode_gate, inner = stack[0][0], stack[0][1], stack[-1][2]
             if inner != drain:
-                raise MeasurementError(f"{cascode} does not sit on the drain of {instance}")
+                raise MeasurementError(f"{cascode[-1]} does not sit on the drain of {instance}")
             lines = fingers(self.core, self.devices[instance],
                             {drain: f"d_{tag}", gate: f"g_{tag}", source: f"s_{tag}"})
-            lines += fingers(self.core, self.devices[cascode],
-                             {outer: f"cd_{tag}", cascode_gate: f"cg_{tag}", inner: f"d_{tag}"})
+            rename = {outer: f"cd_{tag}", cascode_gate: f"cg_{tag}", inner: f"d_{tag}"}
+            for device in stack:
+                rename |= {net: f"{net}_{tag}" for net in device[:3] if net not in rename}
+                lines += fingers(self.core, device, rename)
             held = {f"g_{tag}": levels[gate], f"cg_{tag}": levels[cascode_gate], f"cd_{tag}": levels[outer]}
             groups.append((tag, lines, held, currents))
         output = ngspice(self.folder, "law", law_deck(self.header, groups))

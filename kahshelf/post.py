@@ -3,6 +3,7 @@
 import argparse
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -22,6 +23,10 @@ THD_WINDOW_S = 5e-3
 THD_HARMONICS = 9
 DR_TARGET_DB = -40.0
 NOISE_BAND_HZ = (100.0, 1e4)
+
+# noise listing: flicker sources of the OSDI MOS, the diodes and resistors, the poly resistors
+FLICKER_SOURCE = re.compile(r"flicker|1overf|1/f")
+SOURCES_MATCH = 0.01
 
 
 def column(names, data, name, path):
@@ -137,27 +142,77 @@ def dr_figures(directory):
     return figures
 
 
+def _owner(name, devices):
+    """The longest device name that name extends by '_SOURCE', or None."""
+    owner = None
+    for index, letter in enumerate(name):
+        if letter == "_" and name[:index] in devices:
+            owner = name[:index]
+    return owner
+
+
 def noise_parts(path, count=12):
-    """The largest output noise contributors of an ngspice noise2 listing, as (device, total, flicker)."""
+    """The largest output noise contributors of an ngspice noise2 listing, as (device, total, flicker).
+
+    The listing gives the integrated rms output noise of every noise source of every device
+    (onoise_total_DEVICE_SOURCE) and of the output (onoise_total). The sources are
+    uncorrelated, so a device's total and its flicker part are the root-sum-square of its
+    own sources. The line that ngspice gives each device of the kit's OSDI models is
+    not that (0.70 nA of sources came out as 1.23 nA), so it is left aside. Every source
+    together must give the output's total, or the listing is incomplete.
+    """
     try:
         lines = Path(path).read_text(encoding="ascii").splitlines()
     except (OSError, UnicodeDecodeError) as error:
         raise MeasurementError(f"{path}: cannot read noise contributors ({error})") from None
-    totals = {}
+
+    # every line in order, since the OSDI MOS name two of their sources 'flicker'
+    outputs, listed = [], []
     for line in lines:
+        if not line.startswith("onoise_total"):
+            continue
         name, sign, value = line.partition(" = ")
         name = name.strip()
-        if not sign or not name.startswith("onoise_total_"):
-            continue
         try:
-            totals[name[len("onoise_total_"):]] = float(value)
+            number = float(value) if sign else math.nan
         except ValueError:
-            raise MeasurementError(f"{path}: garbled line {line.strip()!r}") from None
-    devices = [name for name in totals if not any(name.startswith(other + "_") for other in totals if other != name)]
-    if not devices:
-        raise MeasurementError(f"{path}: no onoise_total_ lines")
-    ranked = sorted(devices, key=totals.get, reverse=True)[:count]
-    return [(name, totals[name], totals.get(name + "_flicker", 0.0)) for name in ranked]
+            number = math.nan
+        if not (math.isfinite(number) and number >= 0):
+            raise MeasurementError(f"{path}: garbled line {line.strip()!r}")
+        if name == "onoise_total":
+            outputs.append(number)
+        elif name.startswith("onoise_total_") and len(name) > len("onoise_total_"):
+            listed.append((name.removeprefix("onoise_total_"), number))
+        else:
+            raise MeasurementError(f"{path}: garbled line {line.strip()!r}")
+    if len(outputs) != 1:
+        raise MeasurementError(f"{path}: {len(outputs)} lines of onoise_total, 1 expected")
+
+    names = {name for name, _ in listed}
+    devices = set()
+    for name in names:
+        for index, letter in enumerate(name):
+            if letter == "_" and name[:index] in names:
+                devices.add(name[:index])
+
+    powers, flicker = {}, {}
+    for name, number in listed:
+        if name in devices:
+            continue
+        owner = _owner(name, devices)
+        if owner is None:
+            raise MeasurementError(f"{path}: {name} is no source of any listed device")
+        powers[owner] = powers.get(owner, 0.0) + number ** 2
+        if FLICKER_SOURCE.search(name.removeprefix(owner)):
+            flicker[owner] = flicker.get(owner, 0.0) + number ** 2
+    if not powers:
+        raise MeasurementError(f"{path}: no noise sources")
+
+    total = math.sqrt(sum(powers.values()))
+    if abs(total - outputs[0]) > SOURCES_MATCH * outputs[0]:
+        raise MeasurementError(f"{path}: the sources add up to {total:.4g}, the output total is {outputs[0]:.4g}")
+    ranked = sorted(powers, key=powers.get, reverse=True)[:count]
+    return [(name, math.sqrt(powers[name]), math.sqrt(flicker.get(name, 0.0))) for name in ranked]
 
 
 BENCHES = {"tran": tran_figures, "ac": ac_figures, "thd": thd_figures, "dr": dr_figures}

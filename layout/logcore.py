@@ -9,48 +9,67 @@ sys.path[:0] = [root, root + "/pycell4klayout-api/source/python"]
 import pya  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401
 
-# device sizes as in circuits/logcore.sp: PCell, W um, L um, ng
+# device sizes as in circuits/logcore.sp, a line for each instance: PCell, W um, L um, ng
 SIZES = {
     "MC": ("nmos", 110, 2, 22),
     "MCC": ("nmos", 20, 1, 2),
     "MF": ("nmos", 10, 2, 4),
-    "MFS": ("nmos", 0.3, 20, 1),
-    "MFB": ("nmos", 3, 10, 1),
+    "MFSa": ("nmos", 0.4, 10, 1),
+    "MFSb": ("nmos", 0.4, 10, 1),
+    "MFBa": ("nmos", 10, 10, 1),
+    "MFBb": ("nmos", 10, 10, 1),
+    "MFBc": ("nmos", 10, 10, 1),
+    "MFBd": ("nmos", 10, 10, 1),
+    "MFBe": ("nmos", 10, 10, 1),
     "ME1R": ("nmos", 18, 6, 2),
-    "ME1RC": ("nmos", 0.2, 10, 1),
-    "ME1F": ("nmos", 0.15, 12, 1),
-    "ME1FB": ("nmos", 3, 10, 1),
+    "ME1RCa": ("nmos", 1, 10, 1),
+    "ME1RCb": ("nmos", 1, 10, 1),
+    "ME1F": ("nmos", 0.15, 10, 1),
+    "ME1FBa": ("nmos", 10, 10, 1),
+    "ME1FBb": ("nmos", 10, 10, 1),
+    "ME1FBc": ("nmos", 10, 10, 1),
+    "ME1FBd": ("nmos", 10, 10, 1),
+    "ME1FBe": ("nmos", 10, 10, 1),
     "ME1O": ("nmos", 18, 6, 2),
-    "ME1OC": ("nmos", 0.2, 10, 1),
-    "ME1K": ("cmim", 10, 10, 1),
+    "ME1OCa": ("nmos", 1, 10, 1),
+    "ME1OCb": ("nmos", 1, 10, 1),
+    "ME1K": ("cmim", 24, 24, 1),
     "ME2R": ("nmos", 60, 2, 6),
     "ME2RC": ("nmos", 3, 10, 1),
-    "ME2F": ("nmos", 0.6, 10, 1),
-    "ME2FB": ("nmos", 8, 10, 1),
+    "ME2F": ("nmos", 0.28, 10, 1),
+    "ME2FBa": ("nmos", 8, 10, 1),
+    "ME2FBb": ("nmos", 8, 10, 1),
+    "ME2FBc": ("nmos", 8, 10, 1),
     "ME2O": ("nmos", 60, 2, 6),
     "ME2OC": ("nmos", 3, 10, 1),
-    "ME2K": ("cmim", 70, 70, 1),
+    "ME2K1": ("cmim", 64, 64, 1),
+    "ME2K2": ("cmim", 64, 64, 1),
     "MX": ("nmos", 110, 2, 22),
     "MXC": ("nmos", 20, 1, 2),
-    "NT": ("nmos", 1, 10, 1),
-    "NA": ("nmos", 3, 15, 1),
-    "NB": ("nmos", 3, 15, 1),
-    "PA": ("pmos", 4, 4, 1),
-    "PB": ("pmos", 4, 4, 1),
-    "CF": ("cmim", 14, 14, 1),
-    "P2": ("pmos", 4, 4, 1),
-    "ND": ("nmos", 0.4, 2, 1),
-    "MS": ("nmos", 4, 2, 1),
-    "PS": ("pmos", 1, 5, 1),
-    "PB2": ("pmos", 4, 8, 2),
+    "NTa": ("nmos", 10, 10, 1),
+    "NTb": ("nmos", 10, 10, 1),
+    "NTc": ("nmos", 10, 10, 1),
+    "NA": ("nmos", 10, 10, 2),
+    "NB": ("nmos", 10, 10, 2),
+    "PA": ("pmos", 15, 10, 3),
+    "PB": ("pmos", 15, 10, 3),
+    "CF1": ("cmim", 44, 44, 1),
+    "CF2": ("cmim", 28, 28, 1),
+    "P2": ("pmos", 10, 10, 2),
+    "ND": ("nmos", 1, 0.5, 1),
+    "MS": ("nmos", 8, 0.5, 8),
+    "PSa": ("pmos", 6, 10, 1),
+    "PSb": ("pmos", 6, 10, 1),
+    "PB2a": ("pmos", 8, 8, 2),
+    "PB2b": ("pmos", 8, 8, 2),
     "CU": ("cmim", 57.7, 57.7, 1),
 }
 
 # MIM budget of rule MIM.gR, 174,800 um2 on a chip. This cell holds 32 units of
-# 3,329 um2, the followers' two 196 um2 capacitors and the E-cells' 100 and
-# 4,900 um2, 111,929 um2. bias_gen and conveyor add two units each and tuning_dac
-# one 100 um2 capacitor, so the whole IP holds 125,346 um2. The array is
-# therefore edged by metal strips, not units.
+# 3,329 um2, the followers' 1,936 and 784 um2 capacitors and the E-cells' 576
+# and 2 x 4,096 um2, 118,016 um2. bias_gen and conveyor add two units each,
+# output_mirror one and tuning_dac one 100 um2 capacitor, so the whole IP holds
+# 134,761 um2. The array is therefore edged by metal strips, not units.
 
 DEVICE_GAP = 2.0
 WELL_GAP = 3.5
@@ -60,7 +79,7 @@ WIRE = 0.3
 TAP = 0.78
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0),
-    "Metal3": (30, 0), "NWell": (31, 0), "Metal4": (50, 0), "Metal4.text": (50, 25),
+    "Metal3": (30, 0), "Metal3.text": (30, 25), "NWell": (31, 0), "Metal4": (50, 0), "Metal4.text": (50, 25),
     "Metal5": (67, 0), "TopMetal1": (126, 0), "TopMetal2": (134, 0), "TopMetal2.text": (134, 25),
 }
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
@@ -119,6 +138,8 @@ def fill(bottom, upper, x1, y1, x2, y2):
     rows = max(1, int((abs(y2 - y1) - extra) / pitch))
     place("via_stack", (x1 + x2) / 2, (y1 + y2) / 2, b_layer=bottom, t_layer=upper,
           **{key + "_columns": columns, key + "_rows": rows})
+    for name in METALS[METALS.index(bottom) + 1:METALS.index(upper)]:
+        box(name, x1, y1, x2, y2)
 
 
 # wiring: every terminal drops on Metal2 to its net's Metal3 track in the
@@ -126,6 +147,10 @@ def fill(bottom, upper, x1, y1, x2, y2):
 drops = []
 nets_seen = []
 plates = []
+
+# A series stack's inner nets stay in their row: drains and sources both drop to
+# the channel below, where one track joins them without a spine.
+stack_nets = set()
 
 
 def drop(channel, net, x, y):
@@ -175,7 +200,7 @@ def transistor(kind, w, l, ng, x, y, d, g, s, row):
             box("Metal1", column - 0.15, middle - 0.16, column + 0.15, middle + 0.16)
             via("Metal1", "Metal2", column, middle)
         box("Metal2", drains[0] - WIRE / 2, middle - WIRE / 2, drains[-1] + WIRE / 2, middle + WIRE / 2)
-        drop(row + ".up", d, drains[-1], middle)
+        drop(row + (".down" if d in stack_nets else ".up"), d, drains[-1], middle)
 
     # sources joined on Metal1 below, wide ones on a strap under a via array
     sources = columns[0::2]
@@ -226,6 +251,8 @@ def terminals(items, side):
             wanted = (item[1],) if side == "down" else ()
         elif side == "wide":
             wanted = item[2:]
+        elif item[2] in stack_nets:
+            wanted = (item[4], item[2]) if side == "down" else (item[3],)
         else:
             wanted = (item[4],) if side == "down" else (item[3], item[2])
         for net in wanted:
@@ -321,6 +348,14 @@ def stack_group(rows, y0):
     return ring_top
 
 
+def stack(name, letters, top, gate, bottom, inner, count=None):
+    """A series stack from its top device down, inner nets inner_1, inner_2 ..."""
+    nets = [top] + [f"{inner}_{k}" for k in range(1, len(letters))] + [bottom]
+    stack_nets.update(nets[1:-1])
+    return [(name + letter, count or fingers(name + letter), nets[k], gate, nets[k + 1])
+            for k, letter in enumerate(letters)]
+
+
 # log array: half units, A B C A over A C B A, then its cascodes and the compressor's shunt
 D = "vss"
 half = fingers("MX") // 2
@@ -333,8 +368,8 @@ log_group = [
     ("casc", [("MCC", 1, D, D, D), ("MCC", fingers("MCC"), "in", "vbc", "dc"),
               ("MXC", fingers("MXC"), "ey", "vbc", "dx1"), ("MXC", fingers("MXC"), "ey", "vbc", "dx2"),
               ("MCC", fingers("MCC"), "in", "vbc", "dc"), ("MCC", 1, D, D, D),
-              ("MF", fingers("MF"), "vu", "mfg", "vss"), ("MFS", 1, "vdd", "in", "mfg"),
-              ("MFB", 1, "mfg", "vbn", "vss")]),
+              ("MF", fingers("MF"), "vu", "mfg", "vss")]
+     + stack("MFS", "ab", "vdd", "in", "mfg", "xmfs") + stack("MFB", "abcde", "mfg", "vbn", "vss", "xmfb")),
 ]
 
 # E-cell 1: A B B A, one finger a piece
@@ -342,8 +377,9 @@ A = ("ME1R", 1, "d1r", "g1", "v1")
 B = ("ME1O", 1, "d1o", "g1", "v2")
 ecell1_group = [
     ("e1", [("ME1R", 1, D, D, D), A, B, B, A, ("ME1R", 1, D, D, D)]),
-    ("e1c", [("ME1RC", 1, D, D, D), ("ME1RC", 1, "g1d", "g1d", "d1r"), ("ME1OC", 1, "v1c", "g1d", "d1o"),
-             ("ME1RC", 1, D, D, D), ("ME1F", 1, "vdd", "g1d", "g1"), ("ME1FB", 1, "g1", "vbn", "vss")]),
+    ("e1c", [("ME1RCa", 1, D, D, D)] + stack("ME1RC", "ab", "g1d", "g1d", "d1r", "xme1rc")
+     + stack("ME1OC", "ab", "v1c", "g1d", "d1o", "xme1oc") + [("ME1RCa", 1, D, D, D), ("ME1F", 1, "vdd", "g1d", "g1")]
+     + stack("ME1FB", "abcde", "g1", "vbn", "vss", "xme1fb")),
 ]
 
 # E-cell 2: common centroid over its twelve fingers
@@ -352,7 +388,8 @@ finger_of = {"A": ("ME2R", 1, "d2r", "g2", "v2"), "B": ("ME2O", 1, "d2o", "g2", 
 ecell2_group = [
     ("e2", [("ME2R", 1, D, D, D)] + [finger_of[c] for c in ecell2_order] + [("ME2R", 1, D, D, D)]),
     ("e2c", [("ME2RC", 1, D, D, D), ("ME2RC", 1, "g2d", "g2d", "d2r"), ("ME2OC", 1, "v2c", "g2d", "d2o"),
-             ("ME2RC", 1, D, D, D), ("ME2F", 1, "vdd", "g2d", "g2"), ("ME2FB", 1, "g2", "vbn", "vss")]),
+             ("ME2RC", 1, D, D, D), ("ME2F", 1, "vdd", "g2d", "g2")]
+     + stack("ME2FB", "abc", "g2", "vbn", "vss", "xme2fb")),
 ]
 
 
@@ -361,37 +398,45 @@ def halves(kinds, order):
     return [kinds[code[0]](code[1]) for code in order.split()]
 
 
-pair = {"A": lambda i: ("NA", 0.5, f"xf{i}_na", f"v{i}c", f"xf{i}_tail"),
-        "B": lambda i: ("NB", 0.5, f"xf{i}_nb", f"xf{i}_fb", f"xf{i}_tail")}
-load = {"A": lambda i: ("PA", 0.5, f"xf{i}_na", f"xf{i}_na", "vdd"),
-        "B": lambda i: ("PB", 0.5, f"xf{i}_nb", f"xf{i}_na", "vdd")}
-sink = {"S": lambda i: ("MS", 0.5, f"v{i}", f"xf{i}_ob", "vss"),
-        "D": lambda i: ("ND", 0.5, f"xf{i}_ob", f"xf{i}_ob", "vss")}
-shift = {"S": lambda i: ("PS", 0.5, "vss", f"v{i}", f"xf{i}_fb"),
-         "B": lambda i: ("PB2", 1, f"xf{i}_fb", "vbp", "vdd")}
+def shifter(i):
+    return stack("PS", "ab", "vss", f"v{i}", f"xf{i}_fb", f"xf{i}_xps", fingers("PSa") / 2)
 
-# pairs and sinks: A1 B1 B2 A2 over A2 B2 B1 A1, sinks mirrored about the row's middle
-pair_dummy = ("NA", 0.5, D, D, D)
-sink_dummy = ("MS", 0.5, D, D, D)
+
+def bias(i):
+    return stack("PB2", "ab", f"xf{i}_fb", "vbp", "vdd", f"xf{i}_xpb2", fingers("PB2a") / 2)
+
+
+pair = {"A": lambda i: ("NA", fingers("NA") / 2, f"xf{i}_na", f"v{i}c", f"xf{i}_tail"),
+        "B": lambda i: ("NB", fingers("NB") / 2, f"xf{i}_nb", f"xf{i}_fb", f"xf{i}_tail")}
+load = {"A": lambda i: ("PA", fingers("PA") / 2, f"xf{i}_na", f"xf{i}_na", "vdd"),
+        "B": lambda i: ("PB", fingers("PB") / 2, f"xf{i}_nb", f"xf{i}_na", "vdd")}
+sink = {"S": lambda i: ("MS", fingers("MS") / 2, f"v{i}", f"xf{i}_ob", "vss"),
+        "D": lambda i: ("ND", fingers("ND"), f"xf{i}_ob", f"xf{i}_ob", "vss")}
+
+# pairs: A1 B1 B2 A2 over A2 B2 B1 A1. The sink diodes are not halved, because
+# their halves would be under a micron wide, so they sit whole in the middle.
+pair_dummy = ("NA", 1, D, D, D)
+sink_dummy = ("MS", 1, D, D, D)
 follower_n_group = [
     ("fin1", [pair_dummy] + halves(pair, "A1 B1 B2 A2") + [pair_dummy]),
     ("fin2", [pair_dummy] + halves(pair, "A2 B2 B1 A1") + [pair_dummy]),
-    ("fsink", [sink_dummy] + halves(sink, "S1 S2 D1 D2 D2 D1 S2 S1") + [sink_dummy]
-     + [("NT", 1, f"xf{i}_tail", "vbn", "vss") for i in (1, 2)]),
+    ("fsink", [sink_dummy] + halves(sink, "S1 S2 D1 D2 S2 S1") + [sink_dummy]
+     + stack("NT", "abc", "xf1_tail", "vbn", "vss", "xf1_xnt")
+     + stack("NT", "abc", "xf2_tail", "vbn", "vss", "xf2_xnt")),
 ]
 
 # loads as the pairs, shifters each in a well of its own source, one well per bulk net
-load_dummy = ("PA", 0.5, "vdd", "vdd", "vdd")
-shift_dummy = ("PS", 0.5, "xf1_fb", "xf1_fb", "xf1_fb")
-bias_dummy = ("PB2", 1, "vdd", "vdd", "vdd")
+load_dummy = ("PA", 1, "vdd", "vdd", "vdd")
+shift_dummy = ("PSa", 0.5, "xf1_fb", "xf1_fb", "xf1_fb")
+bias_dummy = ("PB2a", 1, "vdd", "vdd", "vdd")
 follower_p_group = [
     ("fload1", [("well", "vdd"), load_dummy] + halves(load, "A1 B1 B2 A2")
-     + [load_dummy, ("P2", 1, "xf1_ob", "xf1_nb", "vdd")]),
+     + [load_dummy, ("P2", fingers("P2"), "xf1_ob", "xf1_nb", "vdd")]),
     ("fload2", [("well", "vdd"), load_dummy] + halves(load, "A2 B2 B1 A1")
-     + [load_dummy, ("P2", 1, "xf2_ob", "xf2_nb", "vdd")]),
-    ("fshift", [("well", "xf1_fb"), shift_dummy] + halves(shift, "S1") + [("well", "xf2_fb")]
-     + halves(shift, "S2 S2") + [("well", "xf1_fb")] + halves(shift, "S1") + [shift_dummy]),
-    ("fbias", [("well", "vdd"), bias_dummy] + halves(shift, "B1 B2 B2 B1") + [bias_dummy]),
+     + [load_dummy, ("P2", fingers("P2"), "xf2_ob", "xf2_nb", "vdd")]),
+    ("fshift", [("well", "xf1_fb"), shift_dummy] + shifter(1) + [("well", "xf2_fb")] + shifter(2)
+     + shifter(2)[::-1] + [("well", "xf1_fb")] + shifter(1)[::-1] + [shift_dummy]),
+    ("fbias", [("well", "vdd"), bias_dummy] + bias(1) + bias(2) + bias(2)[::-1] + bias(1)[::-1] + [bias_dummy]),
 ]
 
 y = 0.0
@@ -434,7 +479,7 @@ for net, x in trunk_x.items():
 
 # spines, ports first in the subcircuit's order
 PORTS = "vdd vss in ey vg vbc vbn vbp v1c g1d v2c g2d v1 v2".split()
-spine_nets = [net for net in PORTS + nets_seen if net not in WIDE]
+spine_nets = [net for net in PORTS + nets_seen if net not in WIDE and net not in stack_nets]
 spine_nets = [net for index, net in enumerate(spine_nets) if net not in spine_nets[:index]]
 
 # The followers' inner nets have their own spines just beside the follower groups.
@@ -453,15 +498,19 @@ track_y = {}
 for name, (base, nets) in channels.items():
     for net, offset in slots(nets)[0].items():
         track_y[(name, net)] = base + offset * TRACK_PITCH
-track_left = {}
+track_ends = {}
 for channel, net, x, start in drops:
     level = track_y[(channel, net)]
     box("Metal2", x - WIRE / 2, min(start, level) - 0.1, x + WIRE / 2, max(start, level) + 0.1)
     via("Metal2", "Metal3", x, level)
-    track_left[(channel, net)] = min(track_left.get((channel, net), x), x)
-for (channel, net), left in track_left.items():
+    track_ends.setdefault((channel, net), []).append(x)
+for (channel, net), ends in track_ends.items():
     level = track_y[(channel, net)]
-    box("Metal3", left - 0.2, level - WIRE / 2, spine_x[net] + 0.2, level + WIRE / 2)
+    if net in stack_nets:
+        box("Metal3", min(ends) - 0.2, level - WIRE / 2, max(ends) + 0.2, level + WIRE / 2)
+        top.shapes(layout.layer(*LAYERS["Metal3.text"])).insert(pya.DText(net, pya.DTrans(min(ends), level)))
+        continue
+    box("Metal3", min(ends) - 0.2, level - WIRE / 2, spine_x[net] + 0.2, level + WIRE / 2)
     via("Metal3", "Metal4", spine_x[net], level)
     spine_span[net].append(level)
 
@@ -491,7 +540,7 @@ for right, _, _, first_row, _ in groups:
 # small capacitors to vss in a column upward from E-cell 1, each reached beside its plates
 x_caps = spine_right + 6.0
 floor = row_base["e1"]
-for name, net in (("ME1K", "g1d"), ("ME2K", "g2d"), ("CF", "xf1_nb"), ("CF", "xf2_nb")):
+for name, net in (("ME1K", "g1d"), ("ME2K1", "g2d"), ("ME2K2", "g2d"), ("CF1", "xf1_nb"), ("CF2", "xf2_nb")):
     _, side, _, _ = SIZES[name]
     level = stub(net, x_caps + side + 4.0, floor, floor)
     floor = level + side + 4.0
@@ -509,7 +558,7 @@ BOTTOM_NET = {"A": "vg", "B": "vg", "C": "vss"}
 LINE_OFFSET = {"in": 14.0, "v1c": 29.0, "v2c": 44.0}
 _, unit, _, _ = SIZES["CU"]
 PITCH = unit + 4.3
-x_array = x_caps + SIZES["ME2K"][1] + 35.0
+x_array = x_caps + max(SIZES[name][1] for name in ("ME1K", "ME2K1", "ME2K2", "CF1", "CF2")) + 35.0
 y_array = 10.0
 array_right = x_array + 7 * PITCH + unit
 x_plate_spine = {"v2c": x_array - 10.0, "v1c": x_array - 17.0, "in": x_array - 24.0}

@@ -103,6 +103,10 @@ XF2 vdd vss v2c v2 vbp state_follower
 .subckt state_follower vdd vss inp out vbp
 XMS out ob vss vss sg13_lv_nmos w=10u l=2u
 .ends state_follower
+.subckt output_mirror vdd vss ey iout tleg vbn vbp leg_on leg_off
+XPM1 n1 vgm vdd vdd sg13_lv_pmos w=100u l=4u ng=10
+XPM2 n2 vgm vdd vdd sg13_lv_pmos w=100u l=4u ng=10
+.ends output_mirror
 """
 
 
@@ -121,6 +125,11 @@ def test_probes_cut_each_loop():
     assert sites["conveyor"] == ("xdut.xfilt.xconv", "vreg")
     assert sites["follower2"] == ("xdut.xfilt.xcore.xf2", "ob")
 
+    # only the input device of the mirror leaves vgm
+    assert "XPM1 n1 vgm_mirror vdd vdd" in text and "XPM2 n2 vgm vdd vdd" in text
+    assert "vtian_mirror vgm_mirror vgm dc 0 ac 0" in text
+    assert sites["mirror"] == ("xdut.xfilt.xout", "vgm")
+
 
 def test_missing_instance_fails():
     with pytest.raises(MeasurementError):
@@ -130,6 +139,24 @@ def test_missing_instance_fails():
 def test_wrong_gate_fails():
     with pytest.raises(MeasurementError):
         probed_netlist(NETLIST.replace("XMF vu mfg vss", "XMF vu inx vss"))
+
+
+def test_mirror_with_its_input_on_another_gate_fails():
+    with pytest.raises(MeasurementError, match="xpm1"):
+        probed_netlist(NETLIST.replace("XPM1 n1 vgm vdd", "XPM1 n1 ey vdd"))
+
+
+def test_netlist_without_the_mirror_fails():
+    start = NETLIST.index(".subckt output_mirror")
+    with pytest.raises(MeasurementError, match="output_mirror"):
+        probed_netlist(NETLIST[:start])
+
+
+def test_mirror_is_measured_at_rest_and_at_the_top_of_the_swing():
+    mirror = {name: (cell, instance, gate, dc) for name, cell, instance, gate, dc, _ in loop.LOOPS
+              if name.startswith("mirror")}
+    assert mirror == {"mirror": ("output_mirror", "xpm1", "vgm", 0.0),
+                      "mirror_i2p7u": ("output_mirror", "xpm1", "vgm", pytest.approx(2.7e-6))}
 
 
 # conveyor sweep and loops without a crossing
@@ -215,6 +242,10 @@ FLAT = (CASES / "logcore_flat_small.sp").read_text()
 CONVEYOR = """.subckt conveyor vdd vss iin out vbn vbp
 XMCG dcg vreg iin vss sg13_lv_nmos w=40u l=1u ng=4
 .ends conveyor
+.subckt output_mirror vdd vss ey iout tleg vbn vbp leg_on leg_off
+XPM1 n1 vgm vdd vdd sg13_lv_pmos w=100u l=4u ng=10
+XPM2 n2 vgm vdd vdd sg13_lv_pmos w=100u l=4u ng=10
+.ends output_mirror
 """
 
 
@@ -248,6 +279,10 @@ def test_flat_core_is_cut_finger_by_finger():
     assert sites["follower1"] == ("xdut.xfilt.xcore", "xf1_ob")
     assert sites["ecell2"] == ("xdut.xfilt.xcore", "g2")
     assert sites["conveyor"] == ("xdut.xfilt.xconv", "vreg")
+
+    # the schematic mirror beside a flat core is cut as drawn in its own cell
+    assert "XPM1 n1 vgm_mirror vdd vdd" in text and "XPM2 n2 vgm vdd vdd" in text
+    assert sites["mirror"] == ("xdut.xfilt.xout", "vgm")
 
 
 def test_flat_cut_counts_fingers():
@@ -499,3 +534,9 @@ def test_seeds_without_a_start_fail(tmp_path, monkeypatch):
     monkeypatch.setattr(loop, "run_ngspice", lambda folder, deck: (1, "", ["Error: no convergence"]))
     with pytest.raises(MeasurementError, match="zero input"):
         loop.seed_points(tmp_path, 1.08, ROOT, "header.spice", loop.conveyor_inputs())
+
+
+def test_circuit_takes_the_probed_cells_unless_told():
+    assert ".include probed_cells.spice" in loop.circuit(1.2, ROOT, "header.spice", 0.0, (0, 0, 0))
+    lines = loop.circuit(1.2, ROOT, "header.spice", 0.0, (0, 0, 0), "cells.spice")
+    assert ".include cells.spice" in lines and ".include probed_cells.spice" not in lines

@@ -189,11 +189,36 @@ def test_transfer_deck_runs_every_point():
         "alter isweep_in dc = 0.000000e+00", "alter vhold_comp dc = 0.727", "alter isweep_y dc = 3.000000e-06", "op"]
     assert "vleg_off leg_off 0 1.2" in lines and "vleg_on leg_on 0 0" in lines
     assert lines.count("print lag") == 2 and lines.count(model.LAG_SWEEP) == 2
-    # the mirror's admittance is taken at I_DC, with only the mirror's source driven
+    # the mirror's current transfer is taken at I_DC, with only the mirror's source driven
     tail = lines[lines.index("alter isweep_y dc = 3.100000e-06"):]
     assert tail[:4] == ["alter isweep_y dc = 3.100000e-06", "alter @isweep_in[acmag] = 0",
                         "alter @isweep_y[acmag] = 1", model.MIRROR_SWEEP]
-    assert "wrdata mirror_ac.txt zey" in tail
+    assert "wrdata mirror_ac.txt hmirror" in tail
+
+
+@pytest.mark.parametrize("tau", [2e-6, 5e-8])
+def test_fit_pole_known_answer(tau):
+    f = np.geomspace(100, 1e5, 16)
+    transfer = -0.98 / (1 + 2j * np.pi * f * tau)
+    found, miss = model.fit_pole(f[::-1], transfer[::-1])
+    assert found == pytest.approx(tau, rel=1e-6) and miss < 1e-9
+
+
+def test_fit_pole_rejects_a_zero_and_bad_input():
+    f = np.geomspace(100, 1e5, 16)
+    with pytest.raises(MeasurementError):
+        model.fit_pole(f, 1 + 2j * np.pi * f * 1e-6)
+    with pytest.raises(MeasurementError):
+        model.fit_pole(f[:2], np.ones(2))
+    with pytest.raises(MeasurementError):
+        model.fit_pole(f, np.full(f.size, np.nan))
+
+
+def test_law_slope_matches_a_difference():
+    parameters = (2e-7, 0.9, 1.2, 0.0259)
+    step = 1e-6
+    numeric = (model.law(0.6 - step, *parameters) - model.law(0.6 + step, *parameters)) / (2 * step)
+    assert model.law_slope(0.6, *parameters) == pytest.approx(float(numeric), rel=1e-6)
 
 
 def test_block_decks_take_bias_gen_and_mirror_as_shelf_filter_places_them():

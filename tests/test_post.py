@@ -13,13 +13,34 @@ NOISE_DENSITY = 1e-12
 CURVE = 1e-3
 
 
-CONTRIBUTORS = """onoise_total = 3.0e-09
-onoise_total_n.xa.nsg13_lv_nmos = 1.0e-09
-onoise_total_n.xa.nsg13_lv_nmos_flicker = 0.6e-09
-onoise_total_n.xa.nsg13_lv_nmos_idid = 0.8e-09
-onoise_total_n.xb.nsg13_lv_pmos = 2.0e-09
-onoise_total_n.xb.nsg13_lv_pmos_idid = 2.0e-09
-"""
+def listing(devices):
+    """A noise listing as ngspice prints it after .noise: the input-referred lines, the output's
+    total at the root-sum-square of every source, then each device's own line (the sum of its
+    sources, as the OSDI devices give it) and its sources."""
+    lines = ["inoise_total = 4.8e-09"]
+    output = math.sqrt(sum(rms ** 2 for sources in devices.values() for _, rms in sources))
+    tail = [f"onoise_total = {output:.10e}"]
+    for device, sources in devices.items():
+        lines.append(f"inoise_total_{device} = {sum(rms for _, rms in sources) * 1e3:.10e}")
+        tail.append(f"onoise_total_{device} = {sum(rms for _, rms in sources):.10e}")
+        for source, rms in sources:
+            lines.append(f"inoise_total_{device}_{source} = {rms * 1e3:.10e}")
+            tail.append(f"onoise_total_{device}_{source} = {rms:.10e}")
+    return "\n".join(lines + tail) + "\n"
+
+
+def mos(flicker, thermal):
+    return [("flicker", 0.0), ("flicker", flicker), ("ibd", 1e-14), ("idid", thermal), ("igig", 0.0)]
+
+
+DEVICES = {
+    "n.xa.nsg13_lv_nmos": mos(0.3e-9, 0.4e-9),
+    "n.xb.nsg13_lv_pmos": mos(0.0, 0.6e-9),
+    "rbias": [("1overf", 0.0), ("thermal", 0.1e-9)],
+    "n.xdut.xmux.xr0.nr1": [("body 1/f noise", 0.05e-9), ("body thermal noise", 0.12e-9)],
+    "d.xdut.xpad.xdn.diodevss_2kv": [("1overf", 0.0), ("id", 1e-20), ("rs", 0.0)],
+}
+CONTRIBUTORS = listing(DEVICES)
 
 
 MEAN = 3e-6
@@ -163,7 +184,8 @@ def test_dr(tmp_path, capsys, time_grid, write_record):
     assert figures["a1pct_ua_rms"] == pytest.approx(signal_rms * 1e6, rel=1e-3)
     assert figures["noise_na_rms"] == pytest.approx(noise_rms * 1e9, rel=1e-6)
     assert figures["dr_db"] == pytest.approx(20 * math.log10(signal_rms / noise_rms), abs=0.01)
-    assert "noise contributor n.xb.nsg13_lv_pmos: 2 nA rms, flicker 0 nA rms" in out
+    assert "noise contributor n.xb.nsg13_lv_pmos: 0.6 nA rms, flicker 0 nA rms" in out
+    assert "noise contributor n.xa.nsg13_lv_nmos: 0.5 nA rms, flicker 0.3 nA rms" in out
 
 
 def test_dr_rejects_mismatched_runs(tmp_path, capsys, time_grid, write_record):
@@ -264,21 +286,66 @@ def test_module_entry(tmp_path, time_grid, write_record):
     assert "empty" in bad.stderr
 
 
-def test_noise_parts_ranks_devices(tmp_path):
-    path = tmp_path / "parts.txt"
-    path.write_text(CONTRIBUTORS)
-    parts = post.noise_parts(path)
-    assert [name for name, _, _ in parts] == ["n.xb.nsg13_lv_pmos", "n.xa.nsg13_lv_nmos"]
-    assert parts[1][1] == pytest.approx(1e-9) and parts[1][2] == pytest.approx(0.6e-9)
-    assert parts[0][2] == 0.0
-
-
-@pytest.mark.parametrize("text", ["", "onoise_total_n.xa = garbage\n", "inoise_total = 1e-9\n"])
-def test_noise_parts_rejects_bad_listing(tmp_path, text):
+def parts_of(tmp_path, text):
     path = tmp_path / "parts.txt"
     path.write_text(text)
+    return post.noise_parts(path)
+
+
+def test_noise_parts_take_the_root_sum_square_of_each_device(tmp_path):
+    parts = parts_of(tmp_path, CONTRIBUTORS)
+    assert [name for name, _, _ in parts] == ["n.xb.nsg13_lv_pmos", "n.xa.nsg13_lv_nmos", "n.xdut.xmux.xr0.nr1",
+                                              "rbias", "d.xdut.xpad.xdn.diodevss_2kv"]
+    found = {name: (total, flicker) for name, total, flicker in parts}
+    assert found["n.xa.nsg13_lv_nmos"] == pytest.approx((0.5e-9, 0.3e-9), rel=1e-6)
+    assert found["n.xb.nsg13_lv_pmos"] == pytest.approx((0.6e-9, 0.0), rel=1e-6)
+    assert found["n.xdut.xmux.xr0.nr1"] == pytest.approx((0.13e-9, 0.05e-9), rel=1e-6)
+    assert found["rbias"] == pytest.approx((0.1e-9, 0.0), rel=1e-6)
+
+
+@pytest.mark.parametrize("louder", ["n.xa.nsg13_lv_nmos", "n.xb.nsg13_lv_pmos"])
+def test_noise_parts_rank_unequal_devices_in_either_order(tmp_path, louder):
+    quieter = ({"n.xa.nsg13_lv_nmos", "n.xb.nsg13_lv_pmos"} - {louder}).pop()
+    devices = {"n.xa.nsg13_lv_nmos": mos(0.3e-9, 0.4e-9), "n.xb.nsg13_lv_pmos": mos(0.3e-9, 0.4e-9)}
+    devices[louder] = mos(0.6e-9, 0.8e-9)
+    parts = parts_of(tmp_path, listing(devices))
+    assert [name for name, _, _ in parts] == [louder, quieter]
+    assert parts[0][1:] == pytest.approx((1.0e-9, 0.6e-9), rel=1e-6)
+    assert parts[1][1:] == pytest.approx((0.5e-9, 0.3e-9), rel=1e-6)
+
+
+def test_noise_parts_split_a_device_named_inside_another(tmp_path):
+    devices = {"rsrc": [("1overf", 0.0), ("thermal", 0.2e-9)],
+               "rsrc_ref": [("1overf", 0.3e-9), ("thermal", 0.4e-9)]}
+    parts = parts_of(tmp_path, listing(devices))
+    assert [(name, round(total * 1e12), round(flicker * 1e12)) for name, total, flicker in parts] == [
+        ("rsrc_ref", 500, 300), ("rsrc", 200, 0)]
+
+
+def test_noise_parts_keep_the_count(tmp_path):
+    assert len(parts_of(tmp_path, CONTRIBUTORS)) == 5
+    assert len(post.noise_parts(tmp_path / "parts.txt", count=2)) == 2
+
+
+def without(text, part):
+    return "".join(line + "\n" for line in text.splitlines() if part not in line)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "inoise_total = 1e-9\n",
+    "onoise_total = 1e-9\nonoise_total_n.xa = garbage\n",
+    CONTRIBUTORS.replace("onoise_total_rbias_thermal = 1.0000000000e-10", "onoise_total_rbias_thermal = nan"),
+    CONTRIBUTORS.replace("onoise_total_rbias_thermal = 1.0000000000e-10", "onoise_total_rbias_thermal = -1e-10"),
+    CONTRIBUTORS.replace("onoise_total_rbias_thermal = 1.0000000000e-10", "onoise_total_rbias_thermal"),
+    CONTRIBUTORS + "onoise_total = 1e-9\n",
+    without(CONTRIBUTORS, "onoise_total ="),
+    without(CONTRIBUTORS, "onoise_total_n.xb.nsg13_lv_pmos_idid"),
+    without(CONTRIBUTORS, "onoise_total_n.xa.nsg13_lv_nmos ="),
+])
+def test_noise_parts_reject_a_bad_listing(tmp_path, text):
     with pytest.raises(MeasurementError):
-        post.noise_parts(path)
+        parts_of(tmp_path, text)
 
 
 def test_noise_parts_missing_file(tmp_path):
