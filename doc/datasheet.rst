@@ -20,7 +20,7 @@ so the DC gain is 1, the shelf has its pole at w1 and its zero at 2 w1, and w2
 is the upper band edge. Each w is I_tun / (U_T C), and the tuning currents are
 proportional to absolute temperature, so the corners stay put from 0 to 70 C.
 At mid code (16) and 27 C, a fit of H(s) from 20 Hz to 20 kHz to the extracted
-circuit gives f1 = 0.89 kHz and f2 = 23 kHz (ac bench of the CI run below).
+circuit gives f1 = 0.89 kHz and f2 = 45 kHz (ac bench of the CI run below).
 
 .. image:: response.png
    :alt: Response at mid code over the three corners, transistors and model
@@ -116,10 +116,11 @@ Results
 
 Every row of the specification holds at mid code with the mux off unless it
 says otherwise. The figures below are from the CI run of ``.ci/run`` on a clean
-clone at commit 2f10cea (``signoff run signoff/shelf.toml``, which ended in
-SIGNOFF PASS). Every whole-circuit row runs on the extracted core with the other
-blocks as schematic, and the decoder as the kit's standard cells. Mismatch rows
-take 20 fixed-seed samples at tt.
+clone at commit 8ba4533 (``signoff run signoff/shelf.toml``, which ended in
+SIGNOFF OPEN with only project rows open). Every whole-circuit row runs on the
+extracted core with the other blocks as schematic, and the decoder as the kit's
+standard cells. Mismatch rows take 20 fixed-seed samples at tt. Rows marked
+project are the project's own, beyond the specification.
 
 .. list-table::
    :header-rows: 1
@@ -133,82 +134,112 @@ take 20 fixed-seed samples at tt.
      - Source
    * - Shelf depth, 500 Hz over 6 kHz (dB)
      - 4 to 6
-     - 5.18
+     - 5.04
+     - 4.95
      - 5.14
-     - 5.19
      - ac bench
    * - Shelf depth over mismatch (dB)
      - 4 to 6
-     - 5.07 to 5.28
+     - 4.87 to 5.14
      -
      -
      - ac bench, 20 samples
    * - Whole-circuit transient shelf from power-up (dB)
      - 4 to 6
-     - 5.18
+     - 5.04
+     - 4.95
      - 5.14
-     - 5.20
      - tran bench, supply ramp and reset
    * - Upper transition frequency f_U (Hz)
      -
-     - 1811
-     - 1657
-     - 2076
+     - 1793
+     - 1630
+     - 2068
      - ac bench
    * - f_U over its typical value, corners
      - 0.75 to 1.25
      - 1
-     - 0.915
-     - 1.146
+     - 0.909
+     - 1.153
      - ac bench
    * - f_U over its typical value, mismatch
      - 0.75 to 1.25
-     - 0.894 to 1.075
+     - 0.942 to 1.100
      -
      -
      - ac bench, 20 samples
    * - THD at 1 kHz, 1 uA peak (dB)
      - at most -40 (stretch -50 at tt)
-     - -61.1
-     - -57.1
-     - -64.2
+     - -62.4
+     - -63.7
+     - -62.9
      - thd bench
+   * - THD at 0 and 70 C, 1 kHz, 1 uA peak (dB)
+     - at most -55 (project)
+     -
+     - -63.7, -64.7
+     - -61.6, -62.9
+     - thd bench, ``at`` temperatures
    * - Dynamic range (dB)
-     - at least 60
-     - 64.2
-     - 63.8
-     - 64.7
+     - at least 60 (62, project)
+     - 63.4
+     - 63.2
+     - 64.0
      - dr bench, THD ladder and .noise
    * - Test path shelf, pad into 0 V against iout (dB)
      - at most 0.5
+     - 0.0004
+     - 0.0012
      - 0.0002
-     - 0.0034
-     - 0.0003
      - testpath bench
    * - 6 kHz gain, mux off against no mux (dB)
      - at most 0.3
-     - 0.0002
-     - 0.0012
+     - 0.0003
+     - 0.0009
      - 0.0003
      - muxoff bench
    * - Power (uW)
-     - at most 25 at tt
-     - 24.4
+     - at most 25 at tt (23, project)
+     - 22.86
      -
      -
      - power bench
    * - Worst phase margin of every loop (deg)
      - at least 60
-     - 64.0
-     - 65.3
-     - 63.9
+     - 70.9
+     - 73.8
+     - 61.5
      - loop bench, conveyor swept from 0 to 3.3 uA
+   * - Core and mirror loops at 2.7 uA of input (deg)
+     - at least 60 (project)
+     - 53.4
+     - 57.3
+     - 50.6
+     - loop bench, open in the pending list
+   * - Least saturation margin (U_T)
+     - at least 2 (project)
+     - 1.50
+     - 0.25
+     - -3.10
+     - headroom bench, open in the pending list
+   * - Supply rejection, worst of 100 Hz to 10 kHz (nA/V)
+     - at most 3500 (project)
+     - 2395
+     - 2715
+     - 2074
+     - supply bench
    * - Model against transistors, 6 kHz gain (dB)
      - at most 0.5
-     - 0.110
-     - 0.195
-     - 0.013
+     - 0.188
+     - 0.144
+     - 0.230
      - model bench, model against the extracted core
+   * - Model against transistors, THD at 1 and 3 kHz (dB)
+     - at most 3 (project)
+     - 3.71
+     -
+     -
+     - model bench, open in the pending list
    * - Decoder testbench failures, unknowns under reset
      - 0
      - 0, 0
@@ -227,8 +258,8 @@ and over mismatch, and the ratios above are the ones held to it. signoff's own
 table calls these rows "met on the schematic" because the blocks other than the
 core are schematic; the cells file of each run holds the core as extracted by
 Magic. The drawn core in its own configuration (``signoff run
-signoff/logcore.toml``, SIGNOFF PASS in the same CI run) gives a shelf of 5.18,
-5.14 and 5.19 dB with the other blocks as schematic.
+signoff/logcore.toml``, SIGNOFF PASS in the same CI run) gives a shelf of 5.04,
+4.95 and 5.14 dB with the other blocks as schematic.
 
 Power
 -----
@@ -243,18 +274,51 @@ an idle transient at mid code with the mux off:
      - Supply current (uA)
      - Power (uW)
    * - tt
-     - 19.2
-     - 24.4
+     - 17.95
+     - 22.86
    * - slow
-     - 18.9
-     - 21.6
+     - 17.80
+     - 20.41
    * - fast
-     - 19.6
-     - 27.4
+     - 18.21
+     - 25.51
 
-The specification limits the power to 25 uW at typical, where the margin is
-0.6 uW. The figures are from ``signoff sim signoff/shelf.toml power --corner
-tt,slow,fast`` on the extracted core with the other blocks as schematic.
+The specification limits the power to 25 uW at typical, and the project holds
+it at 23 uW. The tt figure is from the CI run above; the slow and fast figures
+are from ``signoff sim signoff/shelf.toml supply power --corner tt,slow,fast``
+on the same circuit and the extracted core, with the other blocks as schematic.
+
+Supply rejection
+----------------
+
+The supply bench puts 1 V of AC on vdd at mid code with the mux off and reads
+the output current (nA for each volt of ripple, CI run above, extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 100 Hz
+     - 1 kHz
+     - 10 kHz
+   * - tt
+     - 119
+     - 314
+     - 2395
+   * - slow
+     - 290
+     - 474
+     - 2715
+   * - fast
+     - 77
+     - 207
+     - 2074
+
+The rejection falls with frequency, because the ripple reaches the core's gate
+bias ``vg`` (about 19 mV per volt at tt) and the cascode bias ``vbc``. 10 mV of
+ripple at 10 kHz gives about 27 nA at the output, 37 dB under a 1 uA signal.
+The bench's PTAT iref source follows the supply, which moves these figures by
+under 3 %.
 
 Tuning
 ------
@@ -264,9 +328,12 @@ units and code 0 still runs the filter. At mid code the units are 0.95 nA and
 9.5 nA at 27 C. Both currents scale with iref, which cancels the temperature
 dependence of U_T. The table below is the model at tt over every code, with the
 DAC currents of each code from a simulation of the DAC (``make model-codes``,
-``doc/model_codes.csv``). At mid code the model's 6 kHz gain is within 0.11 dB
-of the transistors'. f1 and f2 are fitted to the model's response, and f_L and
-f_U are taken as the ac bench takes them.
+``doc/model_codes.csv``, run on the circuit of commit 8ba4533). At mid code the
+model's 6 kHz gain is within 0.19 dB of the transistors'. f1 and f2 are fitted to
+the model's response, and f_L and f_U are taken as the ac bench takes them. Note
+that the model's f2 at mid code (22 kHz) lies at about half the transistors'
+(45 kHz), because the model lacks the followers' and E-cells' dynamics, so its
+f2 column is low by about that much.
 
 .. image:: tuning.png
    :alt: f_U, f_L and f1 against the code
@@ -274,38 +341,38 @@ f_U are taken as the ac bench takes them.
 ====  ===========  ===========  =======  ========  ========  ========  ==========
 Code  I_tun1 (nA)  I_tun2 (nA)  f1 (Hz)  f2 (kHz)  f_L (Hz)  f_U (Hz)  Shelf (dB)
 ====  ===========  ===========  =======  ========  ========  ========  ==========
-0     0.95         9.5          53       1.3       848       967       12.86
-1     1.90         19.0         107      2.7       1136      615       8.24
-2     2.85         28.5         160      4.0       1045      503       6.15
-3     3.79         38.0         213      5.3       845       551       5.18
-4     4.74         47.5         266      6.6       758       627       4.77
-5     5.69         57.0         319      7.9       723       715       4.63
-6     6.64         66.5         371      9.2       709       809       4.62
-7     7.59         75.9         424      10.5      706       905       4.68
-8     8.54         85.4         477      11.8      710       1003      4.76
-9     9.49         94.9         529      13.1      718       1103      4.84
-10    10.43        104.4        582      14.4      729       1203      4.92
-11    11.38        113.9        634      15.7      742       1304      4.99
-12    12.33        123.4        686      17.0      757       1405      5.05
-13    13.28        132.9        739      18.3      774       1507      5.10
-14    14.23        142.4        791      19.6      791       1609      5.14
-15    15.18        151.9        843      20.9      810       1711      5.17
-16    16.12        161.3        895      22.2      830       1814      5.19
-17    17.07        170.8        947      23.5      851       1916      5.21
-18    18.02        180.3        999      24.8      872       2018      5.22
-19    18.96        189.7        1051     26.1      894       2119      5.22
-20    19.92        199.3        1103     27.4      917       2223      5.22
-21    20.86        208.7        1155     28.7      941       2326      5.21
-22    21.81        218.2        1206     30.0      964       2428      5.20
-23    22.75        227.7        1258     31.3      989       2529      5.19
-24    23.71        237.2        1310     32.6      1014      2633      5.17
-25    24.66        246.7        1362     33.9      1039      2736      5.15
-26    25.60        256.2        1413     35.2      1064      2837      5.13
-27    26.55        265.6        1465     36.5      1090      2940      5.10
-28    27.50        275.1        1517     37.8      1116      3043      5.08
-29    28.45        284.6        1568     39.0      1143      3144      5.05
-30    29.40        294.1        1620     40.3      1169      3248      5.01
-31    30.34        303.6        1671     41.6      1196      3348      4.98
+0     0.95         9.5          53       1.3       839       961       12.98
+1     1.90         19.0         106      2.6       1126      626       8.38
+2     2.84         28.5         158      3.9       1052      502       6.27
+3     3.79         37.9         210      5.2       855       546       5.28
+4     4.74         47.4         262      6.5       762       620       4.85
+5     5.68         56.9         314      7.7       725       705       4.69
+6     6.63         66.4         366      9.0       710       796       4.67
+7     7.58         75.9         417      10.2      706       889       4.71
+8     8.53         85.3         468      11.5      709       985       4.78
+9     9.47         94.8         520      12.7      716       1082      4.86
+10    10.42        104.3        571      14.0      726       1180      4.93
+11    11.36        113.7        621      15.2      738       1278      5.00
+12    12.31        123.2        672      16.4      752       1377      5.06
+13    13.26        132.7        723      17.7      768       1475      5.11
+14    14.21        142.2        774      18.9      785       1574      5.15
+15    15.15        151.6        824      20.2      803       1673      5.18
+16    16.10        161.1        875      21.4      822       1772      5.20
+17    17.04        170.5        925      22.6      842       1871      5.21
+18    17.98        180.0        975      23.8      862       1971      5.22
+19    18.93        189.4        1026     25.1      883       2070      5.23
+20    19.88        198.9        1076     26.3      905       2170      5.23
+21    20.82        208.4        1126     27.6      927       2269      5.22
+22    21.77        217.8        1176     28.8      950       2367      5.21
+23    22.71        227.3        1226     30.1      973       2467      5.20
+24    23.67        236.8        1276     31.4      997       2567      5.18
+25    24.60        246.1        1325     32.6      1020      2663      5.16
+26    25.54        255.6        1375     33.9      1045      2763      5.14
+27    26.48        265.0        1425     35.2      1069      2861      5.12
+28    27.44        274.5        1475     36.5      1094      2960      5.09
+29    28.39        284.1        1525     37.8      1119      3060      5.07
+30    29.32        293.4        1573     39.1      1144      3156      5.04
+31    30.26        302.8        1623     40.4      1170      3256      5.01
 ====  ===========  ===========  =======  ========  ========  ========  ==========
 
 The shelf deepens at low codes, where f2 comes down towards 6 kHz. Neither
@@ -322,19 +389,22 @@ Linearity and noise
 
 The THD at 1 kHz rises slowly with amplitude until the input nears the class-A
 bias, then the compressor current runs out and the THD climbs steeply. 1 % THD
-falls between 3.1 and 3.3 uA peak (2.27 uA rms at tt). The markers are the dr
-bench's ladder on the extracted core at each corner, and the dashed line is the
-model at tt (``make model-thd``), whose THD at the checked point (1 kHz, 1 uA
-peak) is -61.7 dB against the transistors' -61.1 dB. The model rises more slowly
-near clipping, so its curve stops being a guide above 2.9 uA.
+falls near 3.1 uA peak (2.22 uA rms at tt). The markers are the dr bench's
+ladder on the extracted core at each corner. The dashed line is the model at tt
+from ``make model-thd`` on the previous circuit (doc/model_thd.csv). It was not
+drawn again, because the model's THD now misses the transistors' by 3.7 dB at
+1 kHz (-66.1 against -62.4 dB), more than the 3 dB that the sweep needs before
+it records, and the model's repair is open.
 
 .. image:: noise.png
    :alt: Output noise spectrum
 
 The output noise is from ``.noise`` in the dr bench, with the output current
-taken as a voltage at 1 V per A. The largest contributors that the bench lists
-are devices of the core, each about 0.69 nA rms at tt, of which 0.15 to 0.19 nA
-rms is flicker noise. Integrated over 100 Hz to 10 kHz:
+taken as a voltage at 1 V per A. The bench ranks devices by the root-sum-square
+of their own noise sources. The largest contributor at every corner is the PMOS
+bias reference XPR1 of the bias generator (0.54 nA rms at tt, 0.37 nA of it
+flicker), then the NMOS reference XNR (0.35 nA), then single fingers of the
+core. Integrated over 100 Hz to 10 kHz:
 
 .. list-table::
    :header-rows: 1
@@ -344,20 +414,21 @@ rms is flicker noise. Integrated over 100 Hz to 10 kHz:
      - Output noise (nA rms)
      - Dynamic range (dB)
    * - tt
-     - 2.27
-     - 1.41
-     - 64.2
+     - 2.22
+     - 1.51
+     - 63.4
    * - slow
-     - 2.26
-     - 1.46
-     - 63.8
+     - 2.23
+     - 1.55
+     - 63.2
    * - fast
-     - 2.28
-     - 1.33
-     - 64.7
+     - 2.27
+     - 1.44
+     - 64.0
 
-The plots are drawn by ``scripts/plot_datasheet.py`` from the records of the CI
-run named above (``make plots`` draws them again from a fresh ``signoff sim``).
+The table is from the CI run named above. The plots are drawn by
+``scripts/plot_datasheet.py`` from ``make plots``, which runs the ac, model and
+dr benches again on the same circuit at commit 8ba4533.
 
 Start-up
 --------
@@ -373,16 +444,20 @@ bias. The tran bench gives, from a 10 us ramp at mid code:
      - Peak output current after the ramp (uA)
      - Settled within 5 % of the bias after (ms)
    * - tt
-     - 18.7
-     - 1.86
+     - 51.4
+     - 2.80
    * - slow
-     - 15.6
-     - 2.31
+     - 41.1
+     - 3.35
    * - fast
-     - 20.0
-     - 1.23
+     - 62.1
+     - 2.12
 
-The next stage must take this surge, or ignore the output for the first 3 ms.
+The next stage must take this surge, or ignore the output for the first 3.5 ms.
+The surge is about three times what the previous circuit gave (18.7 uA at tt)
+since the output mirror's input is held by an amplifier and the followers were
+enlarged. Its cause has not been run down yet; holding the output at start-up
+to twice I_DC is the next piece of work.
 Figures are from the tran bench of the CI run named above, on the extracted
 core with the other blocks as schematic.
 
@@ -504,11 +579,13 @@ Layout of the core
 
 The log-domain core (compressor, both integrators with their E-cells, the state
 followers, C1, C2 and the expanders) is drawn from the kit's PCells by
-``layout/logcore.py``. It measures 706 by 260 um. The log array is one row pair
+``layout/logcore.py``. It measures 779 by 345 um (269,200 um2, CI run above). The log array is one row pair
 A B C A over A C B A, the E-cells are interdigitated and common-centroid, and the
 capacitors are one point-symmetric 4 by 8 array of 5 pF units edged by
-metal-only strips. The MIM of the whole IP is 120,200 um2, under the kit's
-recommended chip limit of 174,800 um2. ``signoff run signoff/logcore.toml`` holds
+metal-only strips. Devices longer than the PCells' 10 um are drawn as series
+stacks in one row, and each follower has its own compensation capacitor in the
+column beside the E-cell capacitors. The MIM of the whole IP is 134,800 um2,
+under the kit's recommended chip limit of 174,800 um2. ``signoff run signoff/logcore.toml`` holds
 the drawn core to the kit's DRC deck, matches it by LVS and extracts its
 capacitance. The other blocks are not drawn.
 

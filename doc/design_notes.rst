@@ -221,6 +221,37 @@ mirror's cascode loses about twice the mirror's V_SG drop, because its gate is
 fixed; a gate that follows ``ey`` would mend it. These misses stay listed in the
 pending list with the figures above.
 
+Since then the headroom bench reaches its points by a DC sweep (see operating
+points below) and judges a series stack as one device, from the drain of its
+top to the source of its bottom against the largest vdss of its members,
+because only the top device of a stack is saturated. Three attempts at the row
+are recorded, each run with the headroom bench or a scratch DC sweep of the
+same points:
+
+1. The five steps above, on the previous core.
+2. New followers and E-cells: the E-cell cascodes and diodes became 1u/10u
+   pairs in series, which moved about 50 mV from each E-cell pair to its
+   cascode (every E-cell device keeps 2.36 U_T at fast), and the follower's
+   second stage XP2 runs at the load's current density. The follower input
+   pair, now 200 um2 for noise, puts the tail high, and XNB keeps only 0.87 U_T
+   at slow, 70 C and -2.7 uA.
+3. The compressor input at fast. At fast and +2.7 uA the compressor cascode
+   XMCC has 30 mV of V_DS against a vdss of 124 mV, because ``in - vu`` is
+   191 mV where 366 mV is needed: vu is vg (0.306 V, set outside the core) less
+   the compressor's V_GS, and mfg, XMF's V_GS, is only 104 mV. Lifting mfg
+   enough needs XMF about 7.5 times denser, which takes XMF itself out of
+   saturation at slow and -2.7 uA (vu 151 mV). Raising ``in`` through XMFS
+   raises it at slow as well, where the conveyor's XPO has under 1 U_T, and the
+   THD at slow follows it (XMFS of 0.3u: ``in`` up 28 mV and -51.8 dB; 0.4u:
+   -64.1 dB; 0.5u: -68.0 dB). The follower sink diode XND has the same kind of
+   limit: its V_DS is XMS's V_GS, which spans about 250 mV between slow at
+   -2.7 uA and fast at +2.7 uA, so no XMS size holds both.
+
+The row stays open with its best figure, -3.10 U_T at fast and +2.7 uA
+(XMCC), and the misses that the pending list names. Closing it needs a
+compressor cascode bias of its own that follows ``in``, and an ``in`` lower at
+slow, which is a change of the core's topology and its drawing.
+
 Range crossings
 ---------------
 
@@ -295,6 +326,10 @@ column shows the same misses as the saturation headroom section, worst at
 
 An earlier run of the first landing's circuit, with the loop bench, gave at least
 65 deg over every loop at these crossings.
+
+The THD at slow and 70 C is now a row of its own, with slow and fast at 0 and
+70 C (thd_temperature_ends, at most -55 dB on the extracted core), after the
+output mirror's input was changed (see the output mirror below).
 
 Mismatch
 --------
@@ -406,6 +441,138 @@ the states follow ``vg`` at audio frequencies as the compressor does, and the
 output noise at tt is 1.4 nA rms with the response unchanged within 0.05 dB at
 6 kHz.
 
+State followers for noise, and the output mirror's input
+--------------------------------------------------------
+
+The new state followers of the previous change (an NMOS input pair, a PMOS mirror
+load, a PMOS second stage into an NMOS sink mirror, and a PMOS level shifter)
+brought the shift that the E-cell cascodes need at fast, but their devices had
+5 to 45 um2 of gate. At slow the output noise rose to 2.50 nA rms, of which
+follower 1 gave 2.10 nA, and the dynamic range fell from 63.8 to 58.95 dB on the
+extracted core (``signoff sim signoff/shelf.toml dr --corner slow``). A
+microvolt on a follower output moves the expander current by about 45 pA, so
+the follower's own noise goes straight to the output.
+
+Every device of the follower's signal path now has 100 um2 of gate or more, and
+no device is longer than 10 um, so longer devices are series stacks:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Size
+     - Reason
+   * - XNA, XNB (input pair)
+     - 10u/10u, two fingers
+     - weak inversion, so the pair's gm/I is the highest in the amplifier
+   * - XPA, XPB (load)
+     - 15u/10u, three fingers
+     - strong inversion, lower gm/I than the pair
+   * - XP2 (second stage)
+     - 10u/10u, two fingers
+     - the load's current density, so nb holds XPB saturated
+   * - XNTa to XNTc (tail)
+     - three 10u/10u in series, 333 nA
+     - a third of the bias unit at the unit's own finger width
+   * - XND, XMS (sink mirror)
+     - 1u/0.5u against eight 1u/0.5u fingers
+     - ratio by finger count
+   * - XPSa, XPSb (level shifter)
+     - two 6u/10u in series
+     - the shift that the E-cell cascodes need at fast, with 120 um2
+   * - XPB2a, XPB2b (shifter bias)
+     - two bias units in series, one unit's current
+     - low gm/I, long channel
+
+The level shifter and its bias set the floor (about 0.65 nA of follower 1's
+noise at slow at any gate area), because XPB2's gm/I is fixed by vbp and the
+shifter's overdrive by the shift. The remaining gain came from raising the tail
+from 58 to 333 nA. On the schematic core at slow the output noise fell from
+2.57 to 1.56 nA rms, the two followers together giving 0.95 nA
+(``signoff sim`` of the dr bench and a noise-only scratch deck). Each follower
+now takes about 0.7 uA, and E-cell 2's lift bias was cut from 800 to 267 nA to
+pay for it.
+
+The larger followers cross between 100 and 200 kHz, near the E-cell 2 loop
+(about 120 kHz), and follower 2 also carries the tester's RC when the mux selects
+V2. Three design failures came out of that:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Follower 1 at 2.7 uA of input under 60 deg at fast.
+     - XME1R sits on v1, and the E-cell 1 loop (190 kHz) fell near the
+       follower's crossing.
+     - XME1K from 150 fF to 860 fF moves the E-cell 1 loop to about 77 kHz.
+   * - Compressor loop at 2.7 uA 58 deg at fast.
+     - It follows E-cell 2's speed.
+     - XME2K from two 70 um to two 64 um squares.
+   * - On the extracted core at fast, follower 1 at 2.7 uA gave 52.8 deg and
+       follower 2 with the tester 65.7 deg, with one compensation capacitor
+       (1.7 pF) for both. 2.4 and 3.7 pF raised follower 1 to 62.4 and 66.3
+       deg but took follower 2 with the tester to 47.9 and 43.1 deg
+       (``signoff sim`` of the loop bench at fast on scratch drawings).
+     - Follower 2 must cross above E-cell 2, follower 1 below its own output
+       pole at 2.7 uA, and one subcircuit gave both one capacitor.
+     - The capacitor leaves the follower subcircuit, so each follower has its
+       own (XCF1 2.9 pF, XCF2 1.2 pF), and the mux's state channels carry
+       200 kohm in place of 100 kohm, which keeps the tester's 100 pF off
+       follower 2. With XCF2 at 1.7 pF follower 2 at 2.7 uA gave 55.2 deg and
+       E-cell 2 at rest 60.1 deg at fast; at 1.2 pF they give 50.6 and 61.5
+       deg. The smaller capacitor was kept, because E-cell 2 at rest holds the
+       specification's stability row and follower 2 at 2.7 uA only the project's
+       row at the top of the swing, which stays open.
+
+The output mirror's input used to be a diode, so ey sat one V_SG of XPM1 below
+vdd. At slow, 1.08 V and 70 C that left the expander cascodes XMXC 74 mV of
+V_DS against a vdss of 125 mV, and the THD was -47.1 dB, nearly all second
+harmonic. With ey held at 0.62 V by an ideal source in a scratch deck, the
+expander current alone gave -57.9 dB. A gate node one tracking shift below ey
+would not do, because the stack above ey (XPM1 and its cascode) needs about
+0.36 V at fast and +2.7 uA, where a 400 um2 PMOS has a V_SG of only 0.18 to
+0.30 V.
+
+A five-transistor amplifier now holds ey near vbp and drives the mirror's gates
+(vgm). XCF, a 5 pF MIM unit from ey to vgm, carries the loop above the
+amplifier's bandwidth, so the loop crosses over as a diode-connected mirror
+would. XPM1 to XPM3 are 100u/4u in ten fingers (400 um2, W/L 25), which cuts
+their vdss at 5.7 uA and slow, 70 C from 289 to 139 mV. The cascode gate vcp
+hangs a PTAT shift below vgm (a dense diode XPD and a wide follower XPF). The
+THD at slow and 70 C went from -47.1 to -57.9 dB with the first core, and with
+the new core it is -64.6 dB (``signoff sim signoff/shelf.toml thd --corner
+slow`` with the row's 70 C point, extracted core).
+
+The loop bench measures this loop too, cut at XPM1's gate, at rest and at
++2.7 uA: 82.9 and 72.8 deg at fast on the extracted core. Note that the path
+from ey through the amplifier to vgm and back through XCF is positive feedback,
+which the cut leaves closed, so the broken loop has a right-half-plane pole and
+the loop is conditionally stable. The margins above are true margins because
+the Nyquist count matches that one pole, and the DC operating point has only
+the negative path (XCF is open at DC). A trial with XPF's well on vcp, which
+lowered the shift, made the cold operating point at slow and 0 C fall back to a
+transient one, so XPF's well stays on vdd.
+
+Two more attempts at the mirror's last misses are recorded (both scratch drawings
+of the mirror, headroom by a scratch DC sweep):
+
+1. Holding V_SD of XPC1 at about 7 U_T with two NMOS followers (one wide on ey,
+   one dense on n1) into a 1:2 pair, in place of holding ey at vbp. The mirror
+   then kept 2 U_T at every corner but XNT at slow and 0 C (1.4 mV short), and
+   the cold operating point at slow and 0 C needed the transient fall-back.
+2. One ratioed pair on n1 and ey. Its tail rose so far that the pair lost
+   saturation at slow and -2.7 uA.
+
+The first cut stands. Its shift sink XNT has 0.25 U_T at slow and -2.7 uA, and
+the conveyor's output XPO only a few mV at slow and 70 C, where ``in`` sits at
+0.87 V at -2.7 uA. Less dense XPD and XPO mend XPO but take XPS below 2 U_T at
+fast and +2.7 uA (70u/6u: XPO 52 mV, XPS 60.0 mV against 59 needed; 60u/7u:
+40.7 and 72.1 mV), so ``in`` must sit about 40 to 57 mV lower at slow, which the
+core's compressor input can't give without losing its own room at fast.
+
 Stability on the extracted core
 -------------------------------
 
@@ -472,6 +639,40 @@ When every other way fails, ngspice runs a short transient and goes on from
 where it stopped, which is no DC solution. At 3.2 uA at slow that state gave
 88.6 deg where the DC solution gives 79.8 deg, so the bench counts such a run as
 failed.
+
+Operating points and the noise report
+-------------------------------------
+
+The headroom bench used to take its three points (rest and plus and minus
+2.7 uA of DC input) as cold operating points. At fast and +2.7 uA that failed
+through gmin stepping, source stepping and the transient fall-back, although a
+DC sweep from rest reaches the point in 0.1 uA steps. The bench now sweeps the
+input from rest to each end in 0.1 uA steps and reads every device at rest and
+at both ends. A sweep that stops short of its end, an error or a transient
+operating point fails the bench. At tt the worst margin agrees with the old
+bench within 0.01 mV (45.92 against 45.93 mV on the previous core).
+
+At ff, 1.32 V and 0 C the whole circuit on the extracted core found no operating
+point at all: every node went to NaN and ngspice named the pad's ESD diode
+(``signoff sim signoff/shelf.toml thd --corner fast --at temp=0``), where the
+schematic core gave -61.5 dB. This is a simulator trap, not a missing operating
+point. A DC sweep of the supply from 0 to 1.32 V reaches one operating point at
+every step, and scratch runs of the same cold operating point converged by
+dynamic gmin stepping when any one of these was changed: the ESD diodes left
+out, the kit's rsil and rppd resistors replaced by plain ones, the idle tester
+left out, or the tester at 100 kohm in place of 10 kohm. The homotopy from zero
+loses its way at the pad node, which only the tester, the diodes and rsil
+hold. The idle-pad fixture now sets ``.nodeset v(tpad)=0``, the level that the
+tester holds, and ngspice releases it before the solution. The same run then
+gives -61.3 dB on the extracted core.
+
+The dr bench lists its largest noise contributors. It used to take ngspice's
+line for each device as that device's total, but for the kit's OSDI MOS models
+that line is not the root-sum-square of the device's own sources (1.235 nA
+rms listed for one finger whose sources give 0.699 nA), so the list was in the
+wrong order and its totals added up to more than the output noise. The report
+now ranks each device by the root-sum-square of its own sources, and fails
+unless all sources together give the output's total within 1 %.
 
 Upper band edge
 ---------------
@@ -570,6 +771,14 @@ whose leakage must fit the 160 pA budget at fast, a replica branch of a few
 hundred nA during reset, one more decoder output, and rst_n held low about 50 us
 after the supply is up. It is not built. The next stage must take up to 20 uA
 for about 2 ms after power-up, which the datasheet states.
+
+With the new followers and the output mirror's amplifier, the tran bench of the
+CI run at commit 8ba4533 gives a peak of 51.4, 41.1 and 62.1 uA at tt, slow and
+fast, settled after 2.80, 3.35 and 2.12 ms, about three times the figures
+above. No run has yet split the share of the mirror's amplifier (which can
+drive the mirror's gates to its rail while ey is pulled down) from that of the
+followers, so the cause is not found; the start-up hold is the next piece of
+work.
 
 Test decoder through the stock flow
 -----------------------------------
@@ -949,13 +1158,36 @@ at -43.9 dB at fast. With 100 um (0.59 uA) it failed at tt and fast (-18.3 and
 -15.0 dB), but the thd run at slow stopped with a time step too small in the
 pad's ESD diode once the core had clipped, and a run that stops is no catch.
 
+Power and bias currents
+-----------------------
+
+Every vbp unit ran 300 nA where the comments gave 250 nA, because XNP1 in the
+bias generator had been fitted to 300 nA. XNP1 is now four copies of the NMOS
+reference XNR in series, a quarter of XNR at the same finger width, so the unit
+runs 250 nA at every corner and the ratio holds with the corner. The conveyor's
+XPS1 and XPS2 are four units, so they still return XND4's 1 uA, and its
+regulator runs on one unit (XMA 1u/5u keeps the input level), which lifts the
+conveyor's loop margin to 84 deg and more over the whole swing. The new
+followers take about 0.7 uA each, and E-cell 2's lift bias came down from 800
+to 267 nA. The whole circuit takes 22.86 uW at tt
+(``signoff sim signoff/shelf.toml power --corner tt``, extracted core).
+
+The supply bench gives the output current for each volt of supply ripple at mid
+code (``signoff sim signoff/shelf.toml supply --corner tt,slow,fast``, extracted
+core). The rejection falls with frequency, to 2.1 to 2.7 uA/V at 10 kHz, and a
+scratch probe at tt found 19 mV/V of the ripple on vg and 30 mV/V on vbc. The
+project's row holds the worst at 3.5 uA/V, about 30 % above the first figure,
+so that a loss shows. The bench's PTAT iref source follows v(vdd), so iref
+carries 83 nA/V of the ripple too; a scratch run with iref held clean moved the
+tt figures by under 3 %.
+
 Deviations from the plan
 ------------------------
 
 The tuning DAC gives four outputs, a pair for each integrator, because the core
 needs its tuning current twice (capacitor and E-cell reference) and nA NMOS
 mirrors do not work at the fast corner. The DAC draws 0.77 uA at tt against a
-budget of 0.5 uA. Whole-circuit power is 22.0 uW at tt against the 25 uW limit.
+budget of 0.5 uA. Whole-circuit power is 22.86 uW at tt against the 25 uW limit.
 
 The E-cell followers, stacked diodes and cascodes carry nA but are below the
 plan's gate-area floor of 100 um2, because they must stay dense enough for their

@@ -221,3 +221,80 @@ corner. Figures are from the schematic unless a row says the extracted core.
      - model bench at tt: THD at 1 kHz, 1 uA peak of -61.7 dB on the model and
        -61.1 dB on the extracted core. ``make model-thd`` records its sweeps
        only within 3 dB of the transistors there.
+   * - N1
+     - Dynamic range 58.95 dB at slow on the extracted core, against 63.8 dB
+       before the new state followers. Output noise 2.50 nA rms, of which
+       follower 1 gave 2.10 nA, from devices of 5 to 45 um2.
+     - high
+     - Every device of the follower's signal path at 100 um2 or more, loads
+       and bias sources at a lower gm/I than the input pair, a 333 nA tail.
+       Both followers give 0.95 nA at slow on the schematic core. A project row
+       holds 62 dB. The noise report ranks devices by the root-sum-square of
+       their own sources.
+     - dr bench at every corner on the extracted core: 63.14 dB at slow
+       (``signoff sim signoff/shelf.toml dr --corner slow``), and the rows
+       dynamic_range and dynamic_range_target in ``signoff run
+       signoff/shelf.toml``.
+   * - N2
+     - At fast and +2.7 uA the headroom bench found no operating point. At
+       fast, 1.32 V and 0 C the whole circuit on the extracted core found none
+       at all.
+     - high
+     - The headroom bench reaches its points by DC sweeps. The second case is
+       a simulator trap at the pad node (design notes, operating points): the
+       idle-pad fixture sets a nodeset at the tester's level.
+     - headroom bench at every corner and at 0 and 70 C; thd at fast and 0 C,
+       -61.3 dB on the extracted core, and the row thd_temperature_ends.
+   * - N3
+     - At fast and +2.7 uA the compressor cascode XMCC has 45.5 mV of V_DS
+       against 124 mV of vdss, and XMFB is short, because ``in`` falls with u.
+     - high
+     - Not mended. Lifting mfg at fast takes XMF out of saturation at slow, and
+       lifting ``in`` costs THD and the conveyor's room at slow (design notes,
+       saturation headroom, attempt 3). It needs a cascode bias of its own.
+     - saturation_headroom rows, open in the pending list at -3.10 U_T.
+   * - N4
+     - The E-cell cascodes kept 1.2 and 1.4 U_T at fast and +2.7 uA while the
+       pairs kept about 4 U_T.
+     - medium
+     - E-cell diodes and cascodes are 1u/10u pairs in series, and the lifts
+       dense, which moves about 50 mV to the cascodes. Every E-cell device keeps
+       2.36 U_T at fast in a scratch sweep of the schematic core.
+     - headroom bench at fast.
+   * - N5
+     - At slow, 1.08 V and 70 C the follower input device XNB kept 21 mV at
+       rest and 6 mV at -2.7 uA, because XP2 ran ten to twenty times the load's
+       density.
+     - medium
+     - XP2 at the load's current density. The larger input pair for noise
+       lifts the tail, and XNB keeps 0.87 U_T there.
+     - saturation_headroom_temperature_ends, open in the pending list.
+   * - N6
+     - THD -47.1 dB at slow, 1.08 V and 70 C, because ey hung one V_SG of the
+       mirror below vdd and left the expander cascodes out of saturation.
+     - high
+     - An amplifier holds ey near vbp and drives the mirror's gates, with a
+       5 pF capacitor from ey to the gates for the loop, and XPM1 to XPM3 less
+       dense at 400 um2. The loop is conditionally stable (design notes).
+     - thd_temperature_ends: -64.6 dB at slow and 70 C on the extracted core
+       (``signoff sim signoff/shelf.toml thd --corner slow``); mirror loop in
+       the loop bench, 82.9 and 72.8 deg at fast.
+   * - N7
+     - The follower's sink mirror in 0.2 um fingers gave ratios of 5.0 to 13.3
+       against 10, the 1u/10u tail 45 to 74 nA against 100, and eleven devices
+       were longer than 10 um.
+     - medium
+     - Ratios by finger count at one finger width, lengths over 10 um as series
+       stacks, XNP1 as four copies of the reference in series.
+     - LVS of the drawn core in ``signoff run signoff/logcore.toml``; headroom
+       and loop benches.
+   * - N8
+     - Power 23.24 uW against the project's 23 uW, with the vbp units at 300 nA
+       where 250 nA was written. The model's THD falls 23 dB from 1 to 3 kHz
+       where the transistors' falls 5.5 dB.
+     - medium
+     - The vbp unit is 250 nA, the conveyor's regulator one unit and E-cell 2's
+       lift bias 267 nA: 22.86 uW at tt. The model's THD is not mended and
+       stays with the core's distortion work.
+     - power bench at tt; model bench at tt, thd_delta_db 3.7 dB, open in the
+       pending list.

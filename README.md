@@ -2,7 +2,7 @@
 
 kahshelf is a class-A log-domain current-mode shelving filter for a hearing-aid
 chip on IHP SG13G2. It lifts the band below about 1 kHz by 5 dB against the band
-above 3 kHz, from 24 uW, and routes the input, either state or the output to one
+above 3 kHz, from 23 uW, and routes the input, either state or the output to one
 test pad for the production tester. The core is a two-state log-domain filter
 with subthreshold sg13_lv devices in source-coupled mode and cap_cmim
 integrating capacitors. Its corner frequencies are set by a 5-bit tuning DAC from
@@ -24,51 +24,67 @@ a PTAT reference.
 The filter gives `iout = I_DC - H(s) i_in` with
 `H(s) = (w2/2)(s + 2 w1)/((s + w1)(s + w2))`, so its DC gain is 1, its shelf has
 a pole at w1 and a zero at 2 w1, and w2 is the upper band edge. At mid code
-(16) a fit of H(s) to the extracted circuit at tt gives f1 = 0.89 kHz and f2 = 23 kHz.
+(16) a fit of H(s) to the extracted circuit at tt gives f1 = 0.89 kHz and f2 = 45 kHz
+(CI run named below).
 
 ## Results
 
 The core (logcore) is drawn, and every row below runs on its extracted netlist with
 the other blocks as schematic and the decoder as the kit's standard cells. The
-figures are from the CI run of `.ci/run` on a clean clone at commit 2f10cea, in
-which `signoff run` ended in SIGNOFF PASS on both configurations. The corners are
-those of the specification (tt 1.2 V 27 C; slow ss 1.08 V 0 C; fast ff 1.32 V
-70 C), and the mismatch rows take 20 fixed-seed samples at tt.
+figures are from the CI run of `.ci/run` on a clean clone at commit 8ba4533, in
+which `signoff run` ended in SIGNOFF PASS on signoff/logcore.toml and in SIGNOFF
+OPEN on signoff/shelf.toml, with only project rows open. The corners are those of
+the specification (tt 1.2 V 27 C; slow ss 1.08 V 0 C; fast ff 1.32 V 70 C), and
+the mismatch rows take 20 fixed-seed samples at tt.
 
 | Row | Limit | tt | Worst | Where | Status |
 |---|---|---|---|---|---|
-| Whole-circuit transient shelf, 500 Hz over 6 kHz | 4 to 6 dB | 5.18 | 5.14, 5.20 | slow, fast | met |
-| Shelf depth (ac) | 4 to 6 dB | 5.18 | 5.14, 5.19 | slow, fast | met |
-| Shelf depth over mismatch | 4 to 6 dB | | 5.07 to 5.28 | samples | met |
-| Upper transition frequency, corners over typical | 0.75 to 1.25 | 1811 Hz | 0.915, 1.146 | slow, fast | met |
-| Upper transition frequency, mismatch over typical | 0.75 to 1.25 | | 0.894, 1.075 | samples | met |
-| THD at 1 kHz, 1 uA peak | at most -40 dB | -61.1 | -57.1 | slow | met |
-| THD stretch at typical | at most -50 dB | -61.1 | | tt | met |
-| Dynamic range | at least 60 dB | 64.2 | 63.8 | slow | met |
-| Test path shelf, pad in mode 11 against iout with the mux off | at most 0.5 dB | 0.0002 | 0.0034 | slow | met |
-| 6 kHz gain, mux off against no mux | at most 0.3 dB | 0.0002 | 0.0012 | slow | met |
-| Power, bias inputs included | at most 25 uW | 24.4 | | tt | met |
-| Worst phase margin over every loop, conveyor swept from 0 to 3.3 uA | at least 60 deg | 64.0 | 63.9 | fast | met |
-| Model against transistors, 6 kHz gain | at most 0.5 dB | 0.110 | 0.195 | slow | met |
+| Whole-circuit transient shelf, 500 Hz over 6 kHz | 4 to 6 dB | 5.04 | 4.95, 5.14 | slow, fast | met |
+| Shelf depth (ac) | 4 to 6 dB | 5.04 | 4.95, 5.14 | slow, fast | met |
+| Shelf depth over mismatch | 4 to 6 dB | | 4.87 to 5.14 | samples | met |
+| Upper transition frequency, corners over typical | 0.75 to 1.25 | 1793 Hz | 0.909, 1.153 | slow, fast | met |
+| Upper transition frequency, mismatch over typical | 0.75 to 1.25 | | 0.942, 1.100 | samples | met |
+| THD at 1 kHz, 1 uA peak | at most -40 dB | -62.4 | -62.4 | tt | met |
+| THD stretch at typical | at most -50 dB | -62.4 | | tt | met |
+| Dynamic range | at least 60 dB | 63.4 | 63.2 | slow | met |
+| Test path shelf, pad in mode 11 against iout with the mux off | at most 0.5 dB | 0.0004 | 0.0012 | slow | met |
+| 6 kHz gain, mux off against no mux | at most 0.3 dB | 0.0003 | 0.0009 | slow | met |
+| Power, bias inputs included | at most 25 uW | 22.86 | | tt | met |
+| Worst phase margin over every loop, conveyor swept from 0 to 3.3 uA | at least 60 deg | 70.9 | 61.5 | fast | met |
+| Model against transistors, 6 kHz gain | at most 0.5 dB | 0.188 | 0.230 | fast | met |
 | Decoder testbench failures, reset unknowns | 0 | 0, 0 | | | met |
 | Decoder setup and hold slack, slow and fast Liberty, 5 % derate | at least 0 ns | 18.73, 0.283 | | | met |
 | Decoder routing violations | 0 | 0 | | | met |
-| Core shelf depth, drawn core in its own configuration | 4 to 6 dB | 5.18 | 5.14, 5.19 | slow, fast | met |
+| Core shelf depth, drawn core in its own configuration | 4 to 6 dB | 5.04 | 4.95, 5.14 | slow, fast | met |
 
-The last row is from `signoff run signoff/logcore.toml`, which also holds the core
-to the kit's DRC deck, matches it by LVS and extracts it. The drawn core measures
-706 by 260 um (183,400 um2). Its MIM takes 106,700 um2, and the whole IP
-120,200 um2, under the kit's MIM.gR limit of 174,800 um2. The CI run took 14 min
-on 8 cores, and its four planted faults (a DAC unit, the conveyor's bias sink, a
-finger of the drawn E-cell and the decoder's reset code) were each caught.
+The project holds rows of its own beside these, from the same run:
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| THD at tt | at most -60 dB | -62.4 | tt | met |
+| THD at every corner, and at slow and fast at 0 and 70 C | at most -55 dB | -61.6 | fast, 0 C | met |
+| Dynamic range | at least 62 dB | 63.2 | slow | met |
+| Power at tt | at most 23 uW | 22.86 | tt | met |
+| Supply rejection, worst of 100 Hz, 1 kHz and 10 kHz | at most 3500 nA/V | 2715 | slow | met |
+| Saturation margin of every device, at rest and at +-2.7 uA, also at 0 and 70 C | at least 2 U_T | -3.10 | fast | open |
+| Core and mirror loops at 2.7 uA of input | at least 60 deg | 50.6 | fast | open |
+| Model THD against transistors at 1 and 3 kHz | at most 3 dB | 3.71 | tt | open |
+
+The open rows stand in `signoff/pending` with their figures and the attempts that
+the design notes record. The last row of the first table is from `signoff run
+signoff/logcore.toml`, which also holds the core to the kit's DRC deck, matches it
+by LVS and extracts it. The drawn core measures 779 by 345 um (269,200 um2). Its
+MIM takes 118,000 um2, and the whole IP 134,800 um2, under the kit's MIM.gR limit
+of 174,800 um2. The CI run took 8 min 39 s on 8 cores, and its four planted
+faults (a DAC unit, the conveyor's bias sink, a finger of the drawn E-cell and the
+decoder's reset code) were each caught.
 
 ![Drawn core](doc/logcore.png)
 
 The datasheet (`doc/datasheet.rst`) gives the figures at each corner, power,
-start-up, the tuning by code from the model, linearity, noise and the test port.
-Saturation headroom is not a row of the specification. Its misses are the one
-item left in `signoff/pending`, which lists every row, cell and planted fault
-that is not met or not built, with its reason, and which `make check` prints.
+supply rejection, start-up, the tuning by code from the model, linearity, noise
+and the test port. `signoff/pending` lists every row, cell and planted fault that
+is not met or not built, with its reason, and `make check` prints it.
 
 ## Running it
 
