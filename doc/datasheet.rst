@@ -427,8 +427,11 @@ core. Integrated over 100 Hz to 10 kHz:
      - 64.0
 
 The table is from the CI run named above. The plots are drawn by
-``scripts/plot_datasheet.py`` from ``make plots``, which runs the ac, model and
-dr benches again on the same circuit at commit 8ba4533.
+``scripts/plot_datasheet.py`` from the records of ``make plots``, which runs the
+ac, model and dr benches again on the same circuit at commit 8ba4533. That
+target now stops with an error after its runs, because the model bench prints
+its THD agreement only at tt and signoff counts the row as not measured at slow
+and fast, so the plot script was run by hand on its records.
 
 Start-up
 --------
