@@ -156,14 +156,14 @@ def stacks(listed, fixed):
         for path, _ in touching[node][1:]:
             parent[root(path)] = root(first)
     groups = {}
-    for path, _, (drain, _, source, _) in listed:
+    for path, _, _ in listed:
         groups.setdefault(root(path), []).append(path)
     nets = {path: nodes for path, _, nodes in listed}
     found = []
     for members in groups.values():
-        ends = sorted({node for path in members for node in (nets[path][0], nets[path][2]) if node not in inner})
         if len(members) < 2:
             continue
+        ends = sorted({node for path in members for node in (nets[path][0], nets[path][2]) if node not in inner})
         if len(ends) != 2:
             raise MeasurementError(f"a series stack of {', '.join(sorted(members))} has ends {ends}, 2 expected")
         found.append((sorted(members), tuple(ends)))

@@ -189,11 +189,7 @@ def noise_parts(path, count=12):
         raise MeasurementError(f"{path}: {len(outputs)} lines of onoise_total, 1 expected")
 
     names = {name for name, _ in listed}
-    devices = set()
-    for name in names:
-        for index, letter in enumerate(name):
-            if letter == "_" and name[:index] in names:
-                devices.add(name[:index])
+    devices = {owner for name in names if (owner := _owner(name, names))}
 
     powers, flicker = {}, {}
     for name, number in listed:
