@@ -46,8 +46,9 @@ XME2FBb xme2fb_1 vbn xme2fb_2 vss sg13_lv_nmos w=8u l=10u $ bias stack
 XME2FBc xme2fb_2 vbn vss vss sg13_lv_nmos w=8u l=10u $ bias stack
 XME2O d2o g2 vu vss sg13_lv_nmos w=60u l=2u ng=6 $ matched to the reference
 XME2OC v2c g2d d2o vss sg13_lv_nmos w=3u l=10u $ holds d2o at d2r
-XME2K1 g2d vss cap_cmim w=64u l=64u $ 6.1 pF, with XME2K2 the crossing sits between compressor and follower 2
-XME2K2 g2d vss cap_cmim w=64u l=64u $ second half of the loop capacitor
+XME2KR g2d g2k vss rhigh w=0.5u l=85u $ 276 kohm, a zero near 47 kHz ahead of the return through C2 and follower 2
+XME2K1 g2k vss cap_cmim w=64u l=64u $ 6.1 pF, with XME2K2 the dominant pole of the loop
+XME2K2 g2k vss cap_cmim w=64u l=64u $ second half of the loop capacitor
 
 * state capacitors, 5 pF units
 * The capacitors return to vg, not ground. Noise on vg then moves the states with
@@ -86,10 +87,10 @@ XF1 vdd vss v1c v1 vbp vbn xf1_nb state_follower
 XF2 vdd vss v2c v2 vbp vbn xf2_nb state_follower
 
 * follower compensation, one size each
-* Follower 2 crosses near the E-cell 2 loop, so its pole must stay high, while
-* follower 1 needs the lower crossing at 2.7 uA, where the states carry least.
+* Follower 2 sits inside the E-cell 2 loop and crosses above it, so its pole stays
+* higher than follower 1's, which needs the lower crossing at 2.7 uA.
 XCF1 xf1_nb vss cap_cmim w=44u l=44u $ 2.9 pF
-XCF2 xf2_nb vss cap_cmim w=28u l=28u $ 1.2 pF
+XCF2 xf2_nb vss cap_cmim w=40u l=40u $ 2.4 pF
 
 * expanders
 XMX1 dx1 vg v1 vss sg13_lv_nmos w=110u l=2u ng=22 $ one unit, x1

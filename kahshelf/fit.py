@@ -12,6 +12,10 @@ FIT_BAND_HZ = (20.0, 20e3)
 EXCESS_BAND_HZ = (20e3, 100e3)
 MIN_POINTS = 20
 
+# An upper corner ten times above the band leaves 0.04 dB in it, no more than the
+# fit's own error on the transistors, so the band does not determine it.
+F2_REACH = 10
+
 # starting grid for f1 and f2, wide enough for every code at every corner
 START_F1_HZ = np.logspace(1.5, 4.5, 13)
 START_F2_HZ = np.logspace(2.5, 5.5, 13)
@@ -20,15 +24,16 @@ START_F2_HZ = np.logspace(2.5, 5.5, 13)
 @dataclass(frozen=True)
 class ShelfFit:
     f1_hz: float
-    f2_hz: float
+    f2_hz: float  # math.inf where the band shows no upper corner
     gain_db: float
     rms_error_db: float
 
 
 def shelf_db(f, f1, f2, gain_db=0.0):
-    """Magnitude in dB of g (w2/2)(s + 2 w1)/((s + w1)(s + w2)) at the frequencies f."""
+    """Magnitude in dB of g (w2/2)(s + 2 w1)/((s + w1)(s + w2)) at the frequencies f; f2 may be math.inf."""
     f = np.asarray(f, dtype=float)
-    magnitude = (f2 / 2) * np.hypot(f, 2 * f1) / (np.hypot(f, f1) * np.hypot(f, f2))
+    upper = 1.0 if math.isinf(f2) else f2 / np.hypot(f, f2)
+    magnitude = upper * np.hypot(f, 2 * f1) / (2 * np.hypot(f, f1))
     return gain_db + 20 * np.log10(magnitude)
 
 
@@ -77,6 +82,8 @@ def fit(f, gain_db, band=FIT_BAND_HZ):
     f1, f2 = math.exp(log_f1), math.exp(log_f2)
     if not (f[0] < f1 < f[-1]):
         raise MeasurementError(f"fitted f1 of {f1:.4g} Hz lies outside the fitted band")
+    if f2 > F2_REACH * f[-1]:
+        f2 = math.inf
     rms = float(np.sqrt(np.mean(result.fun ** 2)))
     return ShelfFit(f1, f2, float(gain), rms)
 

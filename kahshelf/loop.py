@@ -138,15 +138,16 @@ def input_label(current):
 
 
 # Loops: (name, cell, instance, gate node, DC input, test mode (test_en, test_sel1, test_sel0)).
-# The gate of that instance is cut, and every cut gate is an inner node of its cell.
-# An E-cell loop is cut at the reference gate, which keeps its integrator's loop
-# closed, since an open integrator would put a right-half-plane pole in the loop gain.
-# The closed integrator holds the E-cell loop at low frequency.
+# The gate of that instance moves to a new node inside its cell, and the probe joins the two.
+# An E-cell loop is cut at its lift's gate, ahead of both halves of the pair. A cut
+# at the reference gate alone leaves the return through the output half, the state
+# capacitor and the follower closed, and that path sets the margin of E-cell 2.
 LOOPS = [(f"conveyor_{input_label(dc)}", "conveyor", "xmcg", "vreg", dc, (0, 0, 0)) for dc in conveyor_inputs()] + [
     ("conveyor_tester", "conveyor", "xmcg", "vreg", 0.0, (1, 0, 0)),
     ("compressor", "logcore", "xmf", "mfg", 0.0, (0, 0, 0)),
-    ("ecell1", "logcore", "xme1r", "g1", 0.0, (0, 0, 0)),
-    ("ecell2", "logcore", "xme2r", "g2", 0.0, (0, 0, 0)),
+    ("ecell1", "logcore", "xme1f", "g1d", 0.0, (0, 0, 0)),
+    ("ecell2", "logcore", "xme2f", "g2d", 0.0, (0, 0, 0)),
+    ("bias", "bias_gen", "xns", "vg", 0.0, (0, 0, 0)),
     ("follower1", "state_follower#xf1", "xms", "ob", 0.0, (0, 0, 0)),
     ("follower2", "state_follower#xf2", "xms", "ob", 0.0, (0, 0, 0)),
     ("follower1_tester", "state_follower#xf1", "xms", "ob", 0.0, (1, 0, 1)),
@@ -160,12 +161,13 @@ LOOPS = [(f"conveyor_{input_label(dc)}", "conveyor", "xmcg", "vreg", dc, (0, 0, 
 # beside phase_margin_deg.
 CORE_TOP_INPUT = 2.7e-6
 CORE_TOP_LABEL = input_label(CORE_TOP_INPUT)
-CORE_TOP_LOOPS = ("compressor", "ecell1", "ecell2", "follower1", "follower2", "mirror")
+CORE_TOP_LOOPS = ("compressor", "ecell1", "ecell2", "bias", "follower1", "follower2", "mirror")
 LOOPS += [(f"{name}_{CORE_TOP_LABEL}", cell, instance, gate, CORE_TOP_INPUT, mode)
           for name, cell, instance, gate, _, mode in LOOPS if name in CORE_TOP_LOOPS]
 
 # Where each cell sits in shelf_ip
-PATHS = {"conveyor": "xdut.xfilt.xconv", "logcore": "xdut.xfilt.xcore", "output_mirror": "xdut.xfilt.xout",
+PATHS = {"conveyor": "xdut.xfilt.xconv", "bias_gen": "xdut.xfilt.xbias", "logcore": "xdut.xfilt.xcore",
+         "output_mirror": "xdut.xfilt.xout",
          "state_follower#xf1": "xdut.xfilt.xcore.xf1", "state_follower#xf2": "xdut.xfilt.xcore.xf2"}
 
 # Cells that an extracted logcore holds flat; the others stay schematic
@@ -410,13 +412,17 @@ def circuit(vdd, root, header, dc, mode, cells="probed_cells.spice"):
 
 
 def deck(vdd, root, sites, header, loop, options="", seed=None):
-    """An ngspice deck that runs both injections for one loop of LOOPS and writes its Tv and Ti records."""
+    """An ngspice deck that runs both injections for one loop of LOOPS and writes its Tv and Ti records.
+
+    The driven side of a cut sits one volt below its gate side across the unit AC
+    source, so a cut net that is a port of its cell needs no outer name.
+    """
     name, _, _, _, dc, mode = loop
     tag = name.split("_")[0]
     path, net = sites[tag]
     source = f"v.{path}.vtian_{tag}"
     current = f"i.{path}.itian_{tag}"
-    x, y = f"{path}.{net}_{tag}", f"{path}.{net}"
+    x = f"{path}.{net}_{tag}"
     lines = [
         f"* loop: Tian probe in loop {name} of shelf_ip",
         *circuit(vdd, root, header, dc, mode),
@@ -424,7 +430,7 @@ def deck(vdd, root, sites, header, loop, options="", seed=None):
         *([options] if options else []),
         ".control", "set wr_singlescale", "set wr_vecnames",
         f"alter @{source}[acmag] = 1", f"ac {FREQUENCIES}",
-        f"let tv = -v({y})/v({x})", f"wrdata loop_{name}_tv.txt tv", "destroy all",
+        f"let tv = -(v({x}) - 1)/v({x})", f"wrdata loop_{name}_tv.txt tv", "destroy all",
         f"alter @{source}[acmag] = 0", f"alter @{current}[acmag] = 1", f"ac {FREQUENCIES}",
         f"let ti = i({source})/(1 - i({source}))", f"wrdata loop_{name}_ti.txt ti",
         ".endc", ".end", "",

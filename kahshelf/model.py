@@ -1412,8 +1412,8 @@ def run_agreement(corner, typical):
         ("circuit_shelf_db", circuit["shelf_db"]),
         ("model_f1_fit_hz", model["f1_fit_hz"]),
         ("circuit_f1_fit_hz", circuit["f1_fit_hz"]),
-        ("model_f2_fit_hz", model["f2_fit_hz"]),
-        ("circuit_f2_fit_hz", circuit["f2_fit_hz"]),
+        *((f"{side}_f2_fit_hz", figures["f2_fit_hz"]) for side, figures in (("model", model), ("circuit", circuit))
+          if math.isfinite(figures["f2_fit_hz"])),
         *parameter_figures(card, errors, corner.temp),
     ]
     if typical:

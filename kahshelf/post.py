@@ -73,9 +73,12 @@ def ac_figures(directory):
     f, gain_db = wave.trace(directory / "ac_gain.txt")
     shelf = fit.fit(f, gain_db)
     excess_db, excess_hz = fit.excess(f, gain_db, shelf)
+    upper = [("f2_fit_hz", shelf.f2_hz)] if math.isfinite(shelf.f2_hz) else []
+    if not upper:
+        print(f"ac: no upper corner below {fit.F2_REACH * fit.FIT_BAND_HZ[1]:g} Hz, so no f2_fit_hz")
     return [
         ("f1_fit_hz", shelf.f1_hz),
-        ("f2_fit_hz", shelf.f2_hz),
+        *upper,
         ("gain_fit_db", shelf.gain_db),
         ("fit_rms_db", shelf.rms_error_db),
         ("fit_excess_db", excess_db),

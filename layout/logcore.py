@@ -42,6 +42,7 @@ SIZES = {
     "ME2FBc": ("nmos", 8, 10, 1),
     "ME2O": ("nmos", 60, 2, 6),
     "ME2OC": ("nmos", 3, 10, 1),
+    "ME2KR": ("rhigh", 0.5, 85, 1),
     "ME2K1": ("cmim", 64, 64, 1),
     "ME2K2": ("cmim", 64, 64, 1),
     "MX": ("nmos", 110, 2, 22),
@@ -54,7 +55,7 @@ SIZES = {
     "PA": ("pmos", 15, 10, 3),
     "PB": ("pmos", 15, 10, 3),
     "CF1": ("cmim", 44, 44, 1),
-    "CF2": ("cmim", 28, 28, 1),
+    "CF2": ("cmim", 40, 40, 1),
     "P2": ("pmos", 10, 10, 2),
     "ND": ("nmos", 1, 0.5, 1),
     "MS": ("nmos", 8, 0.5, 8),
@@ -66,10 +67,10 @@ SIZES = {
 }
 
 # MIM budget of rule MIM.gR, 174,800 um2 on a chip. This cell holds 32 units of
-# 3,329 um2, the followers' 1,936 and 784 um2 capacitors and the E-cells' 576
-# and 2 x 4,096 um2, 118,016 um2. bias_gen and conveyor add two units each,
+# 3,329 um2, the followers' 1,936 and 1,600 um2 capacitors and the E-cells' 576
+# and 2 x 4,096 um2, 118,832 um2. bias_gen and conveyor add two units each,
 # output_mirror one and tuning_dac one 100 um2 capacitor, so the whole IP holds
-# 134,761 um2. The array is therefore edged by metal strips, not units.
+# 135,577 um2. The array is therefore edged by metal strips, not units.
 
 DEVICE_GAP = 2.0
 WELL_GAP = 3.5
@@ -540,16 +541,38 @@ for right, _, _, first_row, _ in groups:
 # small capacitors to vss in a column upward from E-cell 1, each reached beside its plates
 x_caps = spine_right + 6.0
 floor = row_base["e1"]
-for name, net in (("ME1K", "g1d"), ("ME2K1", "g2d"), ("ME2K2", "g2d"), ("CF1", "xf1_nb"), ("CF2", "xf2_nb")):
+k_levels = []
+for name, net in (("ME1K", "g1d"), ("ME2K1", "g2k"), ("ME2K2", "g2k"), ("CF1", "xf1_nb"), ("CF2", "xf2_nb")):
     _, side, _, _ = SIZES[name]
-    level = stub(net, x_caps + side + 4.0, floor, floor)
+    if net == "g2k":
+        level = min(height for height in stub_heights if height >= floor)
+        stub_heights.remove(level)
+        k_levels.append(level)
+    else:
+        level = stub(net, x_caps + side + 4.0, floor, floor)
+        via("Metal3", "TopMetal1", x_caps + side + 3.0, level)
     floor = level + side + 4.0
     place("cmim", x_caps, level - 3.0, w=um(side), l=um(side))
     box("TopMetal1", x_caps + side / 2, level - 1.0, x_caps + side + 4.0, level + 1.0)
-    via("Metal3", "TopMetal1", x_caps + side + 3.0, level)
     low = stub("vss", x_caps - 3.0, level - 1.6)
     box("Metal5", x_caps - 4.0, min(low, level) - 1.0, x_caps + 1.0, max(low, level) + 1.0)
     via("Metal3", "Metal5", x_caps - 3.0, low)
+
+# E-cell 2's zero resistor stands beside its capacitors. Their plates join it on
+# TopMetal1, and its far end drops to g2d's stub at the nearest free height.
+_, side, _, _ = SIZES["ME2K1"]
+_, width, length, _ = SIZES["ME2KR"]
+x_zero = x_caps + side + 8.0
+end = x_zero + width / 2
+place("rhigh", x_zero, k_levels[0] + 0.28, w=um(width), l=um(length))
+box("TopMetal1", x_caps + side + 2.0, k_levels[0] - 1.0, x_caps + side + 4.0, k_levels[1] + 1.0)
+box("TopMetal1", x_caps + side + 2.0, k_levels[0] - 1.0, end + 1.0, k_levels[0] + 1.0)
+via("Metal1", "TopMetal1", end, k_levels[0])
+far = k_levels[0] + length + 0.56
+level = stub("g2d", end, far)
+via("Metal1", "Metal2", end, far)
+box("Metal2", end - WIRE / 2, min(far, level) - 0.3, end + WIRE / 2, max(far, level) + 0.3)
+via("Metal2", "Metal3", end, level)
 
 # capacitor array, point-symmetric, row 0 at the bottom: A is C1, B is C2, C the compressor's
 PATTERN = ["CABAABAC", "ABAAAABA", "ABAAAABA", "CABAABAC"]
@@ -558,7 +581,7 @@ BOTTOM_NET = {"A": "vg", "B": "vg", "C": "vss"}
 LINE_OFFSET = {"in": 14.0, "v1c": 29.0, "v2c": 44.0}
 _, unit, _, _ = SIZES["CU"]
 PITCH = unit + 4.3
-x_array = x_caps + max(SIZES[name][1] for name in ("ME1K", "ME2K1", "ME2K2", "CF1", "CF2")) + 35.0
+x_array = x_caps + max(SIZES[name][1] for name in ("ME1K", "ME2K1", "ME2K2", "CF1", "CF2")) + 45.0
 y_array = 10.0
 array_right = x_array + 7 * PITCH + unit
 x_plate_spine = {"v2c": x_array - 10.0, "v1c": x_array - 17.0, "in": x_array - 24.0}

@@ -29,6 +29,25 @@ def test_fit_recovers_the_shelf(f1, f2, gain_db):
     assert shelf.rms_error_db < 1e-6
 
 
+def test_shelf_db_without_an_upper_corner():
+    assert fit.shelf_db(1e7, 1e3, math.inf) == pytest.approx(20 * math.log10(0.5), abs=1e-4)
+    assert fit.shelf_db(6e3, 1e3, math.inf) == pytest.approx(fit.shelf_db(6e3, 1e3, 1e12), abs=1e-6)
+
+
+@pytest.mark.parametrize("f2", [math.inf, 400e3])
+def test_fit_without_an_upper_corner_in_the_band(f2):
+    f, g = response(889, f2, -0.05)
+    shelf = fit.fit(f, g)
+    assert shelf.f1_hz == pytest.approx(889, rel=1e-3)
+    assert shelf.f2_hz == math.inf
+    assert shelf.gain_db == pytest.approx(-0.05, abs=1e-3)
+
+
+def test_fit_keeps_an_upper_corner_within_reach():
+    f, g = response(889, 150e3, 0.0)
+    assert fit.fit(f, g).f2_hz == pytest.approx(150e3, rel=1e-3)
+
+
 def test_fit_tells_the_corners_apart():
     # the transfer function is not symmetric in w1 and w2, so a swap shows
     f, g = response(2e3, 25e3, 0.0)
@@ -102,6 +121,17 @@ def test_ac_post(tmp_path, capsys, write_record):
     assert float(figures["gain_fit_db"]) == pytest.approx(0.07, abs=1e-3)
     assert float(figures["fit_excess_db"]) == pytest.approx(2.0 * math.log10(5), abs=0.01)
     assert float(figures["fit_excess_hz"]) == pytest.approx(1e5)
+
+
+def test_ac_post_without_an_upper_corner(tmp_path, capsys, write_record):
+    f, g = response(889, math.inf, 0.0)
+    write_record(tmp_path / "ac_gain.txt", ["frequency", "g"], f, g)
+    assert post.main(["ac", "--dir", str(tmp_path)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    figures = dict(line.split(" = ") for line in lines if " = " in line)
+    assert "f2_fit_hz" not in figures
+    assert float(figures["f1_fit_hz"]) == pytest.approx(889, rel=1e-3)
+    assert any("no upper corner" in line for line in lines)
 
 
 @pytest.mark.parametrize("text", [

@@ -93,10 +93,17 @@ NETLIST = """* cells
 XMA vreg iin vss vss sg13_lv_nmos w=2u l=4u
 XMCG dcg vreg iin vss sg13_lv_nmos w=40u l=1u ng=4
 .ends conveyor
+.subckt bias_gen vdd vss ibias vbp vg vbc
+XNG vg vg sr vss sg13_lv_nmos w=40u l=2u ng=4
+XNS sr vg vss vss sg13_lv_nmos w=1.9u l=10u
+.ends bias_gen
 .subckt logcore vdd vss in ey vg vbc vbn vbp itun1 itun2 v1 v2
 XMF vu mfg vss vss sg13_lv_nmos w=40u l=2u ng=4
 XME1R d1r g1 v1 vss sg13_lv_nmos w=18u l=6u ng=2
+XME1F vdd g1d g1 vss sg13_lv_nmos w=0.15u l=10u
 XME2R d2r g2 v2 vss sg13_lv_nmos w=60u l=2u ng=6
+XME2F vdd g2d g2 vss sg13_lv_nmos w=0.28u l=10u
+XME2OC v2c g2d d2o vss sg13_lv_nmos w=3u l=10u
 XF1 vdd vss v1c v1 vbp state_follower
 XF2 vdd vss v2c v2 vbp state_follower
 .ends logcore
@@ -115,7 +122,15 @@ def test_probes_cut_each_loop():
     assert "XMCG dcg vreg_conveyor iin vss" in text
     assert "vtian_conveyor vreg_conveyor vreg dc 0 ac 0" in text
     assert "XMF vu mfg_compressor vss vss" in text
-    assert "XME1R d1r g1_ecell1 v1 vss" in text and "XME2R d2r g2_ecell2 v2 vss" in text
+    # each E-cell at its lift, ahead of both halves of the pair, and not at the output cascode
+    assert "XME1F vdd g1d_ecell1 g1 vss" in text and "XME2F vdd g2d_ecell2 g2 vss" in text
+    assert "XME1R d1r g1 v1 vss" in text and "XME2R d2r g2 v2 vss" in text
+    assert "XME2OC v2c g2d d2o vss" in text
+    assert sites["ecell2"] == ("xdut.xfilt.xcore", "g2d")
+
+    # the bias generator's vg loop at the gate of its sink, and not at the diode on the same net
+    assert "XNS sr vg_bias vss vss" in text and "XNG vg vg sr vss" in text
+    assert sites["bias"] == ("xdut.xfilt.xbias", "vg")
     assert "XF1 vdd vss v1c v1 vbp state_follower_xf1" in text
     assert "XF2 vdd vss v2c v2 vbp state_follower_xf2" in text
     assert ".subckt state_follower_xf1" in text and ".subckt state_follower_xf2" in text
@@ -242,6 +257,9 @@ FLAT = (CASES / "logcore_flat_small.sp").read_text()
 CONVEYOR = """.subckt conveyor vdd vss iin out vbn vbp
 XMCG dcg vreg iin vss sg13_lv_nmos w=40u l=1u ng=4
 .ends conveyor
+.subckt bias_gen vdd vss ibias vbp vg vbc
+XNS sr vg vss vss sg13_lv_nmos w=1.9u l=10u
+.ends bias_gen
 .subckt output_mirror vdd vss ey iout tleg vbn vbp leg_on leg_off
 XPM1 n1 vgm vdd vdd sg13_lv_pmos w=100u l=4u ng=10
 XPM2 n2 vgm vdd vdd sg13_lv_pmos w=100u l=4u ng=10
@@ -267,18 +285,20 @@ def test_flat_core_is_cut_finger_by_finger():
     assert "X4 mfg vbn vss vss" in text
     assert "vtian_compressor mfg_compressor mfg dc 0 ac 0" in text
 
-    # the E-cell references, and not the outputs on the same gate
-    assert "X5 d1r g1_ecell1 v1" in text and "X6 v1 g1_ecell1 d1r" in text
-    assert "X7 d1o g1 v2" in text and "X8 v2 g1 d1o" in text
-    assert sum(line.startswith("X") and " g2_ecell2 " in line for line in lines) == 6
-    assert "X15 d2o g2 vu" in text
+    # the E-cell lifts, both fingers of the second one, and neither half of a pair nor the cascode
+    assert "X21 vdd g1d_ecell1 g1" in text
+    assert "X22 g2 g2d_ecell2 vdd" in text and "X23 vdd g2d_ecell2 g2" in text
+    assert sum(line.startswith("X") and "_ecell" in line for line in lines) == 3
+    assert "X5 d1r g1 v1" in text and "X7 d1o g1 v2" in text and "X15 d2o g2 vu" in text
+    assert "X24 v2c g2d d2o" in text
 
     # followers by their flat inner nets
     assert "X16 v1 xf1_ob_follower1 vss" in text and "X18 vss xf2_ob_follower2 v2" in text
     assert "X17 xf1_ob xf1_na" in text
     assert sites["follower1"] == ("xdut.xfilt.xcore", "xf1_ob")
-    assert sites["ecell2"] == ("xdut.xfilt.xcore", "g2")
+    assert sites["ecell2"] == ("xdut.xfilt.xcore", "g2d")
     assert sites["conveyor"] == ("xdut.xfilt.xconv", "vreg")
+    assert sites["bias"] == ("xdut.xfilt.xbias", "vg")
 
     # the schematic mirror beside a flat core is cut as drawn in its own cell
     assert "XPM1 n1 vgm_mirror vdd vdd" in text and "XPM2 n2 vgm vdd vdd" in text
@@ -299,8 +319,7 @@ def test_flat_cut_with_a_missing_finger_fails():
 
 
 def test_flat_cut_with_a_wrong_width_fails():
-    wrong = FLAT.replace("X6 v1 g1 d1r vss sg13_lv_nmos ad=1p pd=8u as=1p ps=8u w=9u",
-                         "X6 v1 g1 d1r vss sg13_lv_nmos ad=1p pd=8u as=1p ps=8u w=4.5u")
+    wrong = FLAT.replace("X23 vdd g2d g2 vss sg13_lv_nmos w=1.75u", "X23 vdd g2d g2 vss sg13_lv_nmos w=0.875u")
     assert wrong != FLAT
     with pytest.raises(MeasurementError, match="add up"):
         probed_netlist(CONVEYOR + wrong, SCHEMATIC)

@@ -22,6 +22,10 @@ X17 xf1_ob xf1_na vss vss sg13_lv_nmos w=4u l=8u
 X18 vss xf2_ob v2 vss sg13_lv_nmos ad=1.7p pd=10.68u as=0.95p ps=5.38u w=10u l=2u pre_layout=0
 X19 xf2_ob vss cap_cmim l=10u w=10u
 X20 in vss cap_cmim l=57.7u w=57.7u
+X21 vdd g1d g1 vss sg13_lv_nmos w=0.6u l=10u
+X22 g2 g2d vdd vss sg13_lv_nmos w=1.75u l=10u
+X23 vdd g2d g2 vss sg13_lv_nmos w=1.75u l=10u
+X24 v2c g2d d2o vss sg13_lv_nmos w=30u l=10u
 Cw0 mfg vu 1.2e-15
 Cw1 xf1_ob vss 2.5e-15
 .ends logcore
