@@ -21,7 +21,10 @@ every loop in the sweep's test mode starts from a seed: the node voltages of tha
 input, reached from a cold operating point at zero input by a DC sweep in fine steps
 and, where the sweep loses the solution, by single operating points each started
 from the last. A deck gets its seed as a .nodeset, which is released before the
-solution, so the operating point is the circuit's own.
+solution, so the operating point is the circuit's own. The seeds are found on the
+cells without probes, which carry no DC. Near clipping at slow and 1.32 V the
+probe on the gate of the bias generator's XNS stops the climb, and without the
+probes it gets through.
 """
 
 import argparse
@@ -60,6 +63,7 @@ SWEEP_MATCH = 0.01
 SMALLEST_STEP = 1e-13
 STEP_LIMIT = 200
 START_RECORD = "loop_start.txt"
+SEED_CELLS = "seed_cells.spice"
 SWEEP_RECORD = "loop_sweep.txt"
 STEP_RECORD = "loop_step.txt"
 
@@ -472,7 +476,7 @@ def run_loop(folder, vdd, root, sites, header, loop, seed=None):
 def _seed_deck(title, vdd, root, header, dc, seed, analysis, record, options=""):
     return "\n".join([
         f"* loop: {title}",
-        *circuit(vdd, root, header, dc, SWEEP_MODE),
+        *circuit(vdd, root, header, dc, SWEEP_MODE, SEED_CELLS),
         *([options] if options else []),
         *([f".include {seed}", ".control", NEWTON_ONLY] if seed else [".control"]),
         "set wr_singlescale", "set wr_vecnames", analysis, f"wrdata {record} all",
@@ -710,6 +714,7 @@ def main(argv=None):
                 raise MeasurementError(f"the logcore is flat and its schematic cannot be read ({error})") from None
         probed, sites = probed_netlist(netlist, schematic)
         (folder / "probed_cells.spice").write_text(probed)
+        (folder / SEED_CELLS).write_text(netlist)
         settings, summary = run_all(folder, vdd, Path.cwd(), sites, header)
         lines = report(margins(folder))
     except MeasurementError as error:

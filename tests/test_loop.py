@@ -513,6 +513,13 @@ def test_seed_decks():
     assert loop.NEWTON_ONLY not in start and ".nodeset" not in start and "\nop\n" in start
     assert "idle_pad.inc" in start
 
+    # the seeds come from the cells without probes, the loops from the probed ones
+    for seed_deck in (sweep, step, start):
+        assert f".include {loop.SEED_CELLS}" in seed_deck and "probed_cells" not in seed_deck
+    sites = {"conveyor": ("xdut.xfilt.xconv", "vreg")}
+    point = next(entry for entry in loop.LOOPS if entry[0] == "conveyor_i3p3u")
+    assert ".include probed_cells.spice" in loop.deck(1.2, ROOT, sites, "header.spice", point, "", "seed.inc")
+
 
 def fake_ngspice(top, barrier=None):
     """A run_ngspice whose circuit has node a at the input in uA; the sweep stops at `top`."""
