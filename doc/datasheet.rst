@@ -20,16 +20,20 @@ so the DC gain is 1, the shelf has its pole at w1 and its zero at 2 w1, and w2
 is the upper band edge. Each w is I_tun / (U_T C), and the tuning currents are
 proportional to absolute temperature, so the corners stay put from 0 to 70 C.
 At mid code (16) and 27 C, a fit of H(s) from 20 Hz to 20 kHz to the extracted
-circuit gives f1 = 0.89 kHz and f2 = 45 kHz (ac bench of the CI run below).
+circuit gives f1 = 0.87 kHz and finds no upper corner below 200 kHz (ac bench of
+the run named under Results).
 
 .. image:: response.png
    :alt: Response at mid code over the three corners, transistors and model
 
 The solid curves are the ac bench at each corner on the extracted core, with the
 other blocks as schematic, and the dashed ones the behavioural model with its
-parameters from the same corner. Above 20 kHz the circuit rolls off more slowly
-than H(s), because the signal on the capacitors' return node ``vg`` adds a
-little feed-through (design notes, upper band edge).
+parameters from the same corner. Up to 20 kHz the circuit stays within 0.35 dB
+of its 6 kHz gain at every corner, and above it falls faster than the single pole
+of H(s): 3 dB below the 6 kHz gain at 56 kHz at tt, 45 kHz at slow and 84 kHz at
+fast, where it first rises 0.5 dB near 38 kHz. The upper band edge of the circuit
+is therefore set by the E-cell 2 loop and follower 2 as well as by w2 (design
+notes, upper band edge).
 
 Ports of shelf_ip
 -----------------
@@ -115,9 +119,11 @@ Results
 -------
 
 Every row of the specification holds at mid code with the mux off unless it
-says otherwise. The figures below are from the CI run of ``.ci/run`` on a clean
-clone at commit 8ba4533 (``signoff run signoff/shelf.toml``, which ended in
-SIGNOFF OPEN with only project rows open). Every whole-circuit row runs on the
+says otherwise. The figures below are from ``signoff run signoff/shelf.toml`` on
+the circuit of commit 368acd2, which ended in SIGNOFF OPEN with only project rows
+open. The two loop rows are from the loop bench run again at commit f0bbbba,
+after its seeds moved to the cells without probes, which moved no margin by more
+than 0.2 deg. Every whole-circuit row runs on the
 extracted core with the other blocks as schematic, and the decoder as the kit's
 standard cells. Mismatch rows take 20 fixed-seed samples at tt. Rows marked
 project are the project's own, beyond the specification.
@@ -134,51 +140,51 @@ project are the project's own, beyond the specification.
      - Source
    * - Shelf depth, 500 Hz over 6 kHz (dB)
      - 4 to 6
+     - 4.89
+     - 4.73
      - 5.04
-     - 4.95
-     - 5.14
      - ac bench
    * - Shelf depth over mismatch (dB)
      - 4 to 6
-     - 4.87 to 5.14
+     - 4.79 to 5.02
      -
      -
      - ac bench, 20 samples
    * - Whole-circuit transient shelf from power-up (dB)
      - 4 to 6
+     - 4.89
+     - 4.73
      - 5.04
-     - 4.95
-     - 5.14
      - tran bench, supply ramp and reset
    * - Upper transition frequency f_U (Hz)
      -
-     - 1793
-     - 1630
-     - 2068
+     - 1804
+     - 1641
+     - 2077
      - ac bench
    * - f_U over its typical value, corners
      - 0.75 to 1.25
      - 1
-     - 0.909
-     - 1.153
+     - 0.910
+     - 1.152
      - ac bench
    * - f_U over its typical value, mismatch
      - 0.75 to 1.25
-     - 0.942 to 1.100
+     - 0.946 to 1.096
      -
      -
      - ac bench, 20 samples
    * - THD at 1 kHz, 1 uA peak (dB)
      - at most -40 (stretch -50 at tt)
-     - -62.4
-     - -63.7
-     - -62.9
+     - -62.5
+     - -63.0
+     - -62.8
      - thd bench
    * - THD at 0 and 70 C, 1 kHz, 1 uA peak (dB)
      - at most -55 (project)
      -
-     - -63.7, -64.7
-     - -61.6, -62.9
+     - -63.0, -64.0
+     - -61.7, -62.8
      - thd bench, ``at`` temperatures
    * - Dynamic range (dB)
      - at least 60 (62, project)
@@ -188,15 +194,15 @@ project are the project's own, beyond the specification.
      - dr bench, THD ladder and .noise
    * - Test path shelf, pad into 0 V against iout (dB)
      - at most 0.5
+     - 0.0013
      - 0.0004
-     - 0.0012
-     - 0.0002
+     - 0.0004
      - testpath bench
    * - 6 kHz gain, mux off against no mux (dB)
      - at most 0.3
-     - 0.0003
-     - 0.0009
-     - 0.0003
+     - 0.0005
+     - 0.0008
+     - 0.0002
      - muxoff bench
    * - Power (uW)
      - at most 25 at tt (23, project)
@@ -206,15 +212,16 @@ project are the project's own, beyond the specification.
      - power bench
    * - Worst phase margin of every loop (deg)
      - at least 60
-     - 70.9
-     - 73.8
-     - 61.5
-     - loop bench, conveyor swept from 0 to 3.3 uA
-   * - Core and mirror loops at 2.7 uA of input (deg)
+     - 66.8
+     - 68.8
+     - 63.1
+     - loop bench, conveyor swept from 0 to 3.3 uA, each E-cell opened ahead of
+       both halves of its pair
+   * - Core, bias and mirror loops at 2.7 uA of input (deg)
      - at least 60 (project)
-     - 53.4
-     - 57.3
-     - 50.6
+     - 51.3
+     - 54.3
+     - 49.45
      - loop bench, open in the pending list
    * - Least saturation margin (U_T)
      - at least 2 (project)
@@ -224,19 +231,19 @@ project are the project's own, beyond the specification.
      - headroom bench, open in the pending list
    * - Supply rejection, worst of 100 Hz to 10 kHz (nA/V)
      - at most 3500 (project)
-     - 2395
-     - 2715
-     - 2074
+     - 2581
+     - 2946
+     - 2210
      - supply bench
    * - Model against transistors, 6 kHz gain (dB)
      - at most 0.5
-     - 0.188
-     - 0.144
-     - 0.230
+     - 0.339
+     - 0.360
+     - 0.323
      - model bench, model against the extracted core
    * - Model against transistors, THD at 1 and 3 kHz (dB)
      - at most 3 (project)
-     - 3.71
+     - 3.59
      -
      -
      - model bench, open in the pending list
@@ -258,8 +265,8 @@ and over mismatch, and the ratios above are the ones held to it. signoff's own
 table calls these rows "met on the schematic" because the blocks other than the
 core are schematic; the cells file of each run holds the core as extracted by
 Magic. The drawn core in its own configuration (``signoff run
-signoff/logcore.toml``, SIGNOFF PASS in the same CI run) gives a shelf of 5.04,
-4.95 and 5.14 dB with the other blocks as schematic.
+signoff/logcore.toml`` on the same circuit, SIGNOFF PASS) gives a shelf of 4.89,
+4.74 and 5.04 dB with the other blocks as schematic.
 
 Power
 -----
@@ -284,15 +291,16 @@ an idle transient at mid code with the mux off:
      - 25.51
 
 The specification limits the power to 25 uW at typical, and the project holds
-it at 23 uW. The tt figure is from the CI run above; the slow and fast figures
-are from ``signoff sim signoff/shelf.toml supply power --corner tt,slow,fast``
+it at 23 uW. The tt figure is from the run named under Results, and the slow
+and fast figures from ``signoff sim signoff/shelf.toml power --corner slow,fast``
 on the same circuit and the extracted core, with the other blocks as schematic.
 
 Supply rejection
 ----------------
 
 The supply bench puts 1 V of AC on vdd at mid code with the mux off and reads
-the output current (nA for each volt of ripple, CI run above, extracted core):
+the output current (nA for each volt of ripple, run named under Results,
+extracted core):
 
 .. list-table::
    :header-rows: 1
@@ -303,20 +311,20 @@ the output current (nA for each volt of ripple, CI run above, extracted core):
      - 10 kHz
    * - tt
      - 119
-     - 314
-     - 2395
+     - 313
+     - 2581
    * - slow
      - 290
-     - 474
-     - 2715
+     - 471
+     - 2946
    * - fast
      - 77
-     - 207
-     - 2074
+     - 208
+     - 2210
 
 The rejection falls with frequency, because the ripple reaches the core's gate
 bias ``vg`` (about 19 mV per volt at tt) and the cascode bias ``vbc``. 10 mV of
-ripple at 10 kHz gives about 27 nA at the output, 37 dB under a 1 uA signal.
+ripple at 10 kHz gives about 26 nA at the output, 37 dB under a 1 uA signal.
 The bench's PTAT iref source follows the supply, which moves these figures by
 under 3 %.
 
@@ -328,12 +336,12 @@ units and code 0 still runs the filter. At mid code the units are 0.95 nA and
 9.5 nA at 27 C. Both currents scale with iref, which cancels the temperature
 dependence of U_T. The table below is the model at tt over every code, with the
 DAC currents of each code from a simulation of the DAC (``make model-codes``,
-``doc/model_codes.csv``, run on the circuit of commit 8ba4533). At mid code the
-model's 6 kHz gain is within 0.19 dB of the transistors'. f1 and f2 are fitted to
+``doc/model_codes.csv``, run on the circuit of commit 368acd2). At mid code the
+model's 6 kHz gain is within 0.34 dB of the transistors'. f1 and f2 are fitted to
 the model's response, and f_L and f_U are taken as the ac bench takes them. Note
-that the model's f2 at mid code (22 kHz) lies at about half the transistors'
-(45 kHz), because the model lacks the followers' and E-cells' dynamics, so its
-f2 column is low by about that much.
+that the model's response at mid code falls 3 dB below its 6 kHz gain at 22 kHz
+and the transistors' at 56 kHz, because the model lacks the followers' and
+E-cells' dynamics, so the f2 column describes the model and not the circuit.
 
 .. image:: tuning.png
    :alt: f_U, f_L and f1 against the code
@@ -341,13 +349,13 @@ f2 column is low by about that much.
 ====  ===========  ===========  =======  ========  ========  ========  ==========
 Code  I_tun1 (nA)  I_tun2 (nA)  f1 (Hz)  f2 (kHz)  f_L (Hz)  f_U (Hz)  Shelf (dB)
 ====  ===========  ===========  =======  ========  ========  ========  ==========
-0     0.95         9.5          53       1.3       839       961       12.98
+0     0.95         9.5          53       1.3       839       961       12.99
 1     1.90         19.0         106      2.6       1126      626       8.38
 2     2.84         28.5         158      3.9       1052      502       6.27
 3     3.79         37.9         210      5.2       855       546       5.28
 4     4.74         47.4         262      6.5       762       620       4.85
-5     5.68         56.9         314      7.7       725       705       4.69
-6     6.63         66.4         366      9.0       710       796       4.67
+5     5.69         56.9         314      7.7       725       705       4.69
+6     6.64         66.4         366      9.0       710       796       4.67
 7     7.58         75.9         417      10.2      706       889       4.71
 8     8.53         85.3         468      11.5      709       985       4.78
 9     9.47         94.8         520      12.7      716       1082      4.86
@@ -356,21 +364,21 @@ Code  I_tun1 (nA)  I_tun2 (nA)  f1 (Hz)  f2 (kHz)  f_L (Hz)  f_U (Hz)  Shelf (dB
 12    12.31        123.2        672      16.4      752       1377      5.06
 13    13.26        132.7        723      17.7      768       1475      5.11
 14    14.21        142.2        774      18.9      785       1574      5.15
-15    15.15        151.6        824      20.2      803       1673      5.18
-16    16.10        161.1        875      21.4      822       1772      5.20
+15    15.15        151.6        824      20.1      803       1673      5.18
+16    16.10        161.1        875      21.4      822       1773      5.20
 17    17.04        170.5        925      22.6      842       1871      5.21
-18    17.98        180.0        975      23.8      862       1971      5.22
+18    17.99        180.0        976      23.8      862       1971      5.22
 19    18.93        189.4        1026     25.1      883       2070      5.23
-20    19.88        198.9        1076     26.3      905       2170      5.23
+20    19.88        199.0        1076     26.3      905       2170      5.23
 21    20.82        208.4        1126     27.6      927       2269      5.22
 22    21.77        217.8        1176     28.8      950       2367      5.21
 23    22.71        227.3        1226     30.1      973       2467      5.20
-24    23.67        236.8        1276     31.4      997       2567      5.18
-25    24.60        246.1        1325     32.6      1020      2663      5.16
+24    23.66        236.8        1276     31.3      997       2567      5.18
+25    24.61        246.3        1326     32.6      1021      2664      5.16
 26    25.54        255.6        1375     33.9      1045      2763      5.14
-27    26.48        265.0        1425     35.2      1069      2861      5.12
+27    26.49        265.0        1425     35.2      1069      2861      5.12
 28    27.44        274.5        1475     36.5      1094      2960      5.09
-29    28.39        284.1        1525     37.8      1119      3060      5.07
+29    28.39        284.1        1525     37.8      1119      3061      5.07
 30    29.32        293.4        1573     39.1      1144      3156      5.04
 31    30.26        302.8        1623     40.4      1170      3256      5.01
 ====  ===========  ===========  =======  ========  ========  ========  ==========
@@ -391,9 +399,9 @@ The THD at 1 kHz rises slowly with amplitude until the input nears the class-A
 bias, then the compressor current runs out and the THD climbs steeply. 1 % THD
 falls near 3.1 uA peak (2.22 uA rms at tt). The markers are the dr bench's
 ladder on the extracted core at each corner. The dashed line is the model at tt
-from ``make model-thd`` on the previous circuit (doc/model_thd.csv). It was not
-drawn again, because the model's THD now misses the transistors' by 3.7 dB at
-1 kHz (-66.1 against -62.4 dB), more than the 3 dB that the sweep needs before
+from ``make model-thd`` on an earlier circuit (doc/model_thd.csv). It was not
+drawn again, because the model's THD now misses the transistors' by 3.6 dB at
+1 kHz (-66.1 against -62.5 dB), more than the 3 dB that the sweep needs before
 it records, and the model's repair is open.
 
 .. image:: noise.png
@@ -402,7 +410,7 @@ it records, and the model's repair is open.
 The output noise is from ``.noise`` in the dr bench, with the output current
 taken as a voltage at 1 V per A. The bench ranks devices by the root-sum-square
 of their own noise sources. The largest contributor at every corner is the PMOS
-bias reference XPR1 of the bias generator (0.54 nA rms at tt, 0.37 nA of it
+bias reference XPR1 of the bias generator (0.53 nA rms at tt, 0.37 nA of it
 flicker), then the NMOS reference XNR (0.35 nA), then single fingers of the
 core. Integrated over 100 Hz to 10 kHz:
 
@@ -418,7 +426,7 @@ core. Integrated over 100 Hz to 10 kHz:
      - 1.51
      - 63.4
    * - slow
-     - 2.23
+     - 2.24
      - 1.55
      - 63.2
    * - fast
@@ -426,12 +434,12 @@ core. Integrated over 100 Hz to 10 kHz:
      - 1.44
      - 64.0
 
-The table is from the CI run named above. The plots are drawn by
-``scripts/plot_datasheet.py`` from the records of ``make plots``, which runs the
-ac, model and dr benches again on the same circuit at commit 8ba4533. That
-target now stops with an error after its runs, because the model bench prints
-its THD agreement only at tt and signoff counts the row as not measured at slow
-and fast, so the plot script was run by hand on its records.
+The table is from the run named under Results, and the plots are drawn by
+``scripts/plot_datasheet.py`` from that run's records of the ac, model and dr
+benches. ``make plots`` runs those benches again and draws the same plots, but it
+stops with an error after its runs, because the model bench prints its THD
+agreement only at tt and signoff counts the row as not measured at slow and
+fast.
 
 Start-up
 --------
@@ -461,8 +469,8 @@ The surge is about three times what the previous circuit gave (18.7 uA at tt)
 since the output mirror's input is held by an amplifier and the followers were
 enlarged. Its cause has not been run down yet; holding the output at start-up
 to twice I_DC is the next piece of work.
-Figures are from the tran bench of the CI run named above, on the extracted
-core with the other blocks as schematic.
+Figures are from the tran bench of the run named under Results, on the
+extracted core with the other blocks as schematic.
 
 Test port
 ---------
@@ -539,12 +547,13 @@ The gain from compressor to expanders is the drawn 1. The model bench of
 at the corner and writes them to ``model_params.json`` in its run folder. The
 design notes list each parameter and its block simulation.
 
-At every corner the model's 6 kHz gain is within 0.2 dB of the extracted
-core's, against the specification's 0.5 dB. At tt its THD at 1 kHz and 1 uA peak
-is -61.7 dB against -61.1 dB on the transistors. The model does not follow the
-approach to clipping: at 3 uA peak it gives -50.1 dB where the transistors reach
-1 %. Over frequency it finds the dip near 3 kHz but not its depth, and it lies
-3.5 dB above the transistors at 6 kHz.
+At mid code the model's 6 kHz gain is within 0.36 dB of the extracted core's at
+every corner, against the specification's 0.5 dB. Away from mid code the two part
+(see Tuning). At tt its THD at 1 kHz and 1 uA peak
+is -66.1 dB against -62.5 dB on the transistors, and -62.7 against -61.2 dB at
+3 kHz (run named under Results). In the sweep of ``doc/model_thd.csv``, on an
+earlier circuit, the model does not follow the approach to clipping: at 3 uA
+peak it gives -50.1 dB where the transistors reach 1 %.
 
 Test decoder
 ------------
@@ -582,12 +591,13 @@ Layout of the core
 
 The log-domain core (compressor, both integrators with their E-cells, the state
 followers, C1, C2 and the expanders) is drawn from the kit's PCells by
-``layout/logcore.py``. It measures 779 by 345 um (269,200 um2, CI run above). The log array is one row pair
+``layout/logcore.py``. It measures 789 by 354 um (279,100 um2, run named under Results). The log array is one row pair
 A B C A over A C B A, the E-cells are interdigitated and common-centroid, and the
 capacitors are one point-symmetric 4 by 8 array of 5 pF units edged by
 metal-only strips. Devices longer than the PCells' 10 um are drawn as series
 stacks in one row, and each follower has its own compensation capacitor in the
-column beside the E-cell capacitors. The MIM of the whole IP is 134,800 um2,
+column beside the E-cell capacitors, with E-cell 2's zero resistor (rhigh,
+85 um) standing beside its two capacitors. The MIM of the whole IP is 135,600 um2,
 under the kit's recommended chip limit of 174,800 um2. ``signoff run signoff/logcore.toml`` holds
 the drawn core to the kit's DRC deck, matches it by LVS and extracts its
 capacitance. The other blocks are not drawn.

@@ -519,13 +519,12 @@ V2. Three design failures came out of that:
      - Follower 2 must cross above E-cell 2, follower 1 below its own output
        pole at 2.7 uA, and one subcircuit gave both one capacitor.
      - The capacitor leaves the follower subcircuit, so each follower has its
-       own (XCF1 2.9 pF, XCF2 1.2 pF), and the mux's state channels carry
+       own (XCF1 2.9 pF, XCF2 then 1.2 pF), and the mux's state channels carry
        200 kohm in place of 100 kohm, which keeps the tester's 100 pF off
        follower 2. With XCF2 at 1.7 pF follower 2 at 2.7 uA gave 55.2 deg and
-       E-cell 2 at rest 60.1 deg at fast; at 1.2 pF they give 50.6 and 61.5
-       deg. The smaller capacitor was kept, because E-cell 2 at rest holds the
-       specification's stability row and follower 2 at 2.7 uA only the project's
-       row at the top of the swing, which stays open.
+       E-cell 2 at rest 60.1 deg at fast, and at 1.2 pF 50.6 and 61.5 deg, so
+       1.2 pF was kept. Those E-cell 2 figures came from a cut that left part
+       of its loop closed, and XCF2 is now 2.4 pF (E-cell 2 loop below).
 
 The output mirror's input used to be a diode, so ey sat one V_SG of XPM1 below
 vdd. At slow, 1.08 V and 70 C that left the expander cascodes XMXC 74 mV of
@@ -606,6 +605,10 @@ converges at every corner on the extracted core, with three workers
      - 78
      - 165
 
+The table is from an earlier circuit, with each E-cell cut at its reference gate,
+and is kept for the convergence and run times. The margins of the present circuit
+are in the E-cell 2 loop section below.
+
 Above I_DC the core has clipped and its log nodes sit where only leakage holds
 them, so a cold operating point there can stall for more than signoff's 30
 minutes (3.2 and 3.3 uA at tt, 3.1 and 3.2 uA at slow). Four attempts are
@@ -639,6 +642,157 @@ When every other way fails, ngspice runs a short transient and goes on from
 where it stopped, which is no DC solution. At 3.2 uA at slow that state gave
 88.6 deg where the DC solution gives 79.8 deg, so the bench counts such a run as
 failed.
+
+E-cell 2 loop
+-------------
+
+The loop bench used to open each E-cell at its reference gate, which left a
+second return closed. g2 drives both halves of the pair, the output half XME2O
+draws its current from C2, follower 2 copies v2c onto v2, and v2 is the source of
+the reference XME2R. So g2, XME2O, C2, follower 2, v2, XME2R, d2r, XME2RC and g2d
+form a path beside the direct one through XME2R's gate, and it brings the
+integrator's lag and follower 2 to the crossing. Below the crossing that path
+dominates, so the loop gain falls like a double integrator, with a phase near
+-150 deg from 20 to 60 kHz. The bench now opens each E-cell at its lift's gate
+(XME1F, XME2F), ahead of both halves, and also opens the bias generator's ``vg``
+loop at XNS. On the circuit before the repair (commit 6a4e2ef, extracted core,
+``signoff sim signoff/shelf.toml loop --corner tt,slow,fast``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Loop and cut
+     - tt (deg)
+     - slow (deg)
+     - fast (deg)
+   * - E-cell 2, reference gate alone
+     - 70.9
+     - 73.8
+     - 61.5
+   * - E-cell 2, lift gate
+     - 39.1
+     - 41.9
+     - 32.1
+   * - ``vg`` loop, gate of XNS
+     - 52.9
+     - 54.9
+     - 47.1
+
+The ``vg`` loop rings at the E-cell 2 frequency, because C1 and C2 return to
+``vg``. Two checks without a cut agree, both scratch decks on copies of the loop
+bench's netlists. An AC current into g2d met a resonance near 67 kHz at tt and
+75 kHz at fast, 6.1 and 8.1 dB over the mean of an octave either side. After a
+4 nA step into g2d, the first undershoot of g2 was 19 % and 38 % of its first
+peak, a damping ratio near 0.46 and 0.30.
+
+The fix is a zero. XME2KR, 276 kohm of rhigh (187 kohm at fast, bcs and 70 C), in
+series with the 12.3 pF of XME2K1 and XME2K2 puts it near 47 kHz at tt. It carries
+no DC, and its thermal noise reaches g2d only through the capacitors, so the
+operating point and the noise figures do not move. The trials ran on the
+schematic core at fast, in scratch runs of the loop bench on the netlist of the
+bench's own run (margins in deg):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trial
+     - E-cell 2
+     - ``vg`` loop
+     - Follower 2 with the tester
+     - Follower 2 at 2.7 uA
+   * - No resistor, XCF2 1.2 pF
+     - 33.6
+     - 46.6
+     -
+     -
+   * - 1. rhigh of 31, 46, 68 and 102 um, XCF2 1.2 pF
+     - 56.0, 66.5, 81.2, 100.2
+     - 57.2, 60.6, 64.6, 69.2
+     - 64.5 at 68 um, 62.9 at 102 um
+     - 46.3 at 68 um, 43.2 at 102 um
+   * - 2. 68 um, XCF2 1.7, 2.4 and 2.9 pF
+     - 79.7, 78.9, 78.7
+     - 63.8, 63.2, 62.8
+     - 65.5, 64.4, 62.8
+     - 51.7, 55.7, 57.5
+   * - 3. 85 um, XCF2 1.7, 2.4 and 2.9 pF
+     - 90.0, 89.3, 89.3
+     - 66.3, 65.5, 65.1
+     - 64.7, 64.2, 63.0
+     - 50.3, 54.6, 56.6
+   * - 4. 102 um, XCF2 1.7, 2.4 and 2.9 pF
+     - 99.2, 99.0, 99.3
+     - 68.3, 67.5, 67.0
+     - 64.0, 63.8, 62.8
+     - 49.1, 53.6, 55.8
+
+The resistor lifts E-cell 2 and the ``vg`` loop, but it moves the E-cell 2
+crossing up towards follower 2, which loses margin, most at 2.7 uA. A larger XCF2
+gives follower 2 at 2.7 uA back what it lost and takes it from follower 2 with the
+tester. We chose 85 um and 2.4 pF, where the ``vg`` loop and follower 2 with the
+tester both keep about 4 deg over 60 at fast. On the extracted core (``signoff
+sim signoff/shelf.toml loop --corner tt,slow,fast`` at commit f0bbbba):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Loop (deg)
+     - tt
+     - slow
+     - fast
+   * - E-cell 1
+     - 80.3
+     - 81.3
+     - 78.0
+   * - E-cell 2
+     - 110.3
+     - 113.3
+     - 83.7
+   * - ``vg`` loop
+     - 72.3
+     - 75.7
+     - 65.8
+   * - Follower 2, and with the tester
+     - 67.6, 66.8
+     - 69.2, 68.8
+     - 64.9, 63.1
+   * - Worst at rest (stability row)
+     - 66.8
+     - 68.8
+     - 63.1
+   * - Worst at 2.7 uA (follower 2)
+     - 51.3
+     - 54.3
+     - 49.45
+
+At the crossings of the ranges (the loop bench of ``make crossings``, one corner
+at a time, the first four at commit 368acd2 and the last two at f0bbbba) the
+worst loop is 66.7 deg at slow and 70 C, 66.4 at fast and 0 C, 67.4 and 65.2 deg
+at the passive corners (ss with bcs, ff with wcs), 68.2 at slow and 1.32 V and
+64.2 at fast and 1.08 V.
+
+The checks without a cut, on the same netlists, now find no resonance at tt (the
+impedance at g2d levels off above the zero, 0.6 dB over the octaves either side)
+and 2.3 dB near 71 kHz at fast. After the step the first undershoot is 14 % of
+the first peak at fast, and at tt there is none before the slow one near 27 us
+that both circuits show.
+
+Cut at the gate of XNB (``fb``), the follower's own input, instead of at XMS,
+follower 2 on the schematic core gives 77.9, 82.8 and 71.6 deg at rest and 55.1,
+58.5 and 53.1 deg at 2.7 uA (scratch runs). At rest that reads higher than the
+bench's cut, and at 2.7 uA and fast 1.5 deg lower, so the open top-swing row is,
+if anything, a little worse than printed.
+
+The repair moves other figures. The response above 3 kHz, which the old loop
+had pulled down, rose at tt by 0.15 dB at 6 kHz and 0.7 dB at 18 kHz (ac bench on
+the schematic core, before and after), so the shelf went from 5.04 to 4.89 dB at
+tt and the model's 6 kHz agreement from 0.19 to 0.34 dB. The supply rejection at
+10 kHz is about 8 % worse. Extraction gives the resistor's body a floating node
+of its own, with 11 fF to vss and 191 fF to g2k. With the kit's resistor model it
+raises the Newton iterations of a transient 2.4 times (16,760 against 7,016 for
+the thd bench at fast, where a scratch copy had an ideal resistor), and the run
+of signoff/shelf.toml took 27 minutes, with other simulations on the machine for
+part of it.
 
 Operating points and the noise report
 -------------------------------------
@@ -678,8 +832,10 @@ Upper band edge
 ---------------
 
 The ac bench fits H(s) times a flat gain to its record from 20 Hz to 20 kHz
-(``kahshelf/fit.py``) and prints the fitted f1, f2 and gain. On the schematic
-(``signoff sim signoff/shelf.toml ac --corner tt,slow,fast --samples 0``):
+(``kahshelf/fit.py``) and prints the fitted f1 and gain, f2 where it lies within
+ten times the band's top, and the largest excess over the fit from 20 to 100 kHz.
+On the extracted core (``signoff run signoff/shelf.toml`` on the circuit of
+commit 368acd2):
 
 .. list-table::
    :header-rows: 1
@@ -688,45 +844,41 @@ The ac bench fits H(s) times a flat gain to its record from 20 Hz to 20 kHz
      - f1_fit_hz
      - f2_fit_hz
      - gain_fit_db
-     - Largest excess over the fit, 20 to 100 kHz (dB)
+     - Largest excess over the fit (dB)
+     - 3 dB below the 6 kHz gain (kHz)
    * - tt
-     - 889
-     - 27,005
-     - 0.07
-     - 4.03
+     - 873
+     - none below 200 kHz
+     - -0.03
+     - 0.07 at 21 kHz
+     - 56
    * - slow
-     - 810
-     - 27,937
-     - -0.17
-     - 3.08
+     - 789
+     - none below 200 kHz
+     - -0.23
+     - -0.20 at 21 kHz
+     - 45
    * - fast
-     - 1,030
-     - 28,611
-     - 0.30
-     - 4.14
+     - 1,017
+     - none below 200 kHz
+     - 0.11
+     - 0.47 at 38 kHz
+     - 84
 
 Note that f_upper_hz sits near the shelf zero at 2 w1 and does not depend on w2,
-so only this fit shows the upper band edge. The fitted f1 is about 10 % below
-I_tun1/(U_T C1) at tt (996 Hz), and holding ``vg`` does not explain it. It is
-common to every corner and sample, so the shelf rows and f_U ratios do not see it.
+so only this fit and the ac record show the upper band edge. The fitted f1 is
+about 12 % below I_tun1/(U_T C1) at tt (996 Hz). It is common to every corner
+and sample, so the shelf rows and f_U ratios do not see it.
 
-The response rises above the fit beyond 20 kHz because of ``vg``, the core's
-gate bias, where C1 and C2 return. The state capacitors' signal current flows
-into ``vg``, which is held only by the degenerated diode of bias_gen and its
-10 pF, so ``vg`` swings 2.0 mV per uA of input at 1 kHz and 11.2 mV per uA at
-32 kHz. The log-domain cancellation of that swing through the capacitors, the
-followers and the compressor is not exact at high frequency, and above f1 x1 is
-small enough for the leak to show. Probe runs on copies of the tt netlist,
-outside the benches, gave the largest excess as follows: 4.03 dB as built,
-0.13 dB with ``vg`` held by a large capacitor, 0.38 dB with C1 and C2 returned to
-vss, and 3.7 to 4.0 dB with the follower, compressor or conveyor compensation
-doubled, the mirror or E-cell gates loaded, or the source capacitance removed.
-The conveyor is flat within 0.25 dB and the mirror within 0.02 dB to 100 kHz.
-
-We keep it. Returning the capacitors to vss raises the output noise from 1.44 to
-2.82 nA rms (about 5.8 dB of dynamic range, which the row can't spare), and
-90 pF more on ``vg`` needs 18 MIM units that the chip's MIM budget does not have.
-The excess moves the 6 kHz gain by 0.012 dB.
+Until E-cell 2 got its zero resistor, the response rose up to 6 dB over the fit
+between 50 and 80 kHz, and the fit put f2 at 44 kHz. That rise was the
+underdamped E-cell 2 loop (E-cell 2 loop above). Probe runs had traced it to
+``vg``, because holding ``vg`` with a large capacitor removed it (4.03 dB as
+built, 0.13 dB held), and that fits the ``vg`` loop ringing with E-cell 2. Now
+the circuit stays within 0.35 dB of its 6 kHz gain up to 20 kHz and then falls
+faster than one pole, so the fit finds no upper corner in reach. The model, which
+has neither the E-cells' nor the followers' dynamics, falls 3 dB below its 6 kHz
+gain at 21 to 25 kHz, near its own w2.
 
 Start-up
 --------

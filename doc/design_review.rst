@@ -132,11 +132,9 @@ corner. Figures are from the schematic unless a row says the extracted core.
        up to 2.8 dB over the fitted H(s).
      - medium
      - The ac bench fits H(s) and prints f1, f2, the gain and the largest
-       excess. The excess comes from the signal on ``vg``, where C1 and C2
-       return. Mending it costs dynamic range or MIM area, so it is kept and
-       explained in the design notes.
-     - ``signoff sim signoff/shelf.toml ac --corner tt,slow,fast``: f2 27.0,
-       27.9 and 28.6 kHz, excess up to 4.1 dB at 100 kHz.
+       excess. The excess was the underdamped E-cell 2 loop (N9).
+     - ac bench in ``signoff run signoff/shelf.toml``: excess at most 0.47 dB,
+       no f2 below 200 kHz, extracted core.
    * - R4
      - The test path bench compared the pad with iout inside mode 11, not with
        the normal path.
@@ -298,3 +296,10 @@ corner. Figures are from the schematic unless a row says the extracted core.
        stays with the core's distortion work.
      - power bench at tt; model bench at tt, thd_delta_db 3.7 dB, open in the
        pending list.
+   * - N9
+     - E-cell 2 loop at 32 to 42 deg, hidden by a cut that left its return
+       through C2 closed.
+     - high
+     - 276 kohm zero resistor, XCF2 2.4 pF. The bench cuts at the lift and
+       adds the vg loop.
+     - loop bench: worst 63.1 deg, fast, extracted core.

@@ -24,60 +24,63 @@ a PTAT reference.
 The filter gives `iout = I_DC - H(s) i_in` with
 `H(s) = (w2/2)(s + 2 w1)/((s + w1)(s + w2))`, so its DC gain is 1, its shelf has
 a pole at w1 and a zero at 2 w1, and w2 is the upper band edge. At mid code
-(16) a fit of H(s) to the extracted circuit at tt gives f1 = 0.89 kHz and f2 = 45 kHz
-(CI run named below).
+(16) a fit of H(s) from 20 Hz to 20 kHz to the extracted circuit at tt gives
+f1 = 0.87 kHz and finds no upper corner below 200 kHz. Above 20 kHz the response
+falls 3 dB below its 6 kHz gain at 56 kHz (run named below).
 
 ## Results
 
 The core (logcore) is drawn, and every row below runs on its extracted netlist with
 the other blocks as schematic and the decoder as the kit's standard cells. The
-figures are from the CI run of `.ci/run` on a clean clone at commit 8ba4533, in
-which `signoff run` ended in SIGNOFF PASS on signoff/logcore.toml and in SIGNOFF
-OPEN on signoff/shelf.toml, with only project rows open. The corners are those of
+figures are from `signoff run` on the circuit of commit 368acd2, which ended in
+SIGNOFF PASS on signoff/logcore.toml and in SIGNOFF OPEN on signoff/shelf.toml,
+with only project rows open. The two loop rows are from the loop bench run again
+at commit f0bbbba, whose seeds moved no margin by more than 0.2 deg. The corners are those of
 the specification (tt 1.2 V 27 C; slow ss 1.08 V 0 C; fast ff 1.32 V 70 C), and
 the mismatch rows take 20 fixed-seed samples at tt.
 
 | Row | Limit | tt | Worst | Where | Status |
 |---|---|---|---|---|---|
-| Whole-circuit transient shelf, 500 Hz over 6 kHz | 4 to 6 dB | 5.04 | 4.95, 5.14 | slow, fast | met |
-| Shelf depth (ac) | 4 to 6 dB | 5.04 | 4.95, 5.14 | slow, fast | met |
-| Shelf depth over mismatch | 4 to 6 dB | | 4.87 to 5.14 | samples | met |
-| Upper transition frequency, corners over typical | 0.75 to 1.25 | 1793 Hz | 0.909, 1.153 | slow, fast | met |
-| Upper transition frequency, mismatch over typical | 0.75 to 1.25 | | 0.942, 1.100 | samples | met |
-| THD at 1 kHz, 1 uA peak | at most -40 dB | -62.4 | -62.4 | tt | met |
-| THD stretch at typical | at most -50 dB | -62.4 | | tt | met |
+| Whole-circuit transient shelf, 500 Hz over 6 kHz | 4 to 6 dB | 4.89 | 4.73, 5.04 | slow, fast | met |
+| Shelf depth (ac) | 4 to 6 dB | 4.89 | 4.73, 5.04 | slow, fast | met |
+| Shelf depth over mismatch | 4 to 6 dB | | 4.79 to 5.02 | samples | met |
+| Upper transition frequency, corners over typical | 0.75 to 1.25 | 1804 Hz | 0.910, 1.152 | slow, fast | met |
+| Upper transition frequency, mismatch over typical | 0.75 to 1.25 | | 0.946, 1.096 | samples | met |
+| THD at 1 kHz, 1 uA peak | at most -40 dB | -62.5 | -62.5 | tt | met |
+| THD stretch at typical | at most -50 dB | -62.5 | | tt | met |
 | Dynamic range | at least 60 dB | 63.4 | 63.2 | slow | met |
-| Test path shelf, pad in mode 11 against iout with the mux off | at most 0.5 dB | 0.0004 | 0.0012 | slow | met |
-| 6 kHz gain, mux off against no mux | at most 0.3 dB | 0.0003 | 0.0009 | slow | met |
+| Test path shelf, pad in mode 11 against iout with the mux off | at most 0.5 dB | 0.0013 | 0.0013 | tt | met |
+| 6 kHz gain, mux off against no mux | at most 0.3 dB | 0.0005 | 0.0008 | slow | met |
 | Power, bias inputs included | at most 25 uW | 22.86 | | tt | met |
-| Worst phase margin over every loop, conveyor swept from 0 to 3.3 uA | at least 60 deg | 70.9 | 61.5 | fast | met |
-| Model against transistors, 6 kHz gain | at most 0.5 dB | 0.188 | 0.230 | fast | met |
+| Worst phase margin over every loop, conveyor swept from 0 to 3.3 uA | at least 60 deg | 66.8 | 63.1 | fast | met |
+| Model against transistors, 6 kHz gain | at most 0.5 dB | 0.339 | 0.360 | slow | met |
 | Decoder testbench failures, reset unknowns | 0 | 0, 0 | | | met |
 | Decoder setup and hold slack, slow and fast Liberty, 5 % derate | at least 0 ns | 18.73, 0.283 | | | met |
 | Decoder routing violations | 0 | 0 | | | met |
-| Core shelf depth, drawn core in its own configuration | 4 to 6 dB | 5.04 | 4.95, 5.14 | slow, fast | met |
+| Core shelf depth, drawn core in its own configuration | 4 to 6 dB | 4.89 | 4.74, 5.04 | slow, fast | met |
 
 The project holds rows of its own beside these, from the same run:
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| THD at tt | at most -60 dB | -62.4 | tt | met |
-| THD at every corner, and at slow and fast at 0 and 70 C | at most -55 dB | -61.6 | fast, 0 C | met |
+| THD at tt | at most -60 dB | -62.5 | tt | met |
+| THD at every corner, and at slow and fast at 0 and 70 C | at most -55 dB | -61.7 | fast, 0 C | met |
 | Dynamic range | at least 62 dB | 63.2 | slow | met |
 | Power at tt | at most 23 uW | 22.86 | tt | met |
-| Supply rejection, worst of 100 Hz, 1 kHz and 10 kHz | at most 3500 nA/V | 2715 | slow | met |
+| Supply rejection, worst of 100 Hz, 1 kHz and 10 kHz | at most 3500 nA/V | 2946 | slow | met |
 | Saturation margin of every device, at rest and at +-2.7 uA, also at 0 and 70 C | at least 2 U_T | -3.10 | fast | open |
-| Core and mirror loops at 2.7 uA of input | at least 60 deg | 50.6 | fast | open |
-| Model THD against transistors at 1 and 3 kHz | at most 3 dB | 3.71 | tt | open |
+| Core, bias and mirror loops at 2.7 uA of input | at least 60 deg | 49.45 | fast | open |
+| Model THD against transistors at 1 and 3 kHz | at most 3 dB | 3.59 | tt | open |
 
 The open rows stand in `signoff/pending` with their figures and the attempts that
 the design notes record. The last row of the first table is from `signoff run
 signoff/logcore.toml`, which also holds the core to the kit's DRC deck, matches it
-by LVS and extracts it. The drawn core measures 779 by 345 um (269,200 um2). Its
-MIM takes 118,000 um2, and the whole IP 134,800 um2, under the kit's MIM.gR limit
-of 174,800 um2. The CI run took 8 min 39 s on 8 cores, and its four planted
-faults (a DAC unit, the conveyor's bias sink, a finger of the drawn E-cell and the
-decoder's reset code) were each caught.
+by LVS and extracts it. The drawn core measures 789 by 354 um (279,100 um2). Its
+MIM takes 118,800 um2, and the whole IP 135,600 um2, under the kit's MIM.gR limit
+of 174,800 um2. The run of signoff/shelf.toml took 27 min on 8 cores, with other
+simulations sharing the machine for part of it, and its three planted faults (a
+DAC unit, the conveyor's bias sink and the decoder's reset code) were each caught,
+as was the drawn E-cell finger of signoff/logcore.toml.
 
 ![Drawn core](doc/logcore.png)
 
