@@ -4,7 +4,8 @@
 .include fixture.inc
 
 * The fixture's PTAT iref source scales with v(vdd), so iref carries 83 nA/V of the
-* ripple too. Held clean, it moves the figures by under 3% at tt.
+* ripple too, and the figures are for such an iref. Held clean, it gives 1 kHz
+* figures more than a tenth higher.
 vdd vdd 0 {vdd} ac 1
 iin_src 0 iin dc 0
 

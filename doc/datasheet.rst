@@ -325,8 +325,11 @@ extracted core):
 The rejection falls with frequency, because the ripple reaches the core's gate
 bias ``vg`` (about 19 mV per volt at tt) and the cascode bias ``vbc``. 10 mV of
 ripple at 10 kHz gives about 26 nA at the output, 37 dB under a 1 uA signal.
-The bench's PTAT iref source follows the supply, which moves these figures by
-under 3 %.
+The table is for an iref that follows the supply by 83 nA/V at tt, as the
+bench's PTAT source does. With iref held free of ripple (a scratch copy of the
+supply bench at each corner, on the same circuit) the 1 kHz figures are 11 to
+15 % higher, the 100 Hz figures 2 to 9 % higher and the 10 kHz figures 1 to 2 %
+lower, so a clean iref gives 1 kHz figures more than a tenth higher.
 
 Tuning
 ------
@@ -383,11 +386,21 @@ Code  I_tun1 (nA)  I_tun2 (nA)  f1 (Hz)  f2 (kHz)  f_L (Hz)  f_U (Hz)  Shelf (dB
 31    30.26        302.8        1623     40.4      1170      3256      5.01
 ====  ===========  ===========  =======  ========  ========  ========  ==========
 
-The shelf deepens at low codes, where f2 comes down towards 6 kHz. Neither
-transition frequency is monotonic below code 7: f_U is least at code 2 and f_L
-at code 7. A trim that searches on f_L must stay above code 7, or it can search
-on I_tun1, which follows the code at every code. The table and the plot come
-from ``scripts/datasheet_tables.py`` and ``scripts/plot_datasheet.py``.
+The table is the model's, and it follows the transistors only near mid code.
+On transistors the shelf does not deepen at low codes as the model's does. At tt
+it is 12.4 dB at code 0 and 6.0 dB at code 1, but below 4 dB from code 2 to at
+least code 8 (2.7 dB at codes 3 and 4, 3.8 dB at code 8), against 4.9 dB at
+codes 16 and 31 (codes bench, design notes). So codes 2 to 8 do not give a shelf
+of 4 to 6 dB. The 500 Hz gain of the transistors follows the model's there, but
+their 6 kHz gain stays near -6 dB, because the circuit's band edge lies well
+above the model's f2. Below code 9 the model's shelf parts from the transistors'
+by more than a tenth, and f_U was measured on transistors only at mid code.
+
+In the model, neither transition frequency is monotonic below code 7: f_U is
+least at code 2 and f_L at code 7. A trim that searches on f_L must stay above
+code 7, or it can search on I_tun1, which follows the code at every code. The
+table and the plot come from ``scripts/datasheet_tables.py`` and
+``scripts/plot_datasheet.py``.
 
 Linearity and noise
 -------------------
@@ -497,11 +510,11 @@ the state nodes. The decoder drives the switches from ``test_en`` and
      - injects a current into the filter input
    * - 1, 01
      - V1, after its follower
-     - 100 kohm and 250 ohm
+     - 200 kohm and 250 ohm
      - measures with a high-impedance meter
    * - 1, 10
      - V2, after its follower
-     - 100 kohm and 250 ohm
+     - 200 kohm and 250 ohm
      - measures with a high-impedance meter
    * - 1, 11
      - output test leg

@@ -260,9 +260,11 @@ allow, from ``benches/crossings.toml`` (its own corners, no locked file): slow a
 70 C and at 1.32 V, fast at 0 C and at 1.08 V (``--at``, one key a flag), and the
 passives against the transistors (ss with res and cap bcs, ff with res and cap
 wcs). It holds the shelf, THD, stability and test path to the specification's
-limits as rows of its own. The run below used the extracted core and the final
-circuits, with the benches ac, thd, testpath, headroom and the two block benches
-(the loop bench was left out of this run for its time, see Stability):
+limits as rows of its own. The run below used the extracted core and the
+circuits of an earlier landing, before the output mirror's input amplifier and
+E-cell 2's zero resistor, with the benches ac, thd, testpath, headroom and the
+two block benches. It has not been repeated on the present circuit, except for
+the loop bench (E-cell 2 loop):
 
 .. list-table::
    :header-rows: 1
@@ -362,11 +364,14 @@ inside their rows: the shelf 1.0 dB from either limit, and f_U within 11 % where
 25 % is allowed. An earlier 100-sample run of the first landing's schematic gave
 4.96 to 5.36 dB and 0.93 to 1.08.
 
-Codes 0, 1, 16 and 31
----------------------
+Codes on transistors
+--------------------
 
-``make codes`` runs the codes bench at tt. The bench starts the operating point
-from a guess of the state levels, since from zero Newton stalls at codes 0 and 1.
+``make codes`` runs the codes bench at tt at codes 0, 1, 16 and 31. The bench
+starts the operating point from a guess of the state levels, since from zero
+Newton stalls at codes 0 and 1. The table adds codes 2 to 8 (``signoff sim
+signoff/shelf.toml codes --corner tt --at code=0,1,2,3,4,5,6,7,8,16,31`` at
+commit f0bbbba, extracted core):
 
 .. list-table::
    :header-rows: 1
@@ -377,29 +382,70 @@ from a guess of the state levels, since from zero Newton stalls at codes 0 and 1
      - Gain at 6 kHz (dB)
      - Shelf (dB)
    * - 0
-     - 17.47
-     - -6.31
-     - -18.92
-     - 12.61
+     - 17.95
+     - -5.97
+     - -18.36
+     - 12.39
    * - 1
-     - 17.47
-     - -5.53
-     - -13.56
-     - 8.04
+     - 17.95
+     - -5.55
+     - -11.52
+     - 5.97
+   * - 2
+     - 17.95
+     - -5.02
+     - -8.44
+     - 3.42
+   * - 3
+     - 17.94
+     - -4.44
+     - -7.15
+     - 2.70
+   * - 4
+     - 17.95
+     - -3.88
+     - -6.58
+     - 2.70
+   * - 5
+     - 17.95
+     - -3.38
+     - -6.31
+     - 2.94
+   * - 6
+     - 17.95
+     - -2.93
+     - -6.17
+     - 3.24
+   * - 7
+     - 17.95
+     - -2.55
+     - -6.09
+     - 3.54
+   * - 8
+     - 17.95
+     - -2.23
+     - -6.04
+     - 3.81
    * - 16
-     - 17.46
-     - -0.79
-     - -5.91
-     - 5.12
+     - 17.96
+     - -0.91
+     - -5.81
+     - 4.89
    * - 31
-     - 17.46
-     - -0.21
-     - -5.12
-     - 4.90
+     - 17.97
+     - -0.34
+     - -5.28
+     - 4.94
 
 The supply current does not move with the code, so there is no runaway at code 0.
-At codes 0 and 1 the upper band edge falls to 1.5 and 3 kHz, so the 6 kHz gain
-drops and the shelf reads deep, as the transfer function says.
+At code 0 the 6 kHz gain drops to -18.4 dB and the shelf reads 12.4 dB, as the
+transfer function says once f2 falls below 6 kHz. From code 2 to code 8 the shelf
+is under 4 dB. There the 500 Hz gain is within 0.1 dB of the model's, but the
+6 kHz gain stays near -6 dB where the model's falls to -8.8 dB at code 4, because
+the circuit's band edge lies well above the model's f2 (Upper band edge). The
+earlier table here, written with commit 462e128 on the circuit of that time, gave
+8.04 dB at code 1, and the model gives 8.38 dB. The shelf at low codes is the
+circuit's weak point, and no row holds it.
 
 Dynamic range
 -------------
@@ -1270,14 +1316,16 @@ transistors at its checked point: the 6 kHz gain at mid code within the row's
 table give the figures at that point. The runs took 53 s and 67 s of wall time.
 
 Over the codes the DAC units step by 0.95 nA and 9.5 nA, and the fitted f1
-follows the code everywhere, from 53 Hz at code 0 to 1671 Hz at code 31. The
-shelf runs from 12.86 dB at code 0 through 5.19 dB at code 16 to 4.98 dB at
-code 31, near the transistors' figures in the codes section above (12.61, 5.12
-and 4.90 dB). Neither transition frequency is monotonic at the lowest codes,
-because f2 comes down into the band there. f_U is least at code 2 (503 Hz) and
-f_L at code 7 (706 Hz), and f_L at code 1 (1136 Hz) lies above its value at
-code 16 (830 Hz). A trim that searches on f_L must therefore stay above code 7,
-or search on I_tun1.
+follows the code everywhere, from 53 Hz at code 0 to 1623 Hz at code 31 (the
+present ``doc/model_codes.csv``, on the circuit of commit 368acd2). The shelf
+runs from 12.99 dB at code 0 through 5.20 dB at code 16 to 5.01 dB at code 31,
+near the transistors' figures in the codes section above (12.39, 4.89 and
+4.94 dB), but from code 1 to code 8 the transistors' shelf is 1.0 to 2.9 dB
+shallower than the model's. In the model neither transition frequency is
+monotonic at the lowest codes, because f2 comes down into the band there. f_U is
+least at code 2 (502 Hz) and f_L at code 7 (706 Hz), and f_L at code 1 (1126 Hz)
+lies above its value at code 16 (822 Hz). A trim that searches on f_L must
+therefore stay above code 7, or search on I_tun1.
 
 THD on the model rises by 20 dB a decade of amplitude, from -81.8 dB at 0.1 uA
 to -61.7 dB at 1 uA, and reaches -50.1 dB at 3 uA peak. The transistors reach
@@ -1326,12 +1374,14 @@ to 267 nA. The whole circuit takes 22.86 uW at tt
 
 The supply bench gives the output current for each volt of supply ripple at mid
 code (``signoff sim signoff/shelf.toml supply --corner tt,slow,fast``, extracted
-core). The rejection falls with frequency, to 2.1 to 2.7 uA/V at 10 kHz, and a
-scratch probe at tt found 19 mV/V of the ripple on vg and 30 mV/V on vbc. The
-project's row holds the worst at 3.5 uA/V, about 30 % above the first figure,
-so that a loss shows. The bench's PTAT iref source follows v(vdd), so iref
-carries 83 nA/V of the ripple too; a scratch run with iref held clean moved the
-tt figures by under 3 %.
+core). The rejection falls with frequency, to 2.2 to 2.9 uA/V at 10 kHz on the
+circuit of commit 368acd2, and a scratch probe at tt found 19 mV/V of the ripple
+on vg and 30 mV/V on vbc. The project's row holds the worst at 3.5 uA/V, about
+30 % above the first figure, so that a loss shows. The bench's PTAT iref source
+follows v(vdd), so iref carries 83 nA/V of the ripple too. Scratch copies of the
+bench with iref held clean, at each corner on the same circuit, gave 1 kHz
+figures 11 to 15 % higher, 100 Hz figures 2 to 9 % higher and 10 kHz figures 1 to
+2 % lower.
 
 Deviations from the plan
 ------------------------

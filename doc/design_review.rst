@@ -93,9 +93,10 @@ corner. Figures are from the schematic unless a row says the extracted core.
      - In modes 01 and 10 the followers drive the tester's 100 pF, and no bench
        checked their loops with it.
      - medium
-     - The V1 and V2 channels have 100 kohm in series. The loop bench breaks
+     - The V1 and V2 channels have 200 kohm in series. The loop bench breaks
        each follower with the tester's 100 pF on the pad in its mode.
-     - loop bench: 69 degrees or more over the three corners.
+     - loop bench: 63.1 degrees or more over the three corners, extracted
+       core.
    * - S3
      - The THD row could pass on the schematic core, though it binds the
        extracted core.
