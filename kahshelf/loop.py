@@ -63,9 +63,9 @@ SWEEP_MATCH = 0.01
 SMALLEST_STEP = 1e-13
 STEP_LIMIT = 200
 START_RECORD = "loop_start.txt"
-SEED_CELLS = "seed_cells.spice"
 SWEEP_RECORD = "loop_sweep.txt"
 STEP_RECORD = "loop_step.txt"
+SEED_CELLS = "seed_cells.spice"
 
 
 def loop_gain(voltage_ratio, current_ratio):

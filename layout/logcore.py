@@ -524,10 +524,16 @@ for row_bottom, row_top in row_bands:
         level += 1.6
 
 
-def stub(net, x_end, near, floor=None):
+def take_height(near, floor=None):
+    """The free stub height nearest to near, at or above floor, now taken."""
     level = min((height for height in stub_heights if floor is None or height >= floor),
                 key=lambda height: abs(height - near))
     stub_heights.remove(level)
+    return level
+
+
+def stub(net, x_end, near, floor=None):
+    level = take_height(near, floor)
     box("Metal3", min(spine_x[net], x_end) - 0.2, level - WIRE / 2, max(spine_x[net], x_end) + 0.2, level + WIRE / 2)
     via("Metal3", "Metal4", spine_x[net], level)
     spine_span[net].append(level)
@@ -545,8 +551,7 @@ k_levels = []
 for name, net in (("ME1K", "g1d"), ("ME2K1", "g2k"), ("ME2K2", "g2k"), ("CF1", "xf1_nb"), ("CF2", "xf2_nb")):
     _, side, _, _ = SIZES[name]
     if net == "g2k":
-        level = min(height for height in stub_heights if height >= floor)
-        stub_heights.remove(level)
+        level = take_height(floor, floor)
         k_levels.append(level)
     else:
         level = stub(net, x_caps + side + 4.0, floor, floor)
