@@ -327,7 +327,8 @@ bias ``vg`` (about 19 mV per volt at tt) and the cascode bias ``vbc``. 10 mV of
 ripple at 10 kHz gives about 26 nA at the output, 37 dB under a 1 uA signal.
 The table is for an iref that follows the supply by 83 nA/V at tt, as the
 bench's PTAT source does. With iref held free of ripple (a scratch copy of the
-supply bench at each corner, on the same circuit) the 1 kHz figures are 11 to
+supply bench at each corner, on the same circuit and extracted core) the 1 kHz
+figures are 11 to
 15 % higher, the 100 Hz figures 2 to 9 % higher and the 10 kHz figures 1 to 2 %
 lower, so a clean iref gives 1 kHz figures more than a tenth higher.
 

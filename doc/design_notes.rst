@@ -726,7 +726,7 @@ loop at XNS. On the circuit before the repair (commit 6a4e2ef, extracted core,
 
 The ``vg`` loop rings at the E-cell 2 frequency, because C1 and C2 return to
 ``vg``. Two checks without a cut agree, both scratch decks on copies of the loop
-bench's netlists. An AC current into g2d met a resonance near 67 kHz at tt and
+bench's netlists with the extracted core. An AC current into g2d met a resonance near 67 kHz at tt and
 75 kHz at fast, 6.1 and 8.1 dB over the mean of an octave either side. After a
 4 nA step into g2d, the first undershoot of g2 was 19 % and 38 % of its first
 peak, a damping ratio near 0.46 and 0.30.
@@ -816,6 +816,16 @@ at a time, the first four at commit 368acd2 and the last two at f0bbbba) the
 worst loop is 66.7 deg at slow and 70 C, 66.4 at fast and 0 C, 67.4 and 65.2 deg
 at the passive corners (ss with bcs, ff with wcs), 68.2 at slow and 1.32 V and
 64.2 at fast and 1.08 V.
+
+The new probe on XNS's gate brought a failure of its own. At slow and 1.32 V
+(a point of ``make crossings``) the climb of the seeding operating points stopped
+at 3.19 uA of input, where the node of C1 runs to the supply, and the loop bench
+gave no figure. The same circuit with the old probes got through, and scratch
+runs with the conveyor's probe and one other got through for the E-cell 1,
+E-cell 2 and compressor probes, but not for XNS's. The probes carry no DC, so
+the bench now finds its seeds on the cells without probes, and the
+crossing gives 68.2 deg. At tt, slow and fast this moved no margin by more than
+0.2 deg.
 
 The checks without a cut, on the same netlists, now find no resonance at tt (the
 impedance at g2d levels off above the zero, 0.6 dB over the octaves either side)
@@ -1379,7 +1389,8 @@ circuit of commit 368acd2, and a scratch probe at tt found 19 mV/V of the ripple
 on vg and 30 mV/V on vbc. The project's row holds the worst at 3.5 uA/V, about
 30 % above the first figure, so that a loss shows. The bench's PTAT iref source
 follows v(vdd), so iref carries 83 nA/V of the ripple too. Scratch copies of the
-bench with iref held clean, at each corner on the same circuit, gave 1 kHz
+bench with iref held clean, at each corner on the same circuit and extracted
+core, gave 1 kHz
 figures 11 to 15 % higher, 100 Hz figures 2 to 9 % higher and 10 kHz figures 1 to
 2 % lower.
 
